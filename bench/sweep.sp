@@ -1,0 +1,155 @@
+sweep testbench: core with tank, store and load, stepped through 16 trim codes
+* ---------------------------------------------------------------------------
+* sweep.sp  reverse charge of the core against trim code
+* ---------------------------------------------------------------------------
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include circuit/rect_active_diode.sp
+.include circuit/rect_core.sp
+
+* Gear integration, because trapezoidal steps ring on i(vsense) between the
+* switch capacitance and the store and double the reverse charge.
+.option method=gear
+
+.param fcarrier = 13.56e6
+.param ctune    = 16.5p
+* Starting field, close to where the controller settles at each supply.
+.param amp0     = {vdd < 1.6 ? 0.217 : 0.28}
+
+* ------------------------------------------------------------ core, store and load
+xcore  la lb vdc vbias vdrv 0
++      code_a3 code_a2 code_a1 code_a0 code_b3 code_b2 code_b1 code_b0 gate_a gate_b rect_core
+vsense vdc vstore 0
+vbias  vstore vbias 0
+vdrv   vstore vdrv 0
+xstore vstore 0 sky130_fd_pr__cap_mim_m3_1 w=224 l=224
+rload  vstore 0 15k
+
+* ------------------------------------------------------------ reader field
+* Induced voltage in series with the coil. ctune with the core's own input
+* capacitance tunes the tank to the carrier.
+bind   la coil1 v = max(v(amp), 0)*sin(2*pi*fcarrier*time)
+rcoil  coil1 coil2 23.3
+lcoil  coil2 lb 8.2u
+ctank  la lb {ctune}
+rbleed_a la 0 100meg
+rbleed_b lb 0 100meg
+
+* Slow integrating field controller on the store voltage, about 3 us.
+bctl   0 amp i = 50u*({vdd} - v(vstore))
+camp   amp 0 1n
+.ic v(vstore)={vdd} v(amp)={amp0}
+
+* ------------------------------------------------------------ trim codes
+* Code 0 for 3 us, then one code every 0.6 us up to 15, both sides together.
+vc3    cs3 0 pwl(0 0 7.2u 0 7.2001u {vdd})
+vc2    cs2 0 pwl(0 0 4.8u 0 4.8001u {vdd} 7.2u {vdd} 7.2001u 0 9.6u 0 9.6001u {vdd})
+vc1    cs1 0 pwl(0 0 3.6u 0 3.6001u {vdd} 4.8u {vdd} 4.8001u 0 6u 0 6.0001u {vdd}
++                7.2u {vdd} 7.2001u 0 8.4u 0 8.4001u {vdd} 9.6u {vdd} 9.6001u 0 10.8u 0 10.8001u {vdd})
+vc0    cs0 0 pwl(0 0 3u 0 3.0001u {vdd} 3.6u {vdd} 3.6001u 0 4.2u 0 4.2001u {vdd}
++                4.8u {vdd} 4.8001u 0 5.4u 0 5.4001u {vdd} 6u {vdd} 6.0001u 0 6.6u 0 6.6001u {vdd}
++                7.2u {vdd} 7.2001u 0 7.8u 0 7.8001u {vdd} 8.4u {vdd} 8.4001u 0 9u 0 9.0001u {vdd}
++                9.6u {vdd} 9.6001u 0 10.2u 0 10.2001u {vdd} 10.8u {vdd} 10.8001u 0 11.4u 0 11.4001u {vdd})
+rc3    cs3 cb3 1k
+rc2    cs2 cb2 1k
+rc1    cs1 cb1 1k
+rc0    cs0 cb0 1k
+xba3   cb3 0 0 vstore vstore code_a3 sky130_fd_sc_hd__buf_1
+xba2   cb2 0 0 vstore vstore code_a2 sky130_fd_sc_hd__buf_1
+xba1   cb1 0 0 vstore vstore code_a1 sky130_fd_sc_hd__buf_1
+xba0   cb0 0 0 vstore vstore code_a0 sky130_fd_sc_hd__buf_1
+xbb3   cb3 0 0 vstore vstore code_b3 sky130_fd_sc_hd__buf_1
+xbb2   cb2 0 0 vstore vstore code_b2 sky130_fd_sc_hd__buf_1
+xbb1   cb1 0 0 vstore vstore code_b1 sky130_fd_sc_hd__buf_1
+xbb0   cb0 0 0 vstore vstore code_b0 sky130_fd_sc_hd__buf_1
+
+* ------------------------------------------------------------ delay fixture
+* A third active diode's comparator at code 8 on its own supply, with the
+* switch as gate load. delay_ns is the time from ac - vdc crossing its
+* static threshold (taken on a 0.07 mV/ns fall) to the gate crossing vdc/2
+* on a 7 mV/ns fall.
+vfsup  fvdc 0 {vdd}
+xfcmp  fac fvdc fvdc ftrim fgate 0 rect_comparator
+xfdac  fvdc 0 fcode3 fcode2 fcode1 fcode0 ftrim rect_dac
+xfsw   fvdc fvdc fgate rect_pswitch
+rf3    fvdc fcode3 1k
+rf2    0 fcode2 1k
+rf1    0 fcode1 1k
+rf0    0 fcode0 1k
+vfac   facs 0 pwl(0 0 0.3u 0 0.4u {vdd+0.1} 0.6u {vdd+0.1} 2.6u {vdd-0.04} 2.7u 0
++                3.2u 0 3.3u {vdd+0.1} 3.5u {vdd+0.1} 3.52286u {vdd-0.06} 3.7u {vdd-0.06} 3.8u 0)
+rfac   facs fac 100
+
+.control
+set num_threads=1
+save v(la) v(lb) v(vdc) i(vsense) v(code_a3) v(code_a2) v(code_a1) v(code_a0)
++ v(code_b3) v(code_b2) v(code_b1) v(code_b0) v(fac) v(fgate) v(fvdc) v(vstore) v(amp)
++ i(vbias) i(vdrv)
+* Nothing is kept before 0.5 us, while the tank rings up from rest, because
+* its first zero crossings are not carrier cycles.
+tran 0.1n 12u 0.5u 0.1n
+
+* ------------------------------------------------------------ waveforms for the post script
+linearize v(la) v(lb) v(vdc) i(vsense) v(code_a3) v(code_a2) v(code_a1) v(code_a0) v(code_b3) v(code_b2) v(code_b1) v(code_b0)
+set wr_singlescale
+set wr_vecnames
+wrdata sweep.dat v(la) v(lb) v(vdc) i(vsense) v(code_a3) v(code_a2) v(code_a1) v(code_a0) v(code_b3) v(code_b2) v(code_b1) v(code_b0)
+setplot tran1
+
+* ------------------------------------------------------------ store voltage in the last window
+let vdc_last = -1
+meas tran vdc_last avg v(vstore) from=11.5u to=12u
+if vdc_last < 0
+  echo "error: store voltage not measured"
+  quit 1
+end
+
+* ------------------------------------------------------------ fixture delay
+let fsupply = -1
+meas tran fsupply avg v(fvdc) from=0.5u to=0.55u
+let fhalf = fsupply/2
+let facd = v(fac) - v(fvdc)
+let fon1 = 99
+let fon2 = 99
+meas tran fon1 max v(fgate) from=0.5u to=0.6u
+meas tran fon2 max v(fgate) from=3.4u to=3.5u
+let tgs = -1
+meas tran tgs when v(fgate)=$&fhalf rise=1 from=0.6u to=2.65u
+if fon1 > 0.1 | fon2 > 0.1 | tgs < 0
+  echo "error: fixture switch did not close and open"
+  quit 1
+end
+meas tran fthr find facd at=tgs
+let tad = -1
+let tgd = -1
+meas tran tad when facd=$&fthr fall=1 from=3.5u to=3.6u
+meas tran tgd when v(fgate)=$&fhalf rise=1 from=3.5u to=3.6u
+if tad < 0 | tgd < 0
+  echo "error: fixture delay edges not found"
+  quit 1
+end
+
+let delay_ns = (tgd - tad)*1e9
+let threshold_mv = fthr*1000
+echo "delay_ns = $&delay_ns"
+echo "threshold_code8_mv = $&threshold_mv"
+
+* ------------------------------------------------------------ bias and drive power in the last window
+let ibias_last = -1
+let idrv_last = -1
+meas tran ibias_last avg i(vbias) from=11.5u to=12u
+meas tran idrv_last avg i(vdrv) from=11.5u to=12u
+if ibias_last < 0 | idrv_last < 0
+  echo "error: bias or drive current not measured"
+  quit 1
+end
+* Comparators, DACs and pre-drivers of both sides on vbias, final drivers on vdrv.
+let core_bias_uw = ibias_last*vdc_last*1e6
+let core_drive_uw = idrv_last*vdc_last*1e6
+echo "core_bias_uw = $&core_bias_uw"
+echo "core_drive_uw = $&core_drive_uw"
+
+let amp_last = v(amp)[length(v(amp))-1]
+echo "vdc_last_v = $&vdc_last"
+echo "field_v = $&amp_last"
+.endc
+.end

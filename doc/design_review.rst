@@ -1,0 +1,106 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst  plan review findings and their status
+.. ---------------------------------------------------------------------------
+
+=====================================
+merganser-rect design review findings
+=====================================
+
+1 Review
+========
+
+The plan was reviewed before design work by reviewers who had no part in it and who read only the specification, the plan and the locked limits. Each finding was worked out by hand calculation, with a concrete failing case, and the plan was fixed before the first circuit was written. A second reading of the plan against the specification added case S1. No limit was eased for any of them.
+
+2 Findings
+==========
+
+The table below gives each finding, its severity, the fix carried into the design, and the run that shows the fix. The status column says what the latest recorded run showed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 15 15
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - R1
+     - With an unspecified 2 to 8 uH coil the ideal turn-off threshold (on-resistance times ``vdc / L`` times delay) reaches 56 to 94 mV, beyond code 15, and reverse charge reaches 8% at tt and 38% at ss_cold.
+     - binding rows
+     - Coil fixed at 8.2 uH with Q 30. Comparator delay held under 2.5 ns at tt and 3.5 ns at ss_cold, offset sigma under 4 mV.
+     - ``sweep`` at three corners with 8 samples, and its delay figure
+     - STATUS_R1
+   * - R2
+     - The search started while ``vdc`` was still rising and trimmed side A about 1.2 LSB off at tt and 3 LSB at ss_cold.
+     - search_error
+     - The controller waits 32 clocks after release. ``top`` reruns from field-on with the induced voltage held.
+     - ``top`` prints ``vdc`` at each step, ``search``
+     - STATUS_R2
+   * - R3
+     - With one ``vdc`` port the bias row could not separate the final drivers, and 14 uW of bias plus 11 uW of drive exceeds 24 uW.
+     - bias_power
+     - Port ``vdrv`` feeds only the final inverters and is measured apart.
+     - ``top.bias_uw`` with ``vdrv_uw`` beside it
+     - STATUS_R3
+   * - R4
+     - The controller draws nothing in ngspice, but about 5.5 uW on silicon, so PCE read about 2.3 points high.
+     - honest figure
+     - The controller gates its own clock after ``cal_done``. The flow's power estimate is printed beside PCE.
+     - ``flow`` power figure
+     - STATUS_R4
+   * - R5
+     - A MOS-diode bridge settles near 1.18 V at ss_cold in the field that holds 1.5 V actively, below the POR release, so the tag never starts.
+     - function, startup
+     - Each comparator enables itself at code 8 once its own bias is valid, from 1.0 V at ss_cold.
+     - ``top`` at ss_cold, and a recorded reset-during-operation run
+     - STATUS_R5
+   * - R6
+     - A diode-stack release level drifts about 0.4 V over the corners, wider than the 1.1 to 1.4 V window.
+     - por_release
+     - One nfet_01v8 drop plus a res_high_po carrying a PTAT current.
+     - ``por`` at three corners
+     - STATUS_R6
+   * - R7
+     - An nMOS-input OTA cannot pull its output below about 0.45 V, so the shunt leaks about 30 uA at 1.8 V and ff_hot.
+     - clamp rows
+     - pfet_01v8_lvt input pair over an nfet_01v8 mirror.
+     - ``clamp`` at ff_hot and ss_cold
+     - STATUS_R7
+   * - R8
+     - An uncompensated clamp loop has a few degrees of margin at 2 mA, and a Miller capacitor alone holds an empty store near 0.5 V.
+     - function, clamp_stability
+     - Miller capacitor of about 2 pF, and a pull-down on the shunt gate while ``por_n`` is low.
+     - ``clamp`` margins at 2 uA and 2 mA, and its field-on case
+     - STATUS_R8
+   * - R9
+     - Ripple on 100 pF is about 48 mV peak to peak at ff_hot, so a 2% band on raw ``vdc`` left 6 mV.
+     - function rows
+     - ``top.ok`` judges the cycle mean of ``vdc`` once it has settled within 0.5%, and prints the ripple.
+     - ``top``
+     - STATUS_R9
+   * - R10
+     - A DAC whose draw grows with code pulls the best-PCE code 5 to 7 codes low, and a latch sampled 0.3 ns after gate-off reads late at ideal timing.
+     - search_error
+     - Current-steering DAC with equal draw at every code. Latch null placed at the zero-current turn-off. PCE sweep codes run from one settled state, the centre code twice, with a fitted peak.
+     - ``search``
+     - STATUS_R10
+   * - R11
+     - Two 150 fF gates at 1.5 V and 13.56 MHz draw 9.2 uW, about 10.4 uW with the drivers' own drains.
+     - margin
+     - Gate-drive budget raised to 10.4 uW.
+     - ``top.vdrv_uw``
+     - STATUS_R11
+   * - R12
+     - After an early turn-off the remaining coil current lifts ``ac`` back over the threshold and the switch closes twice in one half cycle.
+     - function, PCE
+     - The comparator keeps the switch off until ``ac`` has fallen below ``vdc``.
+     - ``top.ok`` (one closing and one opening per cycle)
+     - STATUS_R12
+   * - S1
+     - The latch and the search never run under mismatch. One LSB moves ``ac`` by about 4.5 mV at a 1 ns sampling delay, so a 20 mV latch offset moves the searched code by over 4 LSB and leaves about 8% reverse charge while every row passes.
+     - reverse_charge
+     - ``top`` prints the reverse charge at the searched codes at every corner, held to 5% by a row of the project's own. The latch input pair is sized for an offset sigma near 1 mV. A whole-circuit run under fixed-seed mismatch is a make target.
+     - ``top.reverse_pct`` (row ``reverse_searched``), ``make top-mismatch``
+     - STATUS_S1
