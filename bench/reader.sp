@@ -10,7 +10,7 @@
 .param carrier = 13.56e6
 .param lcoil   = 8.2u
 .param rcoil   = {2*3.14159265*carrier*lcoil/30}
-.param ctune   = 15.6p
+.param ctune   = 16.5p
 
 * coil and tuning
 lcoil  tank_a coil_r {lcoil}

@@ -2,7 +2,7 @@ sweep testbench: core with tank, store and load, stepped through 16 trim codes
 * ---------------------------------------------------------------------------
 * sweep.sp  reverse charge of the core against trim code
 * ---------------------------------------------------------------------------
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include circuit/rect_active_diode.sp
 .include circuit/rect_core.sp
 
@@ -10,34 +10,25 @@ sweep testbench: core with tank, store and load, stepped through 16 trim codes
 * switch capacitance and the store and double the reverse charge.
 .option method=gear
 
-.param fcarrier = 13.56e6
-.param ctune    = 16.5p
-* Starting field, close to where the controller settles at each supply.
-.param amp0     = {vdd < 1.6 ? 0.217 : 0.28}
-
 * ------------------------------------------------------------ core, store and load
-xcore  la lb vdc vbias vdrv 0
+xcore  la lb vcore vbias vdrv 0
 +      code_a3 code_a2 code_a1 code_a0 code_b3 code_b2 code_b1 code_b0 gate_a gate_b rect_core
-vsense vdc vstore 0
-vbias  vstore vbias 0
-vdrv   vstore vdrv 0
-xstore vstore 0 sky130_fd_pr__cap_mim_m3_1 w=224 l=224
-rload  vstore 0 15k
+vsense vcore vdc 0
+vbias  vdc vbias 0
+vdrv   vdc vdrv 0
+xstore vdc 0 sky130_fd_pr__cap_mim_m3_1 w=224 l=224
+rload  vdc 0 15k
 
 * ------------------------------------------------------------ reader field
-* Induced voltage in series with the coil. ctune with the core's own input
-* capacitance tunes the tank to the carrier.
-bind   la coil1 v = max(v(amp), 0)*sin(2*pi*fcarrier*time)
-rcoil  coil1 coil2 23.3
-lcoil  coil2 lb 8.2u
-ctank  la lb {ctune}
-rbleed_a la 0 100meg
-rbleed_b lb 0 100meg
-
-* Slow integrating field controller on the store voltage, about 3 us.
-bctl   0 amp i = 50u*({vdd} - v(vstore))
-camp   amp 0 1n
-.ic v(vstore)={vdd} v(amp)={amp0}
+* Starting field, close to where the controller settles at each supply.
+.param induced = {vdd < 1.6 ? 0.217 : 0.28}
+.param target  = {vdd}
+vfield  field  0 1
+vfollow follow 0 1
+.include bench/reader.sp
+vla     tank_a la 0
+vlb     tank_b lb 0
+.ic v(vdc)={vdd}
 
 * ------------------------------------------------------------ trim codes
 * Code 0 for 3 us, then one code every 0.6 us up to 15, both sides together.
@@ -53,14 +44,14 @@ rc3    cs3 cb3 1k
 rc2    cs2 cb2 1k
 rc1    cs1 cb1 1k
 rc0    cs0 cb0 1k
-xba3   cb3 0 0 vstore vstore code_a3 sky130_fd_sc_hd__buf_1
-xba2   cb2 0 0 vstore vstore code_a2 sky130_fd_sc_hd__buf_1
-xba1   cb1 0 0 vstore vstore code_a1 sky130_fd_sc_hd__buf_1
-xba0   cb0 0 0 vstore vstore code_a0 sky130_fd_sc_hd__buf_1
-xbb3   cb3 0 0 vstore vstore code_b3 sky130_fd_sc_hd__buf_1
-xbb2   cb2 0 0 vstore vstore code_b2 sky130_fd_sc_hd__buf_1
-xbb1   cb1 0 0 vstore vstore code_b1 sky130_fd_sc_hd__buf_1
-xbb0   cb0 0 0 vstore vstore code_b0 sky130_fd_sc_hd__buf_1
+xba3   cb3 0 0 vdc vdc code_a3 sky130_fd_sc_hd__buf_1
+xba2   cb2 0 0 vdc vdc code_a2 sky130_fd_sc_hd__buf_1
+xba1   cb1 0 0 vdc vdc code_a1 sky130_fd_sc_hd__buf_1
+xba0   cb0 0 0 vdc vdc code_a0 sky130_fd_sc_hd__buf_1
+xbb3   cb3 0 0 vdc vdc code_b3 sky130_fd_sc_hd__buf_1
+xbb2   cb2 0 0 vdc vdc code_b2 sky130_fd_sc_hd__buf_1
+xbb1   cb1 0 0 vdc vdc code_b1 sky130_fd_sc_hd__buf_1
+xbb0   cb0 0 0 vdc vdc code_b0 sky130_fd_sc_hd__buf_1
 
 * ------------------------------------------------------------ delay fixture
 * A third active diode's comparator at code 8 on its own supply, with the
@@ -82,7 +73,7 @@ rfac   facs fac 100
 .control
 set num_threads=1
 save v(la) v(lb) v(vdc) i(vsense) v(code_a3) v(code_a2) v(code_a1) v(code_a0)
-+ v(code_b3) v(code_b2) v(code_b1) v(code_b0) v(fac) v(fgate) v(fvdc) v(vstore) v(amp)
++ v(code_b3) v(code_b2) v(code_b1) v(code_b0) v(fac) v(fgate) v(fvdc) v(amplitude)
 + i(vbias) i(vdrv)
 * Nothing is kept before 0.5 us, while the tank rings up from rest, because
 * its first zero crossings are not carrier cycles.
@@ -97,7 +88,7 @@ setplot tran1
 
 * ------------------------------------------------------------ store voltage in the last window
 let vdc_last = -1
-meas tran vdc_last avg v(vstore) from=11.5u to=12u
+meas tran vdc_last avg v(vdc) from=11.5u to=12u
 if vdc_last < 0
   echo "error: store voltage not measured"
   quit 1
@@ -148,7 +139,7 @@ let core_drive_uw = idrv_last*vdc_last*1e6
 echo "core_bias_uw = $&core_bias_uw"
 echo "core_drive_uw = $&core_drive_uw"
 
-let amp_last = v(amp)[length(v(amp))-1]
+let amp_last = v(amplitude)[length(v(amplitude))-1]
 echo "vdc_last_v = $&vdc_last"
 echo "field_v = $&amp_last"
 .endc

@@ -9,29 +9,25 @@ merganser-rect whole circuit from field-on
 .include circuit/rect_cal_shell.sp
 .include circuit/rect_top.sp
 
-* ---------------------------------------------------------------- reader
-* ngspice cannot load the controller's Icarus image twice in one process,
-* so both runs share one transient. The field follows the controller until
-* settle, is switched off while the store is emptied, and comes back at
-* restart held at the value found.
+* Gear integration, because trapezoidal steps ring on the switch current
+* between the switch capacitance and the store.
+.option method=gear
 
+* ---------------------------------------------------------------- reader
+* With follow = 1 the induced voltage follows the controller that holds
+* vdc at target. With follow = 0 it is held at induced from field-on.
+
+.param follow  = 1
 .param induced = 0.23
 .param target  = 1.5
-.param settle  = 24u
-.param restart = 27u
-.param finish  = 51u
-
-.csparam settle  = {settle}
+.param finish  = 24u
+.csparam finish = {finish}
 .tran 0.2n {finish} 0 0.2n
 
-vfield  field  0 pwl(0 0 1n 1 {settle} 1 {settle+1n} 0 {restart} 0 {restart+1n} 1)
-vfollow follow 0 pwl(0 1 {settle} 1 {settle+1n} 0)
+vfield  field  0 pwl(0 0 1n 1)
+* the controller starts after the store has charged, to avoid wind-up
+vfollow follow 0 pwl(0 0 6u 0 6.001u {follow})
 .include bench/reader.sp
-
-* store emptied between the runs, outside the IP
-sempty vdc 0 empty 0 discharge
-vempty empty 0 pwl(0 0 {settle+100n} 0 {settle+101n} 1 {restart-200n} 1 {restart-199n} 0)
-.model discharge sw vt=0.5 vh=0.1 ron=20 roff=1e12
 
 * ---------------------------------------------------------------- IP
 vin   tank_a la 0
@@ -64,12 +60,8 @@ set wr_vecnames
 option noinit
 run
 
-let hold_from = settle - 2e-6
-meas tran induced_v avg v(amplitude) from=$&hold_from to=$&settle
-if induced_v < 0.05
-  echo "top: the first run found no field"
-  quit 1
-end
+let hold_from = finish - 2e-6
+meas tran induced_v avg v(amplitude) from=$&hold_from to=$&finish
 echo "induced_v = $&induced_v"
 
 let field    = v(field)

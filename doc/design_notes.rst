@@ -51,3 +51,97 @@ The first divider put 2 mA of shunt current at 1.897 V. It was re-centred so tha
 -------------------------
 
 In a strong field (about 0.6 V/us of ``vdc`` slope) the store overshoots to 2.19 to 2.51 V before the clamp takes hold, because the shunt gate is held low until ``por_n`` releases and the OTA then slews it at about 0.4 V/us. No row covers this, and it stays listed in ``signoff/pending``. A hold that releases the shunt gate as soon as the feedback node passes an nfet threshold cut the peak to 2.08 to 2.25 V in a trial run, but it changes the start-up hold of finding R8 and needs the same review first.
+
+4 Comparator and DAC
+====================
+
+4.1 Slow output node
+--------------------
+
+The common-gate stage first drove a current-source sink on a full-swing node. While on, the ac-side device sat in triode with its channel charge on that node, and the turn-off delay was 8.5 to 9.3 ns. The device now feeds a diode whose current is mirrored against a pMOS load, so it stays in saturation, and the delay fell to 5.5 to 6.5 ns.
+
+4.2 Trim node following ac
+--------------------------
+
+On a 7 mV/ns fall the trim node followed ``ac`` by about 20 mV through the gate-source capacitance of the ac-side device, which added about 2 ns. A 1.15 pF MIM from ``trim`` to ``vdc`` (not to ``vss``, so that ``trim`` still follows the ripple on ``vdc``) brought the delay to 3.3 ns.
+
+4.3 Threshold spread over corners
+---------------------------------
+
+Code 8 sat at -10 mV at ss_cold and +58 mV at ff_hot. Short mirrors (0.15 and 0.35 um) with unequal finger widths, and the 1.4 V drain difference on the load, were the cause. Equal finger widths and lengths of 0.5 to 4 um put code 8 at 18 to 27 mV at every corner in the comparator bench.
+
+4.4 Offset
+----------
+
+The offset sigma was 11.5 mV over 8 seeds, set by the 0.5 um2 load mirror and the sense mirror. The load mirror went to 4 um length, the sense mirror to 1 um, and the load current to 15 uA through a 3x bias leg. The sigma is now 4.0 mV, at the limit of the plan, and the delay rose from 3.3 to 3.57 ns.
+
+4.5 DAC steps
+-------------
+
+With 4 always-on offset units the top step was about 7 mV and the span 78 mV. Ten offset units give a mean LSB of 2.9 to 4.3 mV over the corners. A sinking DAC lowers the threshold as the code rises, so each cell draws from ``trim`` when its bit is low, and the unused current is drawn from ``vdc`` so that the draw is the same at every code.
+
+4.6 Trim range misplaced in the circuit
+---------------------------------------
+
+In the whole circuit the best-PCE code lies below code 0. The core's PCE at tt falls from 76.25% at code 0 to 75.93% at code 15 (``search`` bench, core-only runs at a fixed field), and the switch opens with 0.3 to 0.5 mA of forward current left at every code. After the closing spike ``ac`` falls by about 100 mV/ns, and in that regime one code moves the opening point by only about 1 mV of ``la - vdc``, a third of the static LSB. The static comparator bench does not show this, because it ramps ``ac`` at 7 mV/ns. The latch then rails the search to code 0 or code 15. A second cut of the comparator and DAC is under way to place the in-circuit optimum in mid-range and cut the bias, and ``search_error`` stays listed until then.
+
+4.7 Late closing
+----------------
+
+``ac`` rises at about 50 mV/ns near ``vdc``, so with a 3.5 ns turn-on delay it overshoots ``vdc`` by about 200 mV before the switch closes. The tank capacitance then dumps about 3.4 pC into the store in a 3.5 to 4 mA spike. This costs conduction loss and has no fix yet.
+
+5 Sampling latch and controller
+===============================
+
+5.1 Sampling on the wrong edge
+------------------------------
+
+The latch fired on the gate-on edge, because the delay chain had an odd number of inversions. One inverter was added.
+
+5.2 Kickback
+------------
+
+When the tail switched on, kickback pulled both inputs down by about 0.4 V. ``la`` and ``vdc`` have different source impedances, so this became an offset of more than 10 mV toward late. The inputs are now tracked onto 0.5 pF MIM hold capacitors, and the input switches open two gate delays before the tail fires.
+
+5.3 Hysteresis in the hold
+--------------------------
+
+The SR latch loaded the StrongARM outputs differently in each held state, so it kept its old decision over more than 10 mV. Each output now drives one inverter, with a NOR SR latch after them.
+
+5.4 Built-in offset
+-------------------
+
+Widening the ac-side input device by 5% moved the trip by only about 2 mV, and the shift depended on the kickback. The reference input is now a tap about 0.9% below ``vdc`` (res_high_po, 3.9 kOhm over 433 kOhm, 3.4 uA), switched off with ``en``, so that the offset scales with ``vdc`` as the null does.
+
+5.5 Null across corners
+-----------------------
+
+The sampling delay is set partly by gate delays and runs 0.60, 1.05 and 1.56 ns at ff_hot, tt and ss_cold. The null grows about with the square of that delay while the built-in offset does not, which leaves a +10.5 mV error at ss_cold (latch bench). A second cut of the latch addresses this and the offset spread, which was about 9 mV between two mismatch samples at tt.
+
+5.6 Reset edge in the controller test bench
+-------------------------------------------
+
+A reset given by a declaration initialiser makes no falling edge at time 0 in Icarus, so the outputs stayed unknown. The reset test bench drives ``rst_n`` low at time 0. The controller relies on a falling edge of ``rst_n``, which the power-on reset always provides.
+
+6 Whole circuit
+===============
+
+6.1 Controller image loaded twice
+---------------------------------
+
+ngspice cannot load the controller's Icarus image a second time in one process. After ``reset``, or in a second ``tran``, d_cosim found no ports ("mismatched XSPICE/co-simulator input counts: 3/0") and the controller stopped. The two runs were then put in one transient, with the field switched off and the store emptied by a testbench switch between them. That second field-on did not start from an empty circuit, because internal nodes kept charge, and at tt, ss_cold and ff_hot the bridge stayed near 0.7 to 0.99 V with the switches closing in the wrong phase (reverse current as ``ac`` fell through ``vdc``). The same core, started from an operating point at the same field, reached 1.55 V within 10 us. The ``top`` bench is therefore a command that runs each of the two runs in an ngspice process of its own.
+
+6.2 Supply sag during calibration
+---------------------------------
+
+With the field held, ``vdc`` sat near 1.39 V during the search and rose to 1.485 V once ``latch_en`` fell, because the latch draws about 20 uW while enabled. The trim point depends on ``vdc`` through the slope ``vdc / L``, so the search runs about 7% below the supply it trims for. The latch draw must come down.
+
+6.3 Last decision on the calibration edge
+-----------------------------------------
+
+The last bit decision and the rise of ``cal_done`` come on the same clock edge. The measurement judged the codes from that instant and reported a code that moved after calibration. The codes are now judged from one clock period after ``cal_done``.
+
+6.4 Trapezoidal ringing on the switch current
+---------------------------------------------
+
+Trapezoidal integration rang on the sensed switch current (about 30 uA at every step) between the switch capacitance and the store. The exact zero split of the reverse-charge measurement counted the ringing and read 4.8% where the true figure was 1.6%. The decks that measure reverse charge use Gear integration.

@@ -18,6 +18,7 @@ TARGET_V = 1.5
 BAND = 0.02
 SETTLED = 0.005
 MINIMUM_WINDOW_CYCLES = 20
+CLOCK_PERIOD = 2 / CARRIER_HZ
 SIDES = ("a", "b")
 
 
@@ -80,9 +81,13 @@ def measure(path):
     after = time >= done
     if np.any(vectors["cal_done"][after] < 0.5 * vdc[after]):
         faults.append("cal_done fell after calibration")
+
+    # The last decision and cal_done come on one clock edge, so the codes
+    # are judged from one clock period later.
     codes = [decode(vectors, side, vdc) for side in SIDES]
+    held_from = time >= done + CLOCK_PERIOD
     for side, code in zip(SIDES, codes):
-        held = np.unique(code[after])
+        held = np.unique(code[held_from])
         if len(held) != 1:
             faults.append(f"code {side} moved after calibration")
         figures[f"code_{side}"] = int(code[-1])

@@ -1,0 +1,99 @@
+# ---------------------------------------------------------------------------
+# decks.py  own ngspice runs of the command benches
+# ---------------------------------------------------------------------------
+
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure import top  # noqa: E402
+from measure.waves import MeasureError  # noqa: E402
+
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set ngbehavior=hsa
+"""
+
+KIT_CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+LEVELS = ["circuit/rect_active_diode.sp", "circuit/rect_core.sp", "circuit/rect_cal_shell.sp",
+          "circuit/rect_top.sp", "bench/reader.sp"]
+
+
+def includes(folder):
+    """Include lines for the corner, the cells and the levels above them.
+
+    The levels are copied into the run folder with $ROOT filled in, as
+    signoff does for its own decks, so that d_cosim finds the image.
+    """
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = [f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}",
+             f".include {KIT_CELLS}"]
+    for name in LEVELS:
+        text = (ROOT / name).read_text().replace("$ROOT", str(ROOT))
+        copy = folder / pathlib.Path(name).name
+        copy.write_text(text)
+        lines.append(f".include {copy}")
+    return "\n".join(lines)
+
+
+def from_deck(folder, deck, params):
+    """A project deck with the run's includes in place of its own, and the
+    given params set ahead of it."""
+    text = (ROOT / deck).read_text().splitlines()
+    lines = [text[0], includes(folder)]
+    for line in text[1:]:
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include" and words[1] in LEVELS + [KIT_CELLS]:
+            continue
+        if len(words) >= 4 and words[0].lower() == ".param" and words[1] in params:
+            line = f".param {words[1]} = {params[words[1]]}"
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def run(folder, text):
+    """Run one deck in its own folder and process, one thread."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / "run.sp").write_text(text)
+    with open(folder / "run.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    output = (folder / "run.log").read_text()
+    errors = [line for line in output.splitlines() if line.lower().startswith("error")]
+    if result.returncode != 0 or errors:
+        raise MeasureError(f"{folder}: ngspice failed ({errors[:1] or result.returncode})")
+    return output
+
+
+def printed(output, name):
+    """The one value a run printed as 'name = value'."""
+    found = re.findall(rf"^{re.escape(name)} = (\S+)$", output, re.M)
+    if len(found) != 1:
+        raise MeasureError(f"the run printed {len(found)} values of {name}")
+    return float(found[0])
+
+
+# ---------------------------------------------------------------- whole circuit
+
+FOLLOW_US = 24
+HELD_US = 27
+
+
+def whole_circuit(folder):
+    """First run: the field follows the controller. Second run: an empty
+    store and the induced voltage held at the value the first run found."""
+    output = run(folder / "follow", from_deck(folder / "follow", "bench/top.sp",
+                                              {"follow": 1, "finish": f"{FOLLOW_US}u"}))
+    induced = printed(output, "induced_v")
+    if induced < 0.05:
+        raise MeasureError(f"the first run found an induced voltage of {induced:.3g} V")
+    run(folder / "held", from_deck(folder / "held", "bench/top.sp",
+                                   {"follow": 0, "induced": induced, "finish": f"{HELD_US}u"}))
+    figures, faults = top.measure(folder / "held" / "top.dat")
+    return {"induced_v": induced, **figures}, faults

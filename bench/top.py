@@ -1,0 +1,30 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# top.py  whole circuit from field-on, in two fresh runs
+# ---------------------------------------------------------------------------
+# ngspice cannot load the controller's Icarus image twice in one process,
+# so each run of the top deck is a process of its own.
+
+import os
+import pathlib
+import sys
+
+from decks import whole_circuit
+
+from measure.waves import MeasureError, report
+
+
+def main():
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    figures, faults = whole_circuit(folder)
+    for fault in faults:
+        print(f"top: {fault}", file=sys.stderr)
+    report(figures)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasureError, KeyError) as error:
+        print(f"top failed: {error}", file=sys.stderr)
+        sys.exit(1)
