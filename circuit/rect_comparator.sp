@@ -4,37 +4,42 @@
 .subckt rect_comparator ac vdc vdrv trim gate vss
 
 * ------------------------------------------------------------ bias
-xrb   vdc nb vss          sky130_fd_pr__res_high_po w=0.35 l=1760                  $ 1.8 Mohm, 0.5 uA at 1.5 V tt
+xrb   vdc nb vss          sky130_fd_pr__res_high_po w=0.35 l=3520                  $ 3.6 Mohm, 0.29 uA at 1.5 V tt
 xnb   nb nb vss vss       sky130_fd_pr__nfet_01v8 w=2 l=4 nf=4 ad=0.29 as=0.435 pd=3.16 ps=4.74        $ reference diode, 4 units of 0.5 um
-xnb2  pb nb vss vss       sky130_fd_pr__nfet_01v8 w=6 l=4 nf=12 ad=0.87 as=1.015 pd=9.48 ps=11.06   $ 3x reference, 1.5 uA into the load mirror
-xpb   pb pb vdc vdc       sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58    $ long for a 1% load-current sigma
+xnb2  pb nb vss vss       sky130_fd_pr__nfet_01v8 w=2 l=4 nf=4 ad=0.29 as=0.435 pd=3.16 ps=4.74        $ 1x reference into the load mirror
+xpb   pb pb vdc vdc       sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42    $ l=8 so that xpl stays narrow
 cnb   nb vss 5f                                                            $ wire load
 
 * ------------------------------------------------------------ common-gate pair
 * The vdc-side branch has no sink of its own. Its whole current is the DAC
 * current drawn from trim, so the draw does not move with the code.
-xp1   trim trim vdc vdc   sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16    $ 4 um2 for matching, about 0.85 uA at code 8
-xp2   sense trim ac vdc   sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74   $ 2.5x xp1, same 2 um fingers
+xp1   trim trim vdc vdc   sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ one 2 um finger, about 0.53 uA at code 8
+xp2   sense trim ac vdc   sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74 $ 5x xp1, same 2 um fingers
 * The capacitor holds trim to vdc against the gate-source charge of xp2 on a
-* falling ac. Without it trim follows ac by about 20 mV and the delay grows by 2 ns.
+* falling ac. Without it trim follows ac and the opening delay grows.
 xct   trim vdc            sky130_fd_pr__cap_mim_m3_1 w=24 l=24                 $ 1.15 pF
 ctrim trim vss 3f                                                          $ wire load
 
 * ------------------------------------------------------------ current comparator
 * xp2 works into a diode, so its drain never swings. Its current is mirrored
-* 4x against a 15 uA pMOS load, which only draws while the switch conducts.
-xnc   sense sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42      $ l=1 trades 0.3 ns for a 2 mV lower offset
-xnm   cmpn sense vss vss  sky130_fd_pr__nfet_01v8 w=1.68 l=1 nf=4 ad=0.244 as=0.365 pd=2.84 ps=4.26 $ 4 fingers of xnc
-xpl   cmpn pb vdc vdc     sky130_fd_pr__pfet_01v8_lvt w=5 l=4 nf=10 ad=0.725 as=0.87 pd=7.9 ps=9.48  $ 10 fingers of xpb, 15 uA only while the switch conducts
-xpi2  cmp cmpn vdc vdc    sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42        $ trip near 0.45 V, close to the low level of cmpn
-xni2  cmp cmpn vss vss    sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* 2x against a 5 uA pMOS load, which only draws while the switch conducts.
+* The opening delay goes as the root of the cmpn capacitance over the trip
+* current, so cmpn carries only narrow devices.
+xnc   sense sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42      $ l=1.5 would cut offset sigma by 1 mV for 0.4 ns
+xnm   cmpn sense vss vss  sky130_fd_pr__nfet_01v8 w=0.84 l=1 nf=2 ad=0.122 as=0.244 pd=1.42 ps=2.84 $ 2 fingers of xnc, trip at 2.5 uA in xp2
+xpl   cmpn pb vdc vdc     sky130_fd_pr__pfet_01v8_lvt w=4.2 l=4 nf=4 ad=0.609 as=0.914 pd=5.36 ps=8.04 $ 20x xpb in W/L, 5 uA
+xpi2  cmp cmpn vdc vdc    sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xni2  cmp cmpn vss vss    sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26   $ lvt, trips early on the slow cmpn rise
 
 * ------------------------------------------------------------ bias valid
 * The pull-up is weaker than the mirror leg once the reference runs, so vn is
-* low with a working bias and high while the reference is off.
-xpv1  vnm vss vdc vdc     sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42         $ about 0.16 uA at 1.5 V tt
-xpv2  vn vss vnm vdc      sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42         $ second half of the 40 um pull-up
-xnv   vn nb vss vss       sky130_fd_pr__nfet_01v8 w=2 l=4 nf=4 ad=0.29 as=0.435 pd=3.16 ps=4.74        $ 1x reference
+* low with a working bias and high while the reference is off. Four l=20
+* devices, because the model has no bin above l=20.
+xpv1  vnm1 vss vdc vdc    sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpv2  vnm2 vss vnm1 vdc   sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpv3  vnm3 vss vnm2 vdc   sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpv4  vn vss vnm3 vdc     sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xnv   vn nb vss vss       sky130_fd_pr__nfet_01v8 w=4 l=4 nf=8 ad=0.58 as=0.725 pd=6.32 ps=7.9          $ 2x reference
 xpva  valid vn vdc vdc    sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42       $ slow input, long devices to cut crowbar
 xnva  valid vn vss vss    sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 

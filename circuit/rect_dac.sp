@@ -4,8 +4,8 @@
 .subckt rect_dac vdc vss code3 code2 code1 code0 trim
 
 * ------------------------------------------------------------ reference
-xrd   vdc nd vss  sky130_fd_pr__res_high_po w=0.35 l=1760                  $ same resistor as the comparator, so the ratio tracks
-xnd   nd nd vss vss   sky130_fd_pr__nfet_01v8 w=5 l=4 nf=10 ad=0.725 as=0.87 pd=7.9 ps=9.48            $ 10 units, 0.5 uA at 1.5 V tt
+xrd   vdc nd vss  sky130_fd_pr__res_high_po w=0.35 l=3520                  $ same resistor as the comparator, so the ratio tracks
+xnd   nd nd vss vss   sky130_fd_pr__nfet_01v8 w=5 l=4 nf=10 ad=0.725 as=0.87 pd=7.9 ps=9.48            $ 10 units, 0.31 uA at 1.5 V tt
 cnd   nd vss 5f                                                            $ wire load
 
 * ------------------------------------------------------------ code inverters
@@ -22,7 +22,7 @@ xpc0  code0_n code0 vdc vdc  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0
 xnc0  code0_n code0 vss vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------ current cells
-* Unit cell is w=0.5 l=4, about 50 nA at tt, 3.4 mV at the comparator input
+* Unit cell is w=0.5 l=4, about 31 nA at tt, 3.4 mV at the comparator input
 * near code 8. The unused current is drawn from vdc, so the total draw is the
 * same at every code.
 xu3   s3 nd vss vss   sky130_fd_pr__nfet_01v8 w=4 l=4 nf=8 ad=0.58 as=0.725 pd=6.32 ps=7.9             $ 8 units
@@ -39,7 +39,7 @@ xt0   trim code0_n s0 vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.1
 xd0   vdc code0 s0 vss     sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------ offset cell
-xuf   sf nd vss vss   sky130_fd_pr__nfet_01v8 w=5 l=4 nf=10 ad=0.725 as=0.87 pd=7.9 ps=9.48   $ 10 units, places code 8 near 24 mV at tt
+xuf   sf nd vss vss   sky130_fd_pr__nfet_01v8 w=5 l=4 nf=10 ad=0.725 as=0.87 pd=7.9 ps=9.48   $ 10 units, places code 8 near 6 mV at tt
 xtf   trim vdc sf vss      sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42       $ always on, matches the cell switches
 ctr   trim vss 3f                                                          $ wire load
 .ends rect_dac

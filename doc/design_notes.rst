@@ -83,10 +83,25 @@ With 4 always-on offset units the top step was about 7 mV and the span 78 mV. Te
 4.6 Trim range misplaced in the circuit
 ---------------------------------------
 
-In the whole circuit the best-PCE code lies below code 0. The core's PCE at tt falls from 76.25% at code 0 to 75.93% at code 15 (``search`` bench, core-only runs at a fixed field), and the switch opens with 0.3 to 0.5 mA of forward current left at every code. After the closing spike ``ac`` falls by about 100 mV/ns, and in that regime one code moves the opening point by only about 1 mV of ``la - vdc``, a third of the static LSB. The static comparator bench does not show this, because it ramps ``ac`` at 7 mV/ns. The latch then rails the search to code 0 or code 15. A second cut of the comparator and DAC is under way to place the in-circuit optimum in mid-range and cut the bias, and ``search_error`` stays listed until then.
+In the whole circuit the best-PCE code of the first cut lay below code 0. The core's PCE at tt fell from 76.25% at code 0 to 75.93% at code 15 (``search`` bench, core-only runs at a fixed field), and the switch opened with 0.3 to 0.5 mA of forward current left at every code. The static threshold at code 8 was +27 mV, too high for the fast fall of ``ac`` after the closing spike (about 100 mV/ns), which the comparator bench's 7 mV/ns ramp does not show. The latch then railed the search to an end of the range. The second cut moves the code-8 threshold to about +6 mV at tt by changing the ratio of trim current to trip current (``xp2`` to ``xp1`` ratio 5, a 2x mirror, a 5 uA load and half the DAC current). In the same core-only runs the PCE peak now lies between codes 4 and 8 (82.39, 82.86, 82.87, 82.65 and 82.55% at codes 0, 4, 8, 12 and 15), but it is shallow, and codes 0 to 4 now open late (13.4% reverse charge at code 0 in the ``sweep`` bench).
 
-4.7 Late closing
-----------------
+4.7 Bias of the comparators
+---------------------------
+
+The first cut drew 22.5 uW for both sides at tt. A 15 uA current-comparator load flowed through the whole conduction, and the mirror leg, the 0.5 uA references and 1.25 uA of DAC cells on each side added to it. The second cut uses a 5 uA load from a 1x leg, doubles both reference resistors (3.6 MOhm) and weakens the bias-valid pull-up, which gives 13.8 uW for both sides at code 8 (core-only run, tt). A first try with a 7.5 uA load and a 4x mirror slowed the turn-off to 4.9 ns, because the delay scales as the square root of the output node capacitance over the trip current. A 2x mirror, a narrow load device and an lvt first inverter restored 3.45 ns.
+
+4.8 Offset of the second cut
+----------------------------
+
+Halving the areas of ``xp1`` and the sense mirror raised the offset sigma from 5.09 to 6.05 mV (12 seeds, tt, code-8 threshold, the same method on both cuts). A sense mirror of 1.5 um length restores 5.11 mV but costs 0.4 ns of delay. This is open. The first cut's 4.0 mV came from another set of 8 seeds.
+
+4.9 Model bin limits
+--------------------
+
+A 40 um long pull-up gave "could not find a valid modelname", because the pfet_01v8 model has no bin above 20 um length. Four 20 um devices in series are used. The kit also has no nfet_01v8 model below 0.42 um width and no pfet_01v8_lvt bin below 0.35 um length.
+
+4.10 Late closing
+-----------------
 
 ``ac`` rises at about 50 mV/ns near ``vdc``, so with a 3.5 ns turn-on delay it overshoots ``vdc`` by about 200 mV before the switch closes. The tank capacitance then dumps about 3.4 pC into the store in a 3.5 to 4 mA spike. This costs conduction loss and has no fix yet.
 

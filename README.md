@@ -37,7 +37,7 @@ Rows that are not met, and parts of the specification not built yet, are listed 
 
 ## 3 Use
 
-The whole circuit is built and simulated at the typical corner by
+The controller image is built and the whole circuit is simulated at the typical corner by
 
     make
 
@@ -45,7 +45,19 @@ and the tests and the sign-off run by
 
     make test
 
-which runs pytest on the measurements and `signoff run signoff/rectifier.toml`. `.ci/run` installs what these need and calls `make test`.
+which runs pytest on the measurements and `signoff run signoff/rectifier.toml`. `.ci/run` installs what these need and calls `make test`. One bench runs at one corner with `make bench BENCH=sweep CORNER=ss_cold`, and the whole circuit under fixed-seed mismatch, which is too long for CI, with `make top-mismatch`.
+
+The benches are listed in the next table. `top` and `search` are commands, because ngspice cannot load the controller's Icarus image twice in one process and each of their runs needs a process of its own.
+
+| bench | kind | figures |
+|---|---|---|
+| `top` | command, two runs of `bench/top.sp` | `pce_pct`, `ready_us`, `bias_uw`, `ok`, `reverse_pct`, with `vdrv_uw`, ripple, codes and `vdc` at each step |
+| `sweep` | deck | `reverse_best_pct`, `reverse_untrimmed_pct`, `delay_ns` |
+| `search` | command | `code_error_lsb`, with the searched, fitted and raw best codes |
+| `clamp` | deck | `vdc_2ma_v`, `shunt_1v8_ua`, `phase_margin_deg`, field-on case |
+| `por` | deck | `release_v`, hysteresis, start-up |
+| `logic` | command, no corners | `unknown_outputs` |
+| `comparator`, `latch`, `cal` | decks for design, with no row | thresholds, delays, draw, trip points, search result |
 
 ## 4 Tools
 
