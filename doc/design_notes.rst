@@ -83,7 +83,7 @@ With 4 always-on offset units the top step was about 7 mV and the span 78 mV. Te
 4.6 Trim range misplaced in the circuit
 ---------------------------------------
 
-In the whole circuit the best-PCE code of the first cut lay below code 0. The core's PCE at tt fell from 76.25% at code 0 to 75.93% at code 15 (``search`` bench, core-only runs at a fixed field), and the switch opened with 0.3 to 0.5 mA of forward current left at every code. The static threshold at code 8 was +27 mV, too high for the fast fall of ``ac`` after the closing spike (about 100 mV/ns), which the comparator bench's 7 mV/ns ramp does not show. The latch then railed the search to an end of the range. The second cut moves the code-8 threshold to about +6 mV at tt by changing the ratio of trim current to trip current (``xp2`` to ``xp1`` ratio 5, a 2x mirror, a 5 uA load and half the DAC current). In the same core-only runs the PCE peak now lies between codes 4 and 8 (82.39, 82.86, 82.87, 82.65 and 82.55% at codes 0, 4, 8, 12 and 15), but it is shallow, and codes 0 to 4 now open late (13.4% reverse charge at code 0 in the ``sweep`` bench).
+In the whole circuit the best-PCE code of the first cut lay below code 0. The core's PCE at tt fell from 76.25% at code 0 to 75.93% at code 15 (``search`` bench, core-only runs at a fixed field), and the switch opened with 0.3 to 0.5 mA of forward current left at every code. The static threshold at code 8 was +27 mV, too high for the fast fall of ``ac`` after the closing spike (about 100 mV/ns), which the comparator bench's 7 mV/ns ramp does not show. The latch then railed the search to an end of the range. The second cut moves the code-8 threshold to about +6 mV at tt by changing the ratio of trim current to trip current (``xp2`` to ``xp1`` ratio 5, a 2x mirror, a 5 uA load and half the DAC current). In the same core-only runs the PCE peak now lies between codes 4 and 8 (82.39, 82.86, 82.87, 82.65 and 82.55% at codes 0, 4, 8, 12 and 15), but it is shallow, and codes 0 to 4 now open late (13.4% reverse charge at code 0 in the ``sweep`` bench). The CI run's ``search`` bench fits the best-PCE codes at 6.75 and 6.52, with raw maxima at codes 7 and 6.
 
 4.7 Bias of the comparators
 ---------------------------
@@ -138,18 +138,23 @@ The sampling delay is set partly by gate delays and runs 0.60, 1.05 and 1.56 ns 
 
 A reset given by a declaration initialiser makes no falling edge at time 0 in Icarus, so the outputs stayed unknown. The reset test bench drives ``rst_n`` low at time 0. The controller relies on a falling edge of ``rst_n``, which the power-on reset always provides.
 
+5.7 Second cut of the latch
+---------------------------
+
+A second cut addresses notes 5.5 and the offset. A 2 pF MIM on the reference tap now takes the switch charge as ``la`` does, which removes a systematic offset of about +8 mV. The sampling delay is four gates (0.31 to 0.66 ns over the corners), because an RC-set delay tracked worse (res_high_po and the MIM are both at their high corner at ss_cold). A pFET holds the tail at ``vdc`` in reset, which removes an 11 mV shift after short conductions, and 0.18 um logic gates cut the idle draw at ff_hot from 990 nW to 43 nW. In the latch bench the trip lies within 0.6 mV of the null at tt, ss_cold and ff_hot, and the offset sigma is 1.9 mV over 8 samples at tt. It has not been run in the whole circuit, its draw with ``en`` high rose to 28 uW at tt, and at a 0.5 ns sampling delay one LSB moves ``ac`` at the sample by only about 2.3 mV. It is kept on the branch ``latch-second-cut`` until a whole-circuit run shows it.
+
 6 Whole circuit
 ===============
 
 6.1 Controller image loaded twice
 ---------------------------------
 
-ngspice cannot load the controller's Icarus image a second time in one process. After ``reset``, or in a second ``tran``, d_cosim found no ports ("mismatched XSPICE/co-simulator input counts: 3/0") and the controller stopped. The two runs were then put in one transient, with the field switched off and the store emptied by a testbench switch between them. That second field-on did not start from an empty circuit, because internal nodes kept charge, and at tt, ss_cold and ff_hot the bridge stayed near 0.7 to 0.99 V with the switches closing in the wrong phase (reverse current as ``ac`` fell through ``vdc``). The same core, started from an operating point at the same field, reached 1.55 V within 10 us. The ``top`` bench is therefore a command that runs each of the two runs in an ngspice process of its own.
+ngspice cannot load the controller's Icarus image a second time in one process. After ``reset``, or in a second ``tran``, d_cosim found no ports ("mismatched XSPICE/co-simulator input counts: 3/0") and the controller stopped. The two runs were then put in one transient, with the field switched off and the store emptied by a testbench switch between them. That second field-on did not start from an empty circuit, because internal nodes kept charge, and at tt, ss_cold and ff_hot the bridge stayed near 0.7 to 0.99 V with the switches closing in the wrong phase (reverse current as ``ac`` fell through ``vdc``). The same core, started from an operating point at the same field, reached 1.55 V within 10 us, which points at the charge left on internal nodes. The ``top`` bench is therefore a command that runs each of the two runs in an ngspice process of its own, and in the CI run the whole circuit then started, calibrated and held 1.49 V at tt, ss_cold and ff_hot.
 
 6.2 Supply sag during calibration
 ---------------------------------
 
-With the field held, ``vdc`` sat near 1.39 V during the search and rose to 1.485 V once ``latch_en`` fell, because the latch draws about 20 uW while enabled. The trim point depends on ``vdc`` through the slope ``vdc / L``, so the search runs about 7% below the supply it trims for. The latch draw must come down.
+With the field held, ``vdc`` sits at 1.40 to 1.41 V during the search and settles at 1.49 V once ``latch_en`` falls (CI run, all three corners), because the latch draws about 20 uW while enabled. The trim point depends on ``vdc`` through the slope ``vdc / L``, so the search runs about 6% below the supply it trims for. The latch draw must come down, and this is open.
 
 6.3 Last decision on the calibration edge
 -----------------------------------------
