@@ -85,22 +85,22 @@ The table below gives each finding, its severity, the fix carried into the desig
      - search_error
      - Current-steering DAC with equal draw at every code. Latch null placed at the zero-current turn-off. PCE sweep codes run from one settled state, the centre code twice, with a fitted peak.
      - ``search``
-     - Met for reverse charge: 1.11, 1.32 and 1.88% worst best-code figure over 8 samples at tt, ss_cold and ff_hot (untrimmed up to 10.8% at ss_cold). The delay target is missed: 3.12 to 3.37 ns at tt and 3.43 to 3.73 ns at ss_cold (sweep). The offset sigma is about 6 mV (12 seeds, a scratch run of the comparator deck), over the 4 mV of the plan.0
+     - Partly met: the DAC steers its current, but the core's bias still moves by about 3% between codes 0 and 15. The ``search`` repeat run of the searched code gave the same PCE to the printed digits. The latch rails the search to code 15 at every corner, while the fitted best-PCE codes are 6.75 and 6.52 at tt, so ``search_error`` reads 8.48 LSB and stays listed.
    * - R11
      - Two 150 fF gates at 1.5 V and 13.56 MHz draw 9.2 uW, about 10.4 uW with the drivers' own drains.
      - margin
      - Gate-drive budget raised to 10.4 uW.
      - ``top.vdrv_uw``
-     - Met for reverse charge: 1.11, 1.32 and 1.88% worst best-code figure over 8 samples at tt, ss_cold and ff_hot (untrimmed up to 10.8% at ss_cold). The delay target is missed: 3.12 to 3.37 ns at tt and 3.43 to 3.73 ns at ss_cold (sweep). The offset sigma is about 6 mV (12 seeds, a scratch run of the comparator deck), over the 4 mV of the plan.1
+     - Met: ``vdrv_uw`` 8.5, 7.9 and 9.2 uW at tt, ss_cold and ff_hot.
    * - R12
      - After an early turn-off the remaining coil current lifts ``ac`` back over the threshold and the switch closes twice in one half cycle.
      - function, PCE
      - The comparator keeps the switch off until ``ac`` has fallen below ``vdc``.
      - ``top.ok`` (one closing and one opening per cycle)
-     - Met for reverse charge: 1.11, 1.32 and 1.88% worst best-code figure over 8 samples at tt, ss_cold and ff_hot (untrimmed up to 10.8% at ss_cold). The delay target is missed: 3.12 to 3.37 ns at tt and 3.43 to 3.73 ns at ss_cold (sweep). The offset sigma is about 6 mV (12 seeds, a scratch run of the comparator deck), over the 4 mV of the plan.2
+     - Met: ``top.ok`` is 1 at every corner with exactly one closing and one opening of each switch in every cycle of the window.
    * - S1
      - The latch and the search never run under mismatch. One LSB moves ``ac`` by about 4.5 mV at a 1 ns sampling delay, so a 20 mV latch offset moves the searched code by over 4 LSB and leaves about 8% reverse charge while every row passes.
      - reverse_charge
      - ``top`` prints the reverse charge at the searched codes at every corner, held to 5% by a row of the project's own. The latch input pair is sized for an offset sigma near 1 mV. A whole-circuit run under fixed-seed mismatch is a make target.
      - ``top.reverse_pct`` (row ``reverse_searched``), ``make top-mismatch``
-     - Open: ``reverse_searched`` is met at every corner (1.49, 1.73 and 1.78%) without mismatch, because the reverse charge of this core is flat near the searched code 15. The whole circuit has not been run under mismatch, and the latch's second cut (1.9 mV sigma in its bench) is not yet in the circuit.
+     - Open: ``reverse_searched`` is met at every corner (1.49, 1.73 and 1.78%) without mismatch. Under fixed-seed mismatch at tt (``signoff sim bench/long/top_mismatch.toml top --corner tt --samples 4``, schematic) the whole circuit works in all 4 samples (PCE 80.06 to 80.34%, reverse charge 1.49 to 1.53%), but the searched side-A code is 15, 7, 15 and 3 and side B rails to 15 in every sample, so the search follows the latch's offset and not the best-PCE code. ss_cold and ff_hot were not run under mismatch, and the latch's second cut is not yet in the circuit.
