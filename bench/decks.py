@@ -71,6 +71,15 @@ def run(folder, text):
     return output
 
 
+def command(main, label):
+    """Run a command bench's main, failing with a message that names it."""
+    try:
+        main()
+    except (MeasureError, KeyError) as error:
+        print(f"{label} failed: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
 def printed(output, name):
     """The one value a run printed as 'name = value'."""
     found = re.findall(rf"^{re.escape(name)} = (\S+)$", output, re.M)

@@ -9,11 +9,11 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
-from decks import includes, run, whole_circuit
+from decks import command, includes, run, whole_circuit
 
 from measure.cycles import cycle_edges
 from measure.pce import efficiency_percent, input_power, output_power
-from measure.waves import MeasureError, read_wrdata
+from measure.waves import MeasureError, read_wrdata, report
 
 CARRIER_HZ = 13.56e6
 STORE_F = 100e-12
@@ -75,7 +75,6 @@ def buffers(codes):
 # ---------------------------------------------------------------- runs
 
 def efficiency(folder, induced, codes):
-    folder.mkdir(parents=True, exist_ok=True)
     run(folder, CODE_RUN.format(includes=includes(folder), induced=induced,
                                 buffers=buffers(codes), stop=CODE_RUN_US))
     vectors = read_wrdata(folder / "pce.dat", required=["la", "lb", "iin", "vdc", "iload"])
@@ -131,13 +130,8 @@ def main():
         figures[f"pce_repeat_delta_{side}_pct"] = abs(results[(side, "repeat")] - results[(side, searched[column])])
         errors.append(abs(searched[column] - best))
     figures["code_error_lsb"] = max(errors)
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    report(figures)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasureError, KeyError) as error:
-        print(f"search failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    command(main, "search")

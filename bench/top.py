@@ -9,9 +9,9 @@ import os
 import pathlib
 import sys
 
-from decks import whole_circuit
+from decks import command, whole_circuit
 
-from measure.waves import MeasureError, report
+from measure.waves import report
 
 
 def main():
@@ -23,8 +23,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasureError, KeyError) as error:
-        print(f"top failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    command(main, "top")
