@@ -20,6 +20,12 @@ set norefvalue
 set ngbehavior=hsa
 """
 
+IMAGE = ROOT / "build/rtl/rect_cal.vvp"
+
+# d_cosim goes on with a dead controller after these, and a later run of
+# the same kind can then wait with no CPU use until the bench times out.
+COSIM_FAULTS = ("Unable to open input file", "mismatched XSPICE/co-simulator")
+
 KIT_CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 LEVELS = ["circuit/rect_active_diode.sp", "circuit/rect_core.sp", "circuit/rect_cal_shell.sp",
           "circuit/rect_top.sp", "bench/reader.sp"]
@@ -57,6 +63,12 @@ def from_deck(folder, deck, params):
     return "\n".join(lines) + "\n"
 
 
+def log_faults(output):
+    """Lines of an ngspice log that void the run."""
+    return [line for line in output.splitlines()
+            if line.lower().startswith("error") or any(fault in line for fault in COSIM_FAULTS)]
+
+
 def run(folder, text):
     """Run one deck in its own folder and process, one thread."""
     folder.mkdir(parents=True, exist_ok=True)
@@ -65,7 +77,7 @@ def run(folder, text):
     with open(folder / "run.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     output = (folder / "run.log").read_text()
-    errors = [line for line in output.splitlines() if line.lower().startswith("error")]
+    errors = log_faults(output)
     if result.returncode != 0 or errors:
         raise MeasureError(f"{folder}: ngspice failed ({errors[:1] or result.returncode})")
     return output
@@ -97,6 +109,8 @@ HELD_US = 27
 def whole_circuit(folder):
     """First run: the field follows the controller. Second run: an empty
     store and the induced voltage held at the value the first run found."""
+    if not IMAGE.is_file():
+        raise MeasureError(f"controller image {IMAGE} is missing (make rtl)")
     output = run(folder / "follow", from_deck(folder / "follow", "bench/top.sp",
                                               {"follow": 1, "finish": f"{FOLLOW_US}u"}))
     induced = printed(output, "induced_v")

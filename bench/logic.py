@@ -62,11 +62,12 @@ def check(work):
 
     # simulate, one run a seed
     unknown = 0
+    wrong = 0
     for seed in SEEDS:
         log = run(["vvp", "-n", str(image), f"+seed={seed}"], work)
         (work / f"logic_reset_{seed}.log").write_text(log)
         found = {}
-        for key in ("samples", "completed", "unknown"):
+        for key in ("samples", "completed", "unknown", "wrong"):
             match = re.search(rf"^{key} (\d+)$", log, re.MULTILINE)
             if match is None:
                 fail(f"seed {seed}: no '{key}' line in the simulation output")
@@ -76,8 +77,10 @@ def check(work):
         if found["completed"] != 3:
             fail(f"seed {seed}: {found['completed']} of 3 calibrations ended")
         unknown += found["unknown"]
+        wrong += found["wrong"]
 
     print(f"unknown_outputs = {unknown}")
+    print(f"wrong_reset_states = {wrong}")
 
 
 if __name__ == "__main__":

@@ -17,6 +17,7 @@ module logic_reset_tb;
 
     int unsigned seed = 1;
     int          unknown = 0;
+    int          wrong = 0;
     int          samples = 0;
     int          completed = 0;
 
@@ -56,9 +57,12 @@ module logic_reset_tb;
         rst_n = 1'b0;
         #(reset_ns);
         check_outputs("in reset");
-        if (code_a !== 4'b1000 || code_b !== 4'b1000 || cal_done !== 1'b0)
-            $display("reset state wrong: code_a %b code_b %b cal_done %b",
-                     code_a, code_b, cal_done);
+        if (code_a !== 4'b1000 || code_b !== 4'b1000 || sel_b !== 1'b0 ||
+            latch_en !== 1'b0 || cal_done !== 1'b0) begin
+            wrong++;
+            $display("reset state wrong: code_a %b code_b %b sel_b %b latch_en %b cal_done %b",
+                     code_a, code_b, sel_b, latch_en, cal_done);
+        end
         #($urandom(seed) % 50 + 1);
         rst_n = 1'b1;
         for (int cycle = 0; cycle < RUN_CLKS; cycle++) begin
@@ -91,6 +95,7 @@ module logic_reset_tb;
         $display("samples %0d", samples);
         $display("completed %0d", completed);
         $display("unknown %0d", unknown);
+        $display("wrong %0d", wrong);
         $finish;
     end
 

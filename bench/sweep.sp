@@ -72,18 +72,17 @@ rfac   facs fac 100
 
 .control
 set num_threads=1
-save v(la) v(lb) v(vdc) i(vsense) v(code_a3) v(code_a2) v(code_a1) v(code_a0)
+save v(la) v(lb) v(vdc) i(vsense) i(vla) i(vbias) i(vdrv) v(gate_a) v(gate_b) v(code_a3) v(code_a2) v(code_a1) v(code_a0)
 + v(code_b3) v(code_b2) v(code_b1) v(code_b0) v(fac) v(fgate) v(fvdc) v(amplitude)
-+ i(vbias) i(vdrv)
 * Nothing is kept before 0.5 us, while the tank rings up from rest, because
 * its first zero crossings are not carrier cycles.
 tran 0.1n 12u 0.5u 0.1n
 
 * ------------------------------------------------------------ waveforms for the post script
-linearize v(la) v(lb) v(vdc) i(vsense) v(code_a3) v(code_a2) v(code_a1) v(code_a0) v(code_b3) v(code_b2) v(code_b1) v(code_b0)
+linearize v(la) v(lb) v(vdc) i(vsense) i(vla) i(vbias) i(vdrv) v(gate_a) v(gate_b) v(code_a3) v(code_a2) v(code_a1) v(code_a0) v(code_b3) v(code_b2) v(code_b1) v(code_b0)
 set wr_singlescale
 set wr_vecnames
-wrdata sweep.dat v(la) v(lb) v(vdc) i(vsense) v(code_a3) v(code_a2) v(code_a1) v(code_a0) v(code_b3) v(code_b2) v(code_b1) v(code_b0)
+wrdata sweep.dat v(la) v(lb) v(vdc) i(vsense) i(vla) i(vbias) i(vdrv) v(gate_a) v(gate_b) v(code_a3) v(code_a2) v(code_a1) v(code_a0) v(code_b3) v(code_b2) v(code_b1) v(code_b0)
 setplot tran1
 
 * ------------------------------------------------------------ store voltage in the last window

@@ -59,3 +59,31 @@ def reverse_percent(forward, reverse):
     if np.any(total_forward <= 0):
         raise MeasureError("a side carried no forward charge")
     return 100.0 * reverse.sum(axis=0) / total_forward
+
+
+def conduction_reverse(time, current, differential, edges, gates):
+    """Reverse charge of each side counted only while its switch is closed.
+
+    gates holds, for side A then side B, the times at which the closing
+    and the opening edges of the gate end. Counting from the end of the
+    closing edge leaves out the gate's displacement current at closing.
+    Returns an array of shape (cycles, 2).
+    """
+    falling = crossings(time, differential, 0.0, "falling")
+    reverse = []
+    for left, right in zip(edges[:-1], edges[1:]):
+        middle = falling[(falling > left) & (falling < right)]
+        if len(middle) != 1:
+            raise MeasureError(f"cycle at {left:.4g} s has {len(middle)} falling crossings")
+        halves = ((left, middle[0]), (middle[0], right))
+        charges = []
+        for (start, stop), (closed, opened) in zip(halves, gates):
+            total = 0.0
+            for close in closed[(closed >= start) & (closed < stop)]:
+                after = opened[opened > close]
+                if len(after) == 0 or after[0] - close > right - left:
+                    raise MeasureError(f"switch closed at {close:.4g} s and never opened")
+                total += split_charge(time, current, close, after[0])[1]
+            charges.append(total)
+        reverse.append(charges)
+    return np.array(reverse)

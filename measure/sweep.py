@@ -7,14 +7,19 @@ import sys
 
 import numpy as np
 
-from .charge import half_cycle_charges, reverse_percent
-from .cycles import cycle_edges
+from .charge import conduction_reverse, half_cycle_charges, reverse_percent
+from .cycles import crossings, cycle_edges
+from .pce import efficiency_percent, input_power, output_power
 from .waves import MeasureError, read_wrdata, report
 
 CARRIER_HZ = 13.56e6
 CYCLES_KEPT = 4
 RESET_CODE = 8
 SIDES = ("a", "b")
+
+# The knee is the lowest code whose reverse charge is at most this share of
+# the forward charge, which is about one LSB of late opening at tt.
+KNEE_PCT = 0.5
 
 
 def decode(vectors, side, vdc):
@@ -41,37 +46,76 @@ def code_windows(time, codes, edges):
     return windows
 
 
+def knee_code(by_code, limit=KNEE_PCT):
+    """Lowest code whose reverse charge is at most limit, or 16 if none."""
+    inside = [code for code in sorted(by_code) if by_code[code] <= limit]
+    return inside[0] if inside else 16
+
+
+def rail_distance(knee, codes=16):
+    """Codes between the knee and the nearer rail; negative with no knee."""
+    if knee >= codes:
+        return -1
+    return min(knee, codes - 1 - knee)
+
+
+def gate_windows(time, gate, vdc):
+    """Ends of the closing and opening edges of one switch's gate."""
+    closed = crossings(time, gate - 0.1 * vdc, 0.0, "falling")
+    opened = crossings(time, gate - 0.9 * vdc, 0.0, "rising")
+    return closed, opened
+
+
 def measure(path):
-    names = ["v(la)", "v(lb)", "v(vdc)", "i(vsense)"] + [f"code_{side}{bit}" for side in SIDES for bit in range(4)]
+    names = ["v(la)", "v(lb)", "v(vdc)", "i(vsense)", "i(vla)", "i(vbias)", "i(vdrv)", "v(gate_a)", "v(gate_b)"]
+    names += [f"code_{side}{bit}" for side in SIDES for bit in range(4)]
     vectors = read_wrdata(path, required=names)
     time, vdc = vectors["time"], vectors["vdc"]
+    current = vectors["i(vsense)"]
     differential = vectors["la"] - vectors["lb"]
     edges = cycle_edges(time, differential, CARRIER_HZ)
     codes = [decode(vectors, side, vdc) for side in SIDES]
+    gates = [gate_windows(time, vectors[f"gate_{side}"], vdc) for side in SIDES]
+    delivered = current - vectors["i(vbias)"] - vectors["i(vdrv)"]
 
-    table = {}
+    reverse_table, efficiency_table, peaks = {}, {}, []
     for key, cycles in code_windows(time, codes, edges).items():
         if len(cycles) < CYCLES_KEPT + 1:
             continue
         kept = cycles[-CYCLES_KEPT:]
         window = edges[kept[0]:kept[-1] + 2]
-        forward, reverse = half_cycle_charges(time, vectors["i(vsense)"], differential, window)
-        table[key] = reverse_percent(forward, reverse)
+        forward, _ = half_cycle_charges(time, current, differential, window)
+        reverse = conduction_reverse(time, current, differential, window, gates)
+        reverse_table[key] = reverse_percent(forward, reverse)
+        start, stop = window[0], window[-1]
+        power_in = input_power(time, differential, vectors["i(vla)"], start, stop)
+        power_out = output_power(time, vdc, delivered, start, stop)
+        efficiency_table[key] = efficiency_percent(power_out, power_in)
+        inside = (time >= start) & (time <= stop)
+        peaks.append(max(vectors["la"][inside].max(), vectors["lb"][inside].max()))
 
     figures = {}
     for column, side in enumerate(SIDES):
-        by_code = {key[column]: value[column] for key, value in table.items() if key[0] == key[1]}
+        by_code = {key[column]: value[column] for key, value in reverse_table.items() if key[0] == key[1]}
         missing = sorted(set(range(16)) - set(by_code))
         if missing:
             raise MeasureError(f"side {side}: no settled window at codes {missing}")
         best = min(by_code, key=by_code.get)
+        knee = knee_code(by_code)
         figures[f"reverse_best_{side}_pct"] = by_code[best]
         figures[f"best_code_{side}"] = best
+        figures[f"pce_best_{side}_pct"] = efficiency_table[(best, best)]
         figures[f"reverse_untrimmed_{side}_pct"] = by_code[RESET_CODE]
+        figures[f"knee_code_{side}"] = knee
+        figures[f"knee_margin_{side}"] = rail_distance(knee)
         for code in range(16):
             figures[f"reverse_{side}{code}_pct"] = by_code[code]
+    for code in range(16):
+        figures[f"pce{code}_pct"] = efficiency_table[(code, code)]
     figures["reverse_best_pct"] = max(figures[f"reverse_best_{side}_pct"] for side in SIDES)
     figures["reverse_untrimmed_pct"] = max(figures[f"reverse_untrimmed_{side}_pct"] for side in SIDES)
+    figures["knee_margin"] = min(figures[f"knee_margin_{side}"] for side in SIDES)
+    figures["ac_peak_v"] = float(max(peaks))
     return figures
 
 

@@ -54,7 +54,10 @@ module rect_cal (
 
     // ------------------------------------------------------------ search
     // Steps 0 to 3 trim side A and steps 4 to 7 side B, most significant bit
-    // first. The bit is set in phase 0 and decided at the end of phase 4.
+    // first. The bit is set in phase 0 and decided at the end of phase 4 on
+    // late as sampled at the end of phase 1, two synchroniser stages back.
+    // The latch is enabled for phase 1 alone, so it draws one clock in five
+    // and its decisions come after the trim node has settled for a clock.
     assign trial_bit = 4'b1000 >> step[1:0];
     assign sel_b     = step[2];
 
@@ -71,13 +74,14 @@ module rect_cal (
         end else begin
             case (state)
                 SETTLE: begin
-                    latch_en     <= 1'b1;
                     settle_count <= settle_count + 5'd1;
                     if (settle_count == 5'(SETTLE_CLKS - 1))
                         state <= SEARCH;
                 end
 
                 SEARCH: begin
+                    latch_en <= (phase == 3'd0);
+
                     if (phase == 3'd0) begin
                         if (sel_b) code_b <= code_b | trial_bit;
                         else       code_a <= code_a | trial_bit;

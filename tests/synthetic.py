@@ -38,21 +38,36 @@ def write_table(path, vectors):
             stream.write(" ".join(f"{value:.12e}" for value in row) + "\n")
 
 
-def sweep_table(path, reverse_a, reverse_b, forward_pc=3.7, cycles_per_code=6):
+def sweep_table(path, reverse_a, reverse_b, forward_pc=3.7, cycles_per_code=6, displacement_pc=0.0,
+                input_ma=0.25):
     """A sweep record: codes 0 to 15 on both sides, reverse charge in pC
-    given by reverse_a(code) and reverse_b(code)."""
+    given by reverse_a(code) and reverse_b(code) while the switch is
+    closed, and a gate displacement charge just before each closing edge
+    ends. Bias takes 10 uA and the gate drive 5 uA of the port current."""
     cycles = 16 * cycles_per_code
     time = np.arange(cycles * POINTS_PER_CYCLE + 1) * PERIOD / POINTS_PER_CYCLE
     phase = 2 * np.pi * CARRIER_HZ * time + 1e-3
     vectors = {"time": time, "v(la)": 0.8 + 0.8 * np.sin(phase), "v(lb)": 0.8 - 0.8 * np.sin(phase)}
     vectors["v(vdc)"] = np.full_like(time, 1.5)
     current = np.zeros_like(time)
+    gates = [np.full_like(time, 1.5), np.full_like(time, 1.5)]
     code = np.minimum((time / (cycles_per_code * PERIOD)).astype(int), 15)
     for cycle in range(cycles):
         this = cycle // cycles_per_code
         current += switch_current(time, cycle * PERIOD, (forward_pc, forward_pc),
                                   (reverse_a(this), reverse_b(this)))
+        for half, gate in enumerate(gates):
+            start = cycle * PERIOD + half * PERIOD / 2 + 12e-9
+            current -= triangle(time, start - 5e-9, 2e-9, displacement_pc * 1e-12 / 1e-9)
+            falling = np.clip((time - (start - 2.5e-9)) / 1e-9, 0, 1)
+            rising = np.clip((time - (start + 14.5e-9)) / 1e-9, 0, 1)
+            inside = (time > start - 3e-9) & (time < start + 16e-9)
+            gate[inside] = 1.5 * (1 - falling[inside] + rising[inside])
     vectors["i(vsense)"] = current
+    vectors["i(vla)"] = input_ma * 1e-3 * np.sin(phase)
+    vectors["i(vbias)"] = np.full_like(time, 10e-6)
+    vectors["i(vdrv)"] = np.full_like(time, 5e-6)
+    vectors["v(gate_a)"], vectors["v(gate_b)"] = gates
     for side in "ab":
         for bit in (3, 2, 1, 0):
             vectors[f"v(code_{side}{bit})"] = 1.5 * ((code >> bit) & 1)

@@ -148,6 +148,43 @@ def test_sweep_refuses_a_missing_code(tmp_path):
         sweep.measure(tmp_path / "cut.dat")
 
 
+def knee_six(code):
+    return max(0.0, 0.1 * (6 - code))
+
+
+def test_sweep_leaves_out_the_gate_displacement(tmp_path):
+    sweep_table(tmp_path / "sweep.dat", knee_six, reverse_b, displacement_pc=0.05)
+    figures = sweep.measure(tmp_path / "sweep.dat")
+    assert figures["reverse_a5_pct"] == pytest.approx(100 * 0.1 / 3.7, rel=1e-2)
+    assert figures["reverse_a9_pct"] == pytest.approx(0.0, abs=1e-3)
+    assert figures["knee_code_a"] == 6
+    assert figures["knee_margin_a"] == 6
+
+
+def test_sweep_knee_near_a_rail(tmp_path):
+    sweep_table(tmp_path / "sweep.dat", lambda code: max(0.0, 0.1 * (14 - code)), knee_six)
+    figures = sweep.measure(tmp_path / "sweep.dat")
+    assert figures["knee_code_a"] == 14 and figures["knee_margin_a"] == 1
+    assert figures["knee_code_b"] == 6 and figures["knee_margin_b"] == 6
+    assert figures["knee_margin"] == 1
+
+
+def test_sweep_without_a_knee():
+    assert sweep.knee_code({code: 3.0 for code in range(16)}) == 16
+    assert sweep.rail_distance(16) == -1
+    assert sweep.rail_distance(0) == 0 and sweep.rail_distance(15) == 0
+
+
+def test_sweep_efficiency_and_peak(tmp_path):
+    sweep_table(tmp_path / "sweep.dat", reverse_a, reverse_b)
+    figures = sweep.measure(tmp_path / "sweep.dat")
+    charge_pc = 2 * 3.7 - reverse_a(10) - reverse_b(10)
+    power_out = 1.5 * (charge_pc * 1e-12 / PERIOD - 15e-6)
+    power_in = 0.5 * 1.6 * 0.25e-3
+    assert figures["pce10_pct"] == pytest.approx(100 * power_out / power_in, rel=2e-3)
+    assert figures["ac_peak_v"] == pytest.approx(1.6, abs=1e-3)
+
+
 def test_sweep_main_fails_on_garbled_record(tmp_path):
     (tmp_path / "sweep.dat").write_text((CASES / "garbled.dat").read_text())
     assert sweep.main(["sweep", str(tmp_path)]) == 1
