@@ -3,10 +3,12 @@
 # ---------------------------------------------------------------------------
 
 CONFIG  := signoff/rectifier.toml
+CORE    := signoff/core.toml
 PYTHON  ?= python3
 CORNER  ?= tt
 
-.PHONY: all rtl top bench test pytest signoff results top-mismatch clean
+.PHONY: all rtl layout top bench test pytest signoff signoff-core signoff-top results \
+        top-mismatch recovery crossings clean
 
 all: rtl top
 
@@ -20,6 +22,13 @@ build/rtl/rect_cal.vvp: rtl/rect_cal.sv
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s rect_cal -o $@ $< \
 	    $(CELLS_V)/primitives.v $(CELLS_V)/sky130_fd_sc_hd.v
+
+# ---------------------------------------------------------------- layout
+
+layout: build/gds/rect_core.gds
+
+build/gds/rect_core.gds: layout/rect_core.py $(wildcard circuit/*.sp)
+	$(PYTHON) layout/rect_core.py $@
 
 # ---------------------------------------------------------------- simulation
 
@@ -36,13 +45,30 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+# The drawn core and the whole circuit are judged side by side.
+signoff:
+	$(MAKE) -j2 signoff-core signoff-top
+
+signoff-core: layout
+	signoff run $(CORE)
+
+signoff-top: rtl layout
 	signoff run $(CONFIG)
 
 # ---------------------------------------------------------------- records outside CI
 
 top-mismatch: rtl
 	signoff sim bench/long/top_mismatch.toml top --corner tt,ss_cold,ff_hot --samples 4
+
+recovery: rtl
+	signoff sim bench/long/recovery.toml recovery --corner tt
+
+CROSSINGS := ff_hot_1v5,ss_cold_low_rc,ff_hot_high_rc
+
+crossings: rtl
+	for bench in por clamp comparator latch; do \
+	    signoff sim bench/long/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 || exit 1; \
+	done
 
 # ---------------------------------------------------------------- README table
 

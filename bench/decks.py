@@ -106,9 +106,9 @@ FOLLOW_US = 24
 HELD_US = 27
 
 
-def whole_circuit(folder):
-    """First run: the field follows the controller. Second run: an empty
-    store and the induced voltage held at the value the first run found."""
+def follow_run(folder):
+    """First run: the field follows the controller that holds vdc at 1.5 V.
+    Returns the induced voltage it settled at and the run's own figures."""
     if not IMAGE.is_file():
         raise MeasureError(f"controller image {IMAGE} is missing (make rtl)")
     output = run(folder / "follow", from_deck(folder / "follow", "bench/top.sp",
@@ -116,7 +116,21 @@ def whole_circuit(folder):
     induced = printed(output, "induced_v")
     if induced < 0.05:
         raise MeasureError(f"the first run found an induced voltage of {induced:.3g} V")
+    figures, faults = top.measure(folder / "follow" / "top.dat")
+    return induced, figures, faults
+
+
+def held_run(folder, induced):
+    """Second run: an empty store and the induced voltage held from field-on."""
+    if not IMAGE.is_file():
+        raise MeasureError(f"controller image {IMAGE} is missing (make rtl)")
     run(folder / "held", from_deck(folder / "held", "bench/top.sp",
                                    {"follow": 0, "induced": induced, "finish": f"{HELD_US}u"}))
     figures, faults = top.measure(folder / "held" / "top.dat")
     return {"induced_v": induced, **figures}, faults
+
+
+def whole_circuit(folder):
+    """The follow run and then the held run, whose figures stand."""
+    induced, _, _ = follow_run(folder)
+    return held_run(folder, induced)

@@ -9,15 +9,16 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
-from decks import command, includes, run, whole_circuit
+from decks import command, follow_run, held_run, includes, run
 
 from measure.cycles import cycle_edges
 from measure.pce import efficiency_percent, input_power, output_power
+from measure.search import fitted_peak, worst_side
 from measure.waves import MeasureError, read_wrdata, report
 
 CARRIER_HZ = 13.56e6
 STORE_F = 100e-12
-WORKERS = 4
+WORKERS = 5
 CODE_RUN_US = 5
 MEASURED_US = 2
 SIDES = ("a", "b")
@@ -88,48 +89,58 @@ def efficiency(folder, induced, codes):
     return efficiency_percent(power_out, power_in)
 
 
-def fitted_peak(codes, values):
-    """Vertex of a parabola through the codes around the raw maximum."""
-    best = int(np.argmax(values))
-    around = [index for index in range(best - 2, best + 3) if 0 <= index < len(codes)]
-    curve = np.polyfit(np.array(codes)[around], np.array(values)[around], 2)
-    if curve[0] >= 0:
-        return float(codes[best])
-    return float(np.clip(-curve[1] / (2 * curve[0]), codes[0], codes[-1]))
-
-
 def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    calibration, faults = whole_circuit(folder / "calibration")
+    induced, follow, faults = follow_run(folder / "calibration")
     for fault in faults:
-        print(f"search: calibration run: {fault}", file=sys.stderr)
-    if "code_a" not in calibration:
-        raise MeasureError("the calibration run ended with no codes")
-    searched = [calibration["code_a"], calibration["code_b"]]
-    induced = calibration["induced_v"]
-    figures = {"induced_v": induced, "vdc_settled_v": calibration["vdc_mean_v"]}
+        print(f"search: follow run: {fault}", file=sys.stderr)
+    if "code_a" not in follow:
+        raise MeasureError("the follow run ended with no codes")
 
+    # The code runs need only the induced voltage and the other side's code,
+    # so they start beside the held calibration run, with the other side at
+    # the code the follow run found.
+    other = [follow["code_a"], follow["code_b"]]
     jobs = {}
     with ThreadPoolExecutor(WORKERS) as pool:
+        held = pool.submit(held_run, folder / "calibration", induced)
         for column, side in enumerate(SIDES):
-            for code in list(range(16)) + ["repeat"]:
-                codes = list(searched)
-                codes[column] = searched[column] if code == "repeat" else code
-                key = (side, code)
-                jobs[key] = pool.submit(efficiency, folder / f"side_{side}_code_{code}", induced, codes)
+            for code in range(16):
+                codes = list(other)
+                codes[column] = code
+                jobs[(side, code)] = pool.submit(efficiency, folder / f"side_{side}_code_{code}", induced, codes)
+        calibration, faults = held.result()
         results = {key: job.result() for key, job in jobs.items()}
+        for fault in faults:
+            print(f"search: calibration run: {fault}", file=sys.stderr)
+        if "code_a" not in calibration:
+            raise MeasureError("the calibration run ended with no codes")
+        searched = [calibration["code_a"], calibration["code_b"]]
 
-    errors = []
+        # the searched code once more, for the repeatability of a code run
+        repeats = {}
+        for column, side in enumerate(SIDES):
+            codes = list(other)
+            codes[column] = searched[column]
+            repeats[side] = pool.submit(efficiency, folder / f"side_{side}_code_repeat", induced, codes)
+        repeats = {side: job.result() for side, job in repeats.items()}
+
+    figures = {"induced_v": induced, "vdc_settled_v": calibration["vdc_mean_v"]}
+    best = []
     for column, side in enumerate(SIDES):
         values = [results[(side, code)] for code in range(16)]
-        best = fitted_peak(list(range(16)), values)
+        best.append(fitted_peak(list(range(16)), values))
         figures[f"code_searched_{side}"] = searched[column]
-        figures[f"code_best_{side}"] = best
+        figures[f"code_follow_{side}"] = other[column]
+        figures[f"code_best_{side}"] = best[-1]
         figures[f"code_best_raw_{side}"] = int(np.argmax(values))
         figures[f"pce_best_{side}_pct"] = max(values)
-        figures[f"pce_repeat_delta_{side}_pct"] = abs(results[(side, "repeat")] - results[(side, searched[column])])
-        errors.append(abs(searched[column] - best))
-    figures["code_error_lsb"] = max(errors)
+        figures[f"pce_repeat_delta_{side}_pct"] = abs(repeats[side] - results[(side, searched[column])])
+        for code in range(16):
+            figures[f"pce_{side}{code}_pct"] = values[code]
+    worst, error = worst_side(searched, best)
+    figures["code_error_side_b"] = worst
+    figures["code_error_lsb"] = error
     report(figures)
 
 

@@ -53,27 +53,10 @@ xbb2   cb2 0 0 vdc vdc code_b2 sky130_fd_sc_hd__buf_1
 xbb1   cb1 0 0 vdc vdc code_b1 sky130_fd_sc_hd__buf_1
 xbb0   cb0 0 0 vdc vdc code_b0 sky130_fd_sc_hd__buf_1
 
-* ------------------------------------------------------------ delay fixture
-* A third active diode's comparator at code 8 on its own supply, with the
-* switch as gate load. delay_ns is the time from ac - vdc crossing its
-* static threshold (taken on a 0.07 mV/ns fall) to the gate crossing vdc/2
-* on a 7 mV/ns fall.
-vfsup  fvdc 0 {vdd}
-xfcmp  fac fvdc fvdc ftrim fgate 0 rect_comparator
-xfdac  fvdc 0 fcode3 fcode2 fcode1 fcode0 ftrim rect_dac
-xfsw   fvdc fvdc fgate rect_pswitch
-rf3    fvdc fcode3 1k
-rf2    0 fcode2 1k
-rf1    0 fcode1 1k
-rf0    0 fcode0 1k
-vfac   facs 0 pwl(0 0 0.3u 0 0.4u {vdd+0.1} 0.6u {vdd+0.1} 2.6u {vdd-0.04} 2.7u 0
-+                3.2u 0 3.3u {vdd+0.1} 3.5u {vdd+0.1} 3.52286u {vdd-0.06} 3.7u {vdd-0.06} 3.8u 0)
-rfac   facs fac 100
-
 .control
 set num_threads=1
 save v(la) v(lb) v(vdc) i(vsense) i(vla) i(vbias) i(vdrv) v(gate_a) v(gate_b) v(code_a3) v(code_a2) v(code_a1) v(code_a0)
-+ v(code_b3) v(code_b2) v(code_b1) v(code_b0) v(fac) v(fgate) v(fvdc) v(amplitude)
++ v(code_b3) v(code_b2) v(code_b1) v(code_b0) v(amplitude)
 * Nothing is kept before 0.5 us, while the tank rings up from rest, because
 * its first zero crossings are not carrier cycles.
 tran 0.1n 12u 0.5u 0.1n
@@ -92,36 +75,6 @@ if vdc_last < 0
   echo "error: store voltage not measured"
   quit 1
 end
-
-* ------------------------------------------------------------ fixture delay
-let fsupply = -1
-meas tran fsupply avg v(fvdc) from=0.5u to=0.55u
-let fhalf = fsupply/2
-let facd = v(fac) - v(fvdc)
-let fon1 = 99
-let fon2 = 99
-meas tran fon1 max v(fgate) from=0.5u to=0.6u
-meas tran fon2 max v(fgate) from=3.4u to=3.5u
-let tgs = -1
-meas tran tgs when v(fgate)=$&fhalf rise=1 from=0.6u to=2.65u
-if fon1 > 0.1 | fon2 > 0.1 | tgs < 0
-  echo "error: fixture switch did not close and open"
-  quit 1
-end
-meas tran fthr find facd at=tgs
-let tad = -1
-let tgd = -1
-meas tran tad when facd=$&fthr fall=1 from=3.5u to=3.6u
-meas tran tgd when v(fgate)=$&fhalf rise=1 from=3.5u to=3.6u
-if tad < 0 | tgd < 0
-  echo "error: fixture delay edges not found"
-  quit 1
-end
-
-let delay_ns = (tgd - tad)*1e9
-let threshold_mv = fthr*1000
-echo "delay_ns = $&delay_ns"
-echo "threshold_code8_mv = $&threshold_mv"
 
 * ------------------------------------------------------------ bias and drive power in the last window
 let ibias_last = -1

@@ -21,10 +21,13 @@ merganser-rect whole circuit from field-on
 .param induced = 0.23
 .param target  = 1.5
 .param finish  = 24u
+.param dip_at  = 1
+.param dip_us  = 3
 .csparam finish = {finish}
 .tran 0.2n {finish} 0 0.2n
 
-vfield  field  0 pwl(0 0 1n 1)
+* The field dips out at dip_at for dip_us only in the reset recovery run.
+vfield  field  0 pwl(0 0 1n 1 {dip_at} 1 {dip_at+10n} 0 {dip_at+dip_us*1u} 0 {dip_at+dip_us*1u+10n} 1)
 * the controller starts after the store has charged, to avoid wind-up
 vfollow follow 0 pwl(0 0 6u 0 6.001u {follow})
 .include bench/reader.sp
@@ -48,6 +51,7 @@ rload load 0 15k
 
 .save v(field) v(la) v(tank_b) i(vin) i(vout) v(vdc) i(vload) i(vbias) i(vdrv) v(amplitude)
 .save v(xtop.gate_a) v(xtop.gate_b) v(xtop.por_n) v(xtop.cal_done)
+.save v(xtop.latch_en) v(xtop.sel_b) v(xtop.late)
 .save v(xtop.code_a3) v(xtop.code_a2) v(xtop.code_a1) v(xtop.code_a0)
 .save v(xtop.code_b3) v(xtop.code_b2) v(xtop.code_b1) v(xtop.code_b0)
 
@@ -77,6 +81,9 @@ let gate_a   = v(xtop.gate_a)
 let gate_b   = v(xtop.gate_b)
 let por_n    = v(xtop.por_n)
 let cal_done = v(xtop.cal_done)
+let latch_en = v(xtop.latch_en)
+let sel_b    = v(xtop.sel_b)
+let late     = v(xtop.late)
 let code_a3  = v(xtop.code_a3)
 let code_a2  = v(xtop.code_a2)
 let code_a1  = v(xtop.code_a1)
@@ -85,7 +92,7 @@ let code_b3  = v(xtop.code_b3)
 let code_b2  = v(xtop.code_b2)
 let code_b1  = v(xtop.code_b1)
 let code_b0  = v(xtop.code_b0)
-wrdata top.dat field la lb iin iout vdc iload ibias idrv gate_a gate_b por_n cal_done code_a3 code_a2 code_a1 code_a0 code_b3 code_b2 code_b1 code_b0
+wrdata top.dat field la lb iin iout vdc iload ibias idrv gate_a gate_b por_n cal_done latch_en sel_b late code_a3 code_a2 code_a1 code_a0 code_b3 code_b2 code_b1 code_b0
 .endc
 
 .end

@@ -66,6 +66,38 @@ def gate_windows(time, gate, vdc):
     return closed, opened
 
 
+def turnoff_points(time, ac, vdc, gate, current, window):
+    """For each opening of one switch inside the window: the time from ac
+    falling through vdc to the gate passing vdc/2, and the port current at
+    that gate edge. A negative time is an opening ahead of the zero."""
+    opening = crossings(time, gate - 0.5 * vdc, 0.0, "rising")
+    falls = crossings(time, ac - vdc, 0.0, "falling")
+    delays, currents = [], []
+    for edge in opening[(opening >= window[0]) & (opening <= window[-1])]:
+        near = falls[np.abs(falls - edge) < 0.25 / CARRIER_HZ]
+        if len(near) == 0:
+            continue
+        delays.append(edge - near[np.argmin(np.abs(near - edge))])
+        currents.append(np.interp(edge, time, current))
+    if not delays:
+        raise MeasureError("no switch opening with ac falling through vdc beside it")
+    return float(np.mean(delays)), float(np.mean(currents))
+
+
+def zero_code(by_code):
+    """Code at which the current at turn-off passes zero, interpolated, or
+    -1 if it keeps one sign over the range."""
+    codes = sorted(by_code)
+    values = [by_code[code] for code in codes]
+    for left in range(len(codes) - 1):
+        if values[left] == 0:
+            return float(codes[left])
+        if np.sign(values[left]) != np.sign(values[left + 1]):
+            share = values[left] / (values[left] - values[left + 1])
+            return float(codes[left] + share * (codes[left + 1] - codes[left]))
+    return -1.0
+
+
 def measure(path):
     names = ["v(la)", "v(lb)", "v(vdc)", "i(vsense)", "i(vla)", "i(vbias)", "i(vdrv)", "v(gate_a)", "v(gate_b)"]
     names += [f"code_{side}{bit}" for side in SIDES for bit in range(4)]
@@ -78,7 +110,7 @@ def measure(path):
     gates = [gate_windows(time, vectors[f"gate_{side}"], vdc) for side in SIDES]
     delivered = current - vectors["i(vbias)"] - vectors["i(vdrv)"]
 
-    reverse_table, efficiency_table, peaks = {}, {}, []
+    reverse_table, efficiency_table, turnoff_table, peaks = {}, {}, {}, []
     for key, cycles in code_windows(time, codes, edges).items():
         if len(cycles) < CYCLES_KEPT + 1:
             continue
@@ -91,6 +123,8 @@ def measure(path):
         power_in = input_power(time, differential, vectors["i(vla)"], start, stop)
         power_out = output_power(time, vdc, delivered, start, stop)
         efficiency_table[key] = efficiency_percent(power_out, power_in)
+        turnoff_table[key] = [turnoff_points(time, vectors[f"l{side}"], vdc, vectors[f"gate_{side}"],
+                                             current, window) for side in SIDES]
         inside = (time >= start) & (time <= stop)
         peaks.append(max(vectors["la"][inside].max(), vectors["lb"][inside].max()))
 
@@ -110,6 +144,11 @@ def measure(path):
         figures[f"knee_margin_{side}"] = rail_distance(knee)
         for code in range(16):
             figures[f"reverse_{side}{code}_pct"] = by_code[code]
+        delay, left = turnoff_table[(RESET_CODE, RESET_CODE)][column]
+        figures[f"turnoff_delay_{side}_ns"] = 1e9 * delay
+        figures[f"turnoff_current_{side}_ua"] = 1e6 * left
+        at_turnoff = {key[column]: value[column][1] for key, value in turnoff_table.items() if key[0] == key[1]}
+        figures[f"zero_current_code_{side}"] = zero_code(at_turnoff)
     for code in range(16):
         figures[f"pce{code}_pct"] = efficiency_table[(code, code)]
     figures["reverse_best_pct"] = max(figures[f"reverse_best_{side}_pct"] for side in SIDES)

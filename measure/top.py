@@ -20,6 +20,7 @@ SETTLED = 0.005
 MINIMUM_WINDOW_CYCLES = 20
 CLOCK_PERIOD = 2 / CARRIER_HZ
 SIDES = ("a", "b")
+DECISIONS = 8
 
 
 LOGIC_MINIMUM_V = 0.5
@@ -56,8 +57,28 @@ def switch_counts(time, gate, vdc, edges):
     return np.array(counts)
 
 
+def decision_records(time, vectors, codes, vdc, released, done):
+    """Side, trial code, mean vdc and latch answer of every enable window
+    of the search. The controller takes late as latch_en falls."""
+    enable = logic_level(vectors["latch_en"], vdc)
+    rises = crossings(time, enable, 0.0, "rising")
+    falls = crossings(time, enable, 0.0, "falling")
+    records = []
+    for fall in falls[(falls > released) & (falls <= done + CLOCK_PERIOD)]:
+        earlier = rises[rises < fall]
+        if len(earlier) == 0:
+            continue
+        rise = float(earlier[-1])
+        index = min(np.searchsorted(time, fall), len(time) - 1)
+        side = int(logic_level(vectors["sel_b"], vdc)[index] > 0)
+        answer = int(np.interp(fall, time, logic_level(vectors["late"], vdc)) > 0)
+        records.append((side, int(codes[side][index]), mean(time, vdc, rise, fall), answer))
+    return records
+
+
 def measure(path):
     names = ["field", "la", "lb", "iin", "iout", "vdc", "iload", "ibias", "idrv", "gate_a", "gate_b", "por_n", "cal_done"]
+    names += ["latch_en", "sel_b", "late"]
     names += [f"code_{side}{bit}" for side in SIDES for bit in range(4)]
     vectors = read_wrdata(path, required=names)
     time, vdc = vectors["time"], vectors["vdc"]
@@ -92,11 +113,17 @@ def measure(path):
             faults.append(f"code {side} moved after calibration")
         figures[f"code_{side}"] = int(code[-1])
 
-    steps = np.nonzero(np.diff(codes[0] * 16 + codes[1]) != 0)[0]
-    steps = steps[(time[steps] > released) & (time[steps] <= done)]
-    for number, index in enumerate(steps, start=1):
-        start = max(time[0], time[index] - 1 / CARRIER_HZ)
-        figures[f"vdc_step{number}_v"] = mean(time, vdc, start, time[index])
+    decisions = decision_records(time, vectors, codes, vdc, released, done)
+    for number, (side, code, level, answer) in enumerate(decisions, start=1):
+        figures[f"decision{number}_side_b"] = side
+        figures[f"decision{number}_code"] = code
+        figures[f"decision{number}_vdc_v"] = level
+        figures[f"decision{number}_late"] = answer
+    if len(decisions) != DECISIONS:
+        faults.append(f"{len(decisions)} latch decisions between release and cal_done, {DECISIONS} expected")
+    for side in SIDES:
+        if figures[f"code_{side}"] in (0, 15):
+            faults.append(f"searched code {side} is {figures[f'code_{side}']}, at the end of the range")
 
     differential = vectors["la"] - vectors["lb"]
     edges = cycle_edges(time[after], differential[after], CARRIER_HZ)
@@ -119,6 +146,11 @@ def measure(path):
     for left, right in zip(window[:-1], window[1:]):
         inside = (time >= left) & (time <= right)
         ripple.append(np.ptp(vdc[inside]))
+    if decisions:
+        settled = figures["vdc_mean_v"]
+        worst = max(abs(level - settled) for _, _, level, _ in decisions)
+        figures["decision_vdc_error_pct"] = 100 * worst / settled
+
     figures["ripple_mv"] = 1e3 * float(max(ripple))
 
     for side in SIDES:

@@ -75,7 +75,7 @@ def sweep_table(path, reverse_a, reverse_b, forward_pc=3.7, cycles_per_code=6, d
 
 
 def top_table(path, pce_percent=75.0, release_us=3.0, done_us=12.0, stop_us=16.0,
-              reverse_pc=0.0, double_pulse_at_us=None, reset_at_us=None):
+              reverse_pc=0.0, double_pulse_at_us=None, reset_at_us=None, final_code_a=10, sag_v=0.0):
     """A whole-circuit record: 1.5 V held, 100 uA load, 10 uA bias and
     5 uA gate drive, with the input current set for the given PCE."""
     time = np.arange(int(stop_us * 1e-6 / PERIOD * POINTS_PER_CYCLE) + 1) * PERIOD / POINTS_PER_CYCLE
@@ -99,8 +99,16 @@ def top_table(path, pce_percent=75.0, release_us=3.0, done_us=12.0, stop_us=16.0
         start = int(double_pulse_at_us * 1e-6 / PERIOD) * PERIOD
         gate_a[(time > start + 28e-9) & (time < start + 31e-9)] = 0.0
 
-    code_a = np.where(time < 6e-6, 8, np.where(time < done_us * 1e-6, 12, 10))
+    # eight enable windows, one a microsecond from 4 us, side A first; vdc
+    # sags by sag_v while the latch is enabled
+    code_a = np.where(time < 6e-6, 8, np.where(time < done_us * 1e-6, 12, final_code_a))
     code_b = np.where(time < 9e-6, 8, 6)
+    latch_en = np.zeros_like(time)
+    for window in range(8):
+        latch_en[(time > (4 + window) * 1e-6) & (time < (4.15 + window) * 1e-6)] = 1.5
+    sel_b = np.where(time > 7.5e-6, 1.5, 0.0)
+    late = np.where(np.mod(time, 2e-6) < 1e-6, 1.5, 0.0)
+    vdc = vdc - sag_v * (latch_en > 0)
     vectors = {
         "time": time,
         "field": np.where(time > 0, 1.0, 0.0),
@@ -116,6 +124,9 @@ def top_table(path, pce_percent=75.0, release_us=3.0, done_us=12.0, stop_us=16.0
         "gate_b": gate_b,
         "por_n": np.where((time > release_us * 1e-6) | ((time > 1e-6) & (time < 1.2e-6)), 1.5, 0.0),
         "cal_done": np.where(time > done_us * 1e-6, 1.5, 0.0),
+        "latch_en": latch_en,
+        "sel_b": sel_b,
+        "late": late,
     }
     if reset_at_us is not None:
         vectors["por_n"][(time > reset_at_us * 1e-6) & (time < reset_at_us * 1e-6 + 50e-9)] = 0.0

@@ -185,6 +185,22 @@ def test_sweep_efficiency_and_peak(tmp_path):
     assert figures["ac_peak_v"] == pytest.approx(1.6, abs=1e-3)
 
 
+def test_sweep_turn_off_at_the_ports(tmp_path):
+    # ac falls through vdc 24.36 ns into each half cycle and the gate passes
+    # vdc/2 at 27.0 ns, when the switch current has ended
+    sweep_table(tmp_path / "sweep.dat", lambda code: 0.0, lambda code: 0.0)
+    figures = sweep.measure(tmp_path / "sweep.dat")
+    for side in "ab":
+        assert figures[f"turnoff_delay_{side}_ns"] == pytest.approx(2.644, abs=0.01)
+        assert figures[f"turnoff_current_{side}_ua"] == pytest.approx(0.0, abs=1e-3)
+
+
+def test_zero_current_code_is_interpolated():
+    assert sweep.zero_code({code: 40.0 - 10.0 * code for code in range(16)}) == pytest.approx(4.0)
+    assert sweep.zero_code({code: 5.5 - code for code in range(16)}) == pytest.approx(5.5)
+    assert sweep.zero_code({code: 1.0 + code for code in range(16)}) == -1.0
+
+
 def test_sweep_main_fails_on_garbled_record(tmp_path):
     (tmp_path / "sweep.dat").write_text((CASES / "garbled.dat").read_text())
     assert sweep.main(["sweep", str(tmp_path)]) == 1

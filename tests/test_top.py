@@ -72,3 +72,30 @@ def test_top_refuses_a_missing_vector(tmp_path):
     (tmp_path / "top.dat").write_text("\n".join(lines) + "\n")
     with pytest.raises(MeasureError):
         top.measure(tmp_path / "top.dat")
+
+
+def test_top_records_each_decision(tmp_path):
+    top_table(tmp_path / "top.dat")
+    figures, faults = top.measure(tmp_path / "top.dat")
+    assert faults == []
+    sides = [figures[f"decision{number}_side_b"] for number in range(1, 9)]
+    answers = [figures[f"decision{number}_late"] for number in range(1, 9)]
+    assert sides == [0, 0, 0, 0, 1, 1, 1, 1]
+    assert answers == [1, 0, 1, 0, 1, 0, 1, 0]
+    assert figures["decision1_code"] == 8 and figures["decision3_code"] == 12
+    assert figures["decision6_code"] == 6
+    assert figures["decision1_vdc_v"] == pytest.approx(1.5)
+    assert figures["decision_vdc_error_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_top_vdc_sag_at_the_decisions(tmp_path):
+    top_table(tmp_path / "top.dat", sag_v=0.045)
+    figures, _ = top.measure(tmp_path / "top.dat")
+    assert figures["decision_vdc_error_pct"] == pytest.approx(3.0, rel=1e-3)
+
+
+def test_top_searched_code_at_the_rail_is_a_fault(tmp_path):
+    top_table(tmp_path / "top.dat", final_code_a=15)
+    figures, faults = top.measure(tmp_path / "top.dat")
+    assert figures["ok"] == 0
+    assert any("searched code a is 15" in fault for fault in faults)

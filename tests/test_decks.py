@@ -1,0 +1,31 @@
+# ---------------------------------------------------------------------------
+# test_decks.py  failure messages of the command benches
+# ---------------------------------------------------------------------------
+
+import pytest
+
+import decks
+
+
+def test_missing_controller_image_fails_at_once(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(decks, "IMAGE", tmp_path / "rect_cal.vvp")
+    with pytest.raises(SystemExit) as stop:
+        decks.command(lambda: decks.follow_run(tmp_path), "search")
+    assert stop.value.code == 1
+    message = capsys.readouterr().err
+    assert "search failed: controller image" in message
+    assert "is missing (make rtl)" in message
+    assert not (tmp_path / "follow").exists()
+
+
+def test_cosimulator_faults_void_a_run():
+    log = "\n".join([
+        "Circuit: merganser-rect whole circuit from field-on",
+        "d_cosim: Unable to open input file build/rtl/rect_cal.vvp",
+        "Doing analysis at TEMP = 27.000000",
+    ])
+    assert decks.log_faults(log) == ["d_cosim: Unable to open input file build/rtl/rect_cal.vvp"]
+
+
+def test_clean_log_has_no_faults():
+    assert decks.log_faults("Circuit: top\nNo. of Data Rows : 1200\n") == []
