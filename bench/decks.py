@@ -31,19 +31,30 @@ LEVELS = ["circuit/rect_active_diode.sp", "circuit/rect_core.sp", "circuit/rect_
           "circuit/rect_top.sp", "bench/reader.sp"]
 
 
+def defined(path):
+    """Names of the subcircuits that a netlist defines."""
+    return {line.split()[1].lower() for line in pathlib.Path(path).read_text().splitlines()
+            if line.lower().startswith(".subckt")}
+
+
 def includes(folder):
     """Include lines for the corner, the cells and the levels above them.
 
     The levels are copied into the run folder with $ROOT filled in, as
-    signoff does for its own decks, so that d_cosim finds the image.
+    signoff does for its own decks, so that d_cosim finds the image. A level
+    that the cells' netlist already holds, such as a drawn core's
+    extraction, is left out.
     """
     folder.mkdir(parents=True, exist_ok=True)
-    lines = [f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}",
-             f".include {KIT_CELLS}"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    cells = defined(netlist)
+    lines = [f".include {os.environ['SIGNOFF_HEADER']}", f".include {netlist}", f".include {KIT_CELLS}"]
     for name in LEVELS:
         text = (ROOT / name).read_text().replace("$ROOT", str(ROOT))
         copy = folder / pathlib.Path(name).name
         copy.write_text(text)
+        if defined(copy) & cells:
+            continue
         lines.append(f".include {copy}")
     return "\n".join(lines)
 
@@ -104,6 +115,7 @@ def printed(output, name):
 
 FOLLOW_US = 24
 HELD_US = 27
+SETTLE_US = 7
 
 
 def follow_run(folder):
@@ -120,12 +132,14 @@ def follow_run(folder):
     return induced, figures, faults
 
 
-def held_run(folder, induced):
-    """Second run: an empty store and the induced voltage held from field-on."""
+def held_run(folder, induced, settle_us=SETTLE_US):
+    """Second run: an empty store and the induced voltage held from field-on.
+    It ends settle_us after the calibration, or at HELD_US."""
     if not IMAGE.is_file():
         raise MeasureError(f"controller image {IMAGE} is missing (make rtl)")
     run(folder / "held", from_deck(folder / "held", "bench/top.sp",
-                                   {"follow": 0, "induced": induced, "finish": f"{HELD_US}u"}))
+                                   {"follow": 0, "induced": induced, "finish": f"{HELD_US}u",
+                                    "settle_us": settle_us}))
     figures, faults = top.measure(folder / "held" / "top.dat")
     return {"induced_v": induced, **figures}, faults
 

@@ -23,6 +23,9 @@ CODE_RUN_US = 5
 MEASURED_US = 2
 SIDES = ("a", "b")
 
+# Only the codes are read from the held run, so it ends soon after cal_done.
+CALIBRATION_SETTLE_US = 0.5
+
 # ---------------------------------------------------------------- decks
 
 CODE_RUN = """search PCE at fixed codes
@@ -103,7 +106,7 @@ def main():
     other = [follow["code_a"], follow["code_b"]]
     jobs = {}
     with ThreadPoolExecutor(WORKERS) as pool:
-        held = pool.submit(held_run, folder / "calibration", induced)
+        held = pool.submit(held_run, folder / "calibration", induced, CALIBRATION_SETTLE_US)
         for column, side in enumerate(SIDES):
             for code in range(16):
                 codes = list(other)
@@ -125,7 +128,7 @@ def main():
             repeats[side] = pool.submit(efficiency, folder / f"side_{side}_code_repeat", induced, codes)
         repeats = {side: job.result() for side, job in repeats.items()}
 
-    figures = {"induced_v": induced, "vdc_settled_v": calibration["vdc_mean_v"]}
+    figures = {"induced_v": induced, "ready_us": calibration["ready_us"]}
     best = []
     for column, side in enumerate(SIDES):
         values = [results[(side, code)] for code in range(16)]

@@ -23,7 +23,9 @@ merganser-rect whole circuit from field-on
 .param finish  = 24u
 .param dip_at  = 1
 .param dip_us  = 3
+.param settle_us = 1000
 .csparam finish = {finish}
+.csparam settle = {settle_us*1u}
 .tran 0.2n {finish} 0 0.2n
 
 * The field dips out at dip_at for dip_us only in the reset recovery run.
@@ -62,10 +64,24 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option noinit
-run
 
-let hold_from = finish - 2e-6
-meas tran induced_v avg v(amplitude) from=$&hold_from to=$&finish
+* The run ends settle_us after cal_done rises, or at finish. cal_done is
+* judged against 1 V, above what a gate can give before the reset releases.
+stop when v(xtop.cal_done) > 1
+run
+let done_at = time[length(time) - 1]
+let limit = done_at + settle
+if done_at < finish
+  delete all
+  if limit < finish
+    stop when time > $&limit
+  end
+  resume
+end
+
+let hold_to = time[length(time) - 1]
+let hold_from = hold_to - 2e-6
+meas tran induced_v avg v(amplitude) from=$&hold_from to=$&hold_to
 echo "induced_v = $&induced_v"
 
 let field    = v(field)

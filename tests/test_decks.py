@@ -29,3 +29,15 @@ def test_cosimulator_faults_void_a_run():
 
 def test_clean_log_has_no_faults():
     assert decks.log_faults("Circuit: top\nNo. of Data Rows : 1200\n") == []
+
+
+def test_levels_held_by_the_cells_are_left_out(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n.subckt rect_core la lb vdc\n.ends rect_core\n.subckt rect_por vdc vss por_n\n.ends\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    lines = decks.includes(tmp_path / "run").splitlines()
+    included = [line.split()[1] for line in lines]
+    assert not any(path.endswith("/rect_core.sp") for path in included)
+    assert any(path.endswith("/rect_top.sp") for path in included)
+    assert any(path.endswith("/rect_active_diode.sp") for path in included)
