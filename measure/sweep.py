@@ -85,8 +85,8 @@ def turnoff_points(time, ac, vdc, gate, current, window):
 
 
 def zero_code(by_code):
-    """Code at which the current at turn-off passes zero, interpolated, or
-    -1 if it keeps one sign over the range."""
+    """Code at which a figure passes zero, interpolated, or -1 if it keeps
+    one sign over the range."""
     codes = sorted(by_code)
     values = [by_code[code] for code in codes]
     for left in range(len(codes) - 1):
@@ -134,7 +134,8 @@ def measure(path):
         missing = sorted(set(range(16)) - set(by_code))
         if missing:
             raise MeasureError(f"side {side}: no settled window at codes {missing}")
-        best = min(by_code, key=by_code.get)
+        # Past the knee several codes leave no reverse charge, so PCE decides.
+        best = min(by_code, key=lambda code: (by_code[code], -efficiency_table[(code, code)]))
         knee = knee_code(by_code)
         figures[f"reverse_best_{side}_pct"] = by_code[best]
         figures[f"best_code_{side}"] = best
@@ -147,8 +148,10 @@ def measure(path):
         delay, left = turnoff_table[(RESET_CODE, RESET_CODE)][column]
         figures[f"turnoff_delay_{side}_ns"] = 1e9 * delay
         figures[f"turnoff_current_{side}_ua"] = 1e6 * left
-        at_turnoff = {key[column]: value[column][1] for key, value in turnoff_table.items() if key[0] == key[1]}
-        figures[f"zero_current_code_{side}"] = zero_code(at_turnoff)
+        delays = {key[column]: value[column][0] for key, value in turnoff_table.items() if key[0] == key[1]}
+        for code in range(16):
+            figures[f"turnoff_delay_{side}{code}_ns"] = 1e9 * delays[code]
+        figures[f"zero_delay_code_{side}"] = zero_code(delays)
     for code in range(16):
         figures[f"pce{code}_pct"] = efficiency_table[(code, code)]
     figures["reverse_best_pct"] = max(figures[f"reverse_best_{side}_pct"] for side in SIDES)

@@ -193,9 +193,11 @@ def test_sweep_turn_off_at_the_ports(tmp_path):
     for side in "ab":
         assert figures[f"turnoff_delay_{side}_ns"] == pytest.approx(2.644, abs=0.01)
         assert figures[f"turnoff_current_{side}_ua"] == pytest.approx(0.0, abs=1e-3)
+        assert figures[f"turnoff_delay_{side}15_ns"] == pytest.approx(2.644, abs=0.01)
+        assert figures[f"zero_delay_code_{side}"] == -1.0
 
 
-def test_zero_current_code_is_interpolated():
+def test_zero_code_is_interpolated():
     assert sweep.zero_code({code: 40.0 - 10.0 * code for code in range(16)}) == pytest.approx(4.0)
     assert sweep.zero_code({code: 5.5 - code for code in range(16)}) == pytest.approx(5.5)
     assert sweep.zero_code({code: 1.0 + code for code in range(16)}) == -1.0
