@@ -17,13 +17,15 @@ xsw   vdc vdc gate rect_pswitch
 
 * ------------------------------------------------------------ ac stimulus
 * Per code: ac low to arm, high to close, a slow fall for the static
-* threshold. Last segment repeats code 8 with a 7 mV/ns fall for the delay.
+* threshold. Code 8 then repeats with a 7 mV/ns fall for the delay and a
+* 50 mV/ns rise for the closing.
 vac   acs 0 pwl(
 +  0     0       0.5u   0        0.6u  {vdd+0.15}  1.0u  {vdd+0.15}  3.0u  {vdd-0.04}  3.1u  0
 +  3.7u  0       3.8u   {vdd+0.15}  4.2u  {vdd+0.15}  6.2u  {vdd-0.04}  6.3u  0
 +  6.9u  0       7.0u   {vdd+0.15}  7.4u  {vdd+0.15}  9.4u  {vdd-0.04}  9.5u  0
 +  10.1u 0       10.2u  {vdd+0.1}   10.5u {vdd+0.1}   10.52286u {vdd-0.06}
-+  10.8u {vdd-0.06}  10.9u 0       11.4u 0)
++  10.8u {vdd-0.06}  10.9u 0       11.4u 0     11.45u {vdd-0.3}
++  11.462u {vdd+0.3}  11.6u {vdd+0.3}  11.7u 0  12u 0)
 rac   acs ac 100
 
 * ------------------------------------------------------------ code pins
@@ -40,7 +42,7 @@ rc0   c0s code0 1k
 .control
 set num_threads=1
 save v(ac) v(vdc) v(gate) i(vbias) i(vac)
-tran 0.1n 11.4u 0 0.2n
+tran 0.1n 12u 0 0.2n
 
 let acd = v(ac) - v(vdc)
 let vsupply = -1
@@ -88,6 +90,19 @@ if gond > 0.1 | tad < 0 | tgd < 0
   quit 1
 end
 
+* ------------------------------------------------------------ closing delay
+* From ac - vdc rising through zero at 50 mV/ns, as the tank drives it, to
+* the gate crossing vdc/2.
+let tac = -1
+let tgc = -1
+meas tran tac when acd=0 rise=1 from=11.4u to=11.6u
+meas tran tgc when v(gate)=$&half fall=1 from=11.4u to=11.6u
+if tac < 0 | tgc < 0
+  echo "error: closing edges not found"
+  quit 1
+end
+meas tran overshoot find acd at=tgc
+
 * ------------------------------------------------------------ idle current
 let ibias = -1
 let iac = -1
@@ -106,6 +121,10 @@ echo "thr8_mv = $&thr8_mv"
 echo "thr15_mv = $&thr15_mv"
 echo "lsb_mv = $&lsb_mv"
 echo "delay_ns = $&delay_ns"
+let closing_ns = (tgc - tac)*1e9
+let closing_mv = overshoot*1000
+echo "closing_ns = $&closing_ns"
+echo "closing_mv = $&closing_mv"
 echo "bias_ua = $&bias_ua"
 echo "ac_input_ua = $&ac_input_ua"
 .endc

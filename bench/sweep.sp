@@ -59,7 +59,7 @@ save v(la) v(lb) v(vdc) i(vsense) i(vla) i(vbias) i(vdrv) v(gate_a) v(gate_b) v(
 + v(code_b3) v(code_b2) v(code_b1) v(code_b0) v(amplitude)
 * Nothing is kept before 0.5 us, while the tank rings up from rest, because
 * its first zero crossings are not carrier cycles.
-tran 0.1n 12u 0.5u 0.1n
+tran 0.2n 12u 0.5u 0.2n
 
 * ------------------------------------------------------------ waveforms for the post script
 linearize v(la) v(lb) v(vdc) i(vsense) i(vla) i(vbias) i(vdrv) v(gate_a) v(gate_b) v(code_a3) v(code_a2) v(code_a1) v(code_a0) v(code_b3) v(code_b2) v(code_b1) v(code_b0)

@@ -6,30 +6,37 @@
 
 * ---------------------------------------------------------------- track and hold
 * Near vdc only the pFET passes, so the mux has no nFET. Both inputs are
-* held on 0.5 pF before the tail switches, so that the pair's kickback is
-* common mode whatever the source impedance of la or lb.
+* held before the tail switches, so that the pair's kickback is common mode
+* whatever the source impedance of la or lb. Tracking resumes only once
+* clk_n is high, after the pair has reset, so the reset kick cancels the
+* evaluation kick on the held nodes.
 xsel_inv    sel_n  sel_b  vdc vss  rect_latch_inv
-xhold_a     pass_a sel_n  x4  vdc vss  rect_latch_nand2
-xhold_b     pass_b sel_b  x4  vdc vss  rect_latch_nand2
-xhold_ref   pass_r vdc    x4  vdc vss  rect_latch_nand2
-xpass_a     la     pass_a ac  vdc  sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2 $ tracks la with 0.35 ns on 0.7 pF
-xpass_b     lb     pass_b ac  vdc  sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2 $ as xpass_a
-xpass_ref   tap    pass_r ref vdc  sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2 $ same charge injection as xpass_a
-xdummy_ref  tap    vdc    ref vdc  sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2 $ matches the off xpass_b on ac
+xhold_a     pass_a sel_n  x4  clk_n vdc vss  rect_latch_nand3_x4
+xhold_b     pass_b sel_b  x4  clk_n vdc vss  rect_latch_nand3_x4
+xpass_a     la     pass_a ac  vdc  sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7 $ tracks la within 0.15 ns on 0.35 pF
+xpass_b     lb     pass_b ac  vdc  sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7 $ as xpass_a
+
+* ---------------------------------------------------------------- reference
+* The reference tracks vdc through a copy of the input switch and its
+* driver, and is held at the gate-off edge, 0.77 ns ahead of the input.
+xref_inv    x_n    x      vdc vss  rect_latch_inv
+xref_hold   pass_r vdc    x_n    clk_n  vdc vss  rect_latch_nand3_x4
+xpass_ref   vdc    pass_r ref vdc  sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7 $ same charge injection as xpass_a
+xdummy_ref  vdc    vdc    ref vdc  sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7 $ matches the off xpass_b on ac
 
 * ---------------------------------------------------------------- null
-* The reference is a tap 0.9% below vdc while en is high. Part of the step
-* is lost to the held pair's own systematic offset, and the trip lands at
-* -5.5 mV at 1.5 V, the fall of ac 1 ns after a zero-current turn-off
-* (vdc x (1 - cos(wt))). The ratio scales with vdc as that fall does.
-xnull_top   vdc    tap    vss      sky130_fd_pr__res_high_po_0p35 l=3 $ 3.9 kOhm, sets the trip point
-xnull_bot   tap    sink   vss      sky130_fd_pr__res_high_po_0p35 l=434 $ 433 kOhm, 3.4 uA while en is high
-xnull_en    sink   en     vss  vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ under 0.5% of xnull_bot when on
-cwire_tap   tap    vss    2f $ wire load
+* Between the two hold edges the reference cap discharges through xnull_res,
+* a step of vdc times that interval over the RC. The rest of the null is
+* the lag of ac behind the falling la at the hold edge. At tt the trip lies
+* between codes 6 and 7, next to the best-PCE code, and the search keeps the
+* highest code that reads late.
+xnull_res   ref    sink   vss      sky130_fd_pr__res_high_po_0p35 l=330 $ 330 kOhm, sets the null with the 0.35 pF on ref
+xnull_start sink   x      open vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ on from the gate-off edge
+xnull_stop  open   x4     vss  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off once ac is held
 
 * ---------------------------------------------------------------- hold capacitors
-xstore_ac   ac     vss    sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5 $ 0.5 pF, keeps the held inputs from flipping the pair
-xstore_ref  ref    vss    sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5 $ as xstore_ac
+xstore_ac   ac     vss    sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.25 pF, twice the pair's gate, tracks la within 0.15 ns
+xstore_ref  ref    vss    sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ as xstore_ac
 * wire load
 cwire_ac    ac     vss    4f
 cwire_ref   ref    vss    4f
@@ -41,30 +48,40 @@ xnand_b     pick_b gate_b en sel_b vdc vss  rect_latch_nand3
 xnand_pick  x      pick_a pick_b vdc vss    rect_latch_nand2
 
 * ---------------------------------------------------------------- sampling delay
-* About 1 ns from gate-off to the hold edge. The input switches open at x4,
-* two stages ahead of the tail, so no kickback reaches la or lb.
+* About 1.25 ns from gate-off to the hold edge at tt, and the clock 0.3 ns
+* later, so no kickback reaches la or lb. The delay acts on the gate-off
+* edge only: on the gate-on edge x4 and clk follow x at once, so that the
+* held nodes track for the whole conduction window, 3.5 ns at code 15.
 xdly_inv1   x1     x      vdc vss  rect_latch_inv
-xdly_res    x1     x2     vss      sky130_fd_pr__res_high_po_0p35 l=4 $ 5 kOhm, sets 1.0 ns at tt with the gates
+xdly_res    x1     x2     vss      sky130_fd_pr__res_high_po_0p35 l=4 $ 5 kOhm, sets the delay with the gates
 xdly_cap    x2     vss             sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF
 xdly_inv2   x3     x2     vdc vss  rect_latch_inv
-xdly_inv3   x4     x3     vdc vss  rect_latch_inv
+xdly_hold   x4     x      x3     vdc vss  rect_latch_nand2
 xdly_inv4   x5     x4     vdc vss  rect_latch_inv
 xdly_inv5   x6     x5     vdc vss  rect_latch_inv
-xdly_inv6   clk    x6     vdc vss  rect_latch_inv_x4
+xdly_inv6   x7     x6     vdc vss  rect_latch_inv
+xdly_inv7   x8     x7     vdc vss  rect_latch_inv
+xdly_inv8   x9     x8     vdc vss  rect_latch_inv
+xdly_inv9   x10    x9     vdc vss  rect_latch_inv
+xdly_inv10  x11    x10    vdc vss  rect_latch_inv
+xdly_clk    clk_p  x      x11    vdc vss  rect_latch_nand2
+xdly_drv    clk    clk_p  vdc vss  rect_latch_inv_x4
+xclk_inv    clk_n  clk    vdc vss  rect_latch_inv
 cwire_clk   clk    vss    3f $ wire load
 
 * ---------------------------------------------------------------- StrongARM
-xtail       tail   clk    vss  vss  sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ decision within 60 ns at ss_cold with 0.5 mV overdrive
-xin_ac      p      ac     tail vss  sky130_fd_pr__nfet_01v8 w=64 l=0.5 nf=8 ad=9.28 as=11.6 pd=70.3 ps=87.9 $ 32 um2, dVgs sigma about 1.5 mV in kit draws, w/l 128 for gain
-xin_ref     q      ref    tail vss  sky130_fd_pr__nfet_01v8 w=64 l=0.5 nf=8 ad=9.28 as=11.6 pd=70.3 ps=87.9 $ as xin_ac
+xtail       tail   clk    vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ decision within 60 ns at ss_cold with 0.5 mV overdrive
+xin_ac      p      ac     tail vss  sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=35.2 ps=52.7 $ 16 um2 for about 2 mV sigma, its gate charge is most of the draw
+xin_ref     q      ref    tail vss  sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=35.2 ps=52.7 $ as xin_ac
 xcross_np   outp   outn   p    vss  sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ l=0.5 for matching
 xcross_nq   outn   outp   q    vss  sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ as xcross_np
 xcross_pp   outp   outn   vdc  vdc  sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ l=0.5 for matching
 xcross_pq   outn   outp   vdc  vdc  sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ as xcross_pp
-xpre_outp   outp   clk    vdc  vdc  sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unequal reset charge is offset, so l=0.5
-xpre_outn   outn   clk    vdc  vdc  sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unequal reset charge is offset, so l=0.5
-xpre_p      p      clk    vdc  vdc  sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unequal reset charge is offset, so l=0.5
-xpre_q      q      clk    vdc  vdc  sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unequal reset charge is offset, so l=0.5
+xpre_outp   outp   clk    vdc  vdc  sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unequal reset charge is offset, so l=0.5
+xpre_outn   outn   clk    vdc  vdc  sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unequal reset charge is offset, so l=0.5
+xpre_p      p      clk    vdc  vdc  sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unequal reset charge is offset, so l=0.5
+xpre_tail   tail   clk    vdc  vdc  sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail at vdc in reset, so the held inputs see no slow kick
+xpre_q      q      clk    vdc  vdc  sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unequal reset charge is offset, so l=0.5
 
 * ---------------------------------------------------------------- decision hold
 * outp and outn see one inverter each, never the SR latch itself, because
@@ -113,4 +130,14 @@ xpc y c vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=
 xna y a m1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.365 as=0.365 pd=3.1 ps=3.1
 xnb m1 b m2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.365 as=0.365 pd=3.1 ps=3.1
 xnc m2 c vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.365 as=0.365 pd=3.1 ps=3.1
+.ends
+
+.subckt rect_latch_nand3_x4 y a b c vdd vss
+* four units, drives the hold switches
+xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 nf=2 ad=0.487 as=0.974 pd=3.94 ps=7.88
+xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 nf=2 ad=0.487 as=0.974 pd=3.94 ps=7.88
+xpc y c vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 nf=2 ad=0.487 as=0.974 pd=3.94 ps=7.88
+xna y a m1 vss sky130_fd_pr__nfet_01v8 w=5.04 l=0.15 nf=2 ad=0.731 as=1.46 pd=5.62 ps=11.2
+xnb m1 b m2 vss sky130_fd_pr__nfet_01v8 w=5.04 l=0.15 nf=2 ad=0.731 as=1.46 pd=5.62 ps=11.2
+xnc m2 c vss vss sky130_fd_pr__nfet_01v8 w=5.04 l=0.15 nf=2 ad=0.731 as=1.46 pd=5.62 ps=11.2
 .ends

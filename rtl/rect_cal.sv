@@ -54,10 +54,11 @@ module rect_cal (
 
     // ------------------------------------------------------------ search
     // Steps 0 to 3 trim side A and steps 4 to 7 side B, most significant bit
-    // first. The bit is set in phase 0 and decided at the end of phase 4 on
-    // late as sampled at the end of phase 1, two synchroniser stages back.
-    // The latch is enabled for phase 1 alone, so it draws one clock in five
-    // and its decisions come after the trim node has settled for a clock.
+    // first. The bit is set on the edge that ends phase 0, and the latch is
+    // enabled for phase 2 alone, so the trim current has settled for a whole
+    // clock before the first sample and the latch draws one clock in five.
+    // late holds its last answer after latch_en falls, and the bit is decided
+    // at the end of phase 4 through the two synchroniser stages.
     assign trial_bit = 4'b1000 >> step[1:0];
     assign sel_b     = step[2];
 
@@ -80,7 +81,7 @@ module rect_cal (
                 end
 
                 SEARCH: begin
-                    latch_en <= (phase == 3'd0);
+                    latch_en <= (phase == 3'd1);
 
                     if (phase == 3'd0) begin
                         if (sel_b) code_b <= code_b | trial_bit;
