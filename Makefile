@@ -25,10 +25,9 @@ build/rtl/rect_cal.vvp: rtl/rect_cal.sv
 
 # ---------------------------------------------------------------- layout
 
-layout: build/gds/rect_core.gds
-
-build/gds/rect_core.gds: layout/rect_core.py $(wildcard circuit/*.sp)
-	$(PYTHON) layout/rect_core.py $@
+# GDS, LVS schematic, Magic's extraction and its finger-merged copy
+layout:
+	$(MAKE) -f layout/Makefile merged
 
 # ---------------------------------------------------------------- simulation
 
@@ -40,7 +39,9 @@ bench: rtl
 
 # ---------------------------------------------------------------- checks
 
-test: pytest signoff
+# pytest and both sign-off runs side by side
+test:
+	$(MAKE) -j3 pytest signoff-core signoff-top
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -52,7 +53,7 @@ signoff:
 signoff-core: layout
 	signoff run $(CORE)
 
-signoff-top: rtl layout
+signoff-top: rtl
 	signoff run $(CONFIG)
 
 # ---------------------------------------------------------------- records outside CI
@@ -74,9 +75,13 @@ crossings: rtl
 
 RUN_NAME ?= signoff run $(CONFIG)
 
+CORE_RUN_NAME ?= signoff run $(CORE)
+
 results:
 	$(PYTHON) -m measure.readme README.md build/signoff/rectifier/spec/values.csv "$(RUN_NAME)" \
 	    signoff/rectifier.limits.toml signoff/rectifier.toml
+	$(PYTHON) -m measure.readme --label core README.md build/signoff/core/spec/values.csv "$(CORE_RUN_NAME)" \
+	    signoff/core.limits.toml signoff/core.toml
 
 clean:
 	rm -rf build

@@ -31,10 +31,27 @@ xcc   vdc  g    sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
 * ---------------------------------------------------------------- reset hold
 * The Miller capacitor lifts g with vdc before the OTA can sink, so g is
-* held at vss while por_n is low.
-xirn  por  por_n vss vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xirp  por  por_n vdc vdc  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xnpd  g    por  vss  vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* held at vss while por_n is low. The hold ends once fb turns xdet on
+* (vdc 1.44 to 1.69 V), where the OTA already sinks, because por_n
+* releases only near 1.95 V on a fast field-on ramp.
+xirn  por   por_n vss vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xirp  por   por_n vdc vdc  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* 0.47 MOhm, about 4 uA from the store before release only
+xrh   por   hold  vss      sky130_fd_pr__res_high_po w=0.35 l=500
+* level detector on fb, long for a level that moves little with corner
+xdet  hold  fb    vss vss  sky130_fd_pr__nfet_01v8 w=1    l=1    nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58
+xnpd  g     hold  vss vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58
+
+* ---------------------------------------------------------------- slope feedforward
+* slope trails vdc by 1.6 us times its rate of rise. A field-on ramp of
+* 0.6 V/us turns xsi on and lifts g ahead of the OTA, so the shunt slows
+* the ramp to about 0.2 V/us before vdc reaches the window. Settled vdc
+* and carrier ripple (tens of mV) leave xsi off.
+* 1.0 MOhm and 1.6 pF
+xrs   vdc   slope vss      sky130_fd_pr__res_high_po w=0.35 l=1070
+xcs   slope vss            sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3
+* lvt for a 0.6 V/us trip, long to keep its ff_hot leakage into g small
+xsi   g     slope vdc vdc  sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---------------------------------------------------------------- wire load
 cwfb  fb   vss  3f

@@ -9,7 +9,7 @@ merganser-rect design notes
 1 Scope
 =======
 
-Each note below records a failure met while the blocks were designed, its cause and the fix that was kept. Figures come from ``signoff sim signoff/rectifier.toml BENCH --corner CORNER`` on the schematic netlists unless a note says otherwise. No block is drawn yet, so no figure here comes from an extracted layout.
+Each note below records a failure met while the blocks were designed, its cause and the fix that was kept. Figures come from ``signoff sim signoff/rectifier.toml BENCH --corner CORNER`` on the schematic netlists, or from a scratch configuration that only includes ``signoff/rectifier.toml`` and renames its run folder, unless a note says otherwise. Section 7 gives the figures of the drawn core, which come from its extracted netlist where it says so.
 
 2 Power-on reset
 ================
@@ -32,7 +32,7 @@ A 10% step of mirror current gave 220 mV or more of hysteresis, and it varied wi
 2.4 Matching against start-up time
 ----------------------------------
 
-A 64 um2 mirror pair gave a release sigma of 31 mV but a 7.3 us start-up. A strong-inversion pMOS mirror gave 52 mV but only 17 mV of hysteresis at ff_hot. The 16 um2 pair was kept, with a 60 mV sigma at tt (``--samples 8``) and a 2.7 us start-up. The release row is judged at the corners without mismatch, and the sigma stays listed as an open point.
+A 64 um2 mirror pair gave a release sigma of 31 mV but a 7.3 us start-up. A strong-inversion pMOS mirror gave 52 mV but only 17 mV of hysteresis at ff_hot. The 16 um2 pair was kept, with a sigma of 58 to 60 mV and a start-up of 2.1 to 3.5 us over the three corners (``signoff sim build/work/lead.toml por --corner C --samples 8``, a scratch configuration that only includes ``signoff/rectifier.toml``). In those runs every sample released inside the window, from 1.128 V (ss_cold) to 1.374 V (ff_hot), and the row ``por_release_mismatch`` now holds that under 8 fixed seeds at every corner. The margin is 26 to 28 mV at the two ends, so a sample beyond about 2.5 sigma would still leave the window.
 
 2.5 Output undefined below 0.25 V
 ---------------------------------
@@ -48,9 +48,9 @@ At ff_hot and below about 0.25 V of ``vdc``, ``por_n`` follows ``vdc`` at about 
 The first divider put 2 mA of shunt current at 1.897 V. It was re-centred so that 2 uA flows at 1.86 V and 2 mA at 1.883 V, which leaves margin to both clamp rows.
 
 3.2 Overshoot at field-on
--------------------------
+------------------------
 
-In a strong field (about 0.6 V/us of ``vdc`` slope) the store overshoots to 2.19 to 2.51 V before the clamp takes hold, because the shunt gate is held low until ``por_n`` releases and the OTA then slews it at about 0.4 V/us. No row covers this, and it stays listed in ``signoff/pending``. A hold that releases the shunt gate as soon as the feedback node passes an nfet threshold cut the peak to 2.08 to 2.25 V in a trial run, but it changes the start-up hold of finding R8 and needs the same review first.
+In a strong field (about 0.6 V/us of ``vdc`` slope) the store overshot to 2.31, 2.51 and 2.19 V at tt, ss_cold and ff_hot before the clamp took hold, because the shunt gate was held low until ``por_n`` released and the OTA then slewed it at about 0.4 V/us. On that ramp ``por_n`` releases only at 1.94 to 2.0 V, because of the reset block's own delay, so any fix gated by ``por_n`` alone acts too late (an OTA tail boost left 2.09 to 2.19 V). A larger OTA tail put the input pair in strong inversion, and ``fb`` then had to pass ``vref`` by about 100 mV before the full current reached the gate, which left 1.95 to 2.04 V. Two changes were kept. The hold is now released by a small nfet on ``fb`` (at ``vdc`` 1.56, 1.69 and 1.44 V at tt, ss_cold and ff_hot), where the OTA already sinks, and an lvt pFET from ``vdc`` to the shunt gate, whose gate follows ``vdc`` through 1.0 MOhm and 1.6 pF, lifts the shunt gate while ``vdc`` rises fast and is off once it has settled. The field-on peak is now 1.883, 1.883 and 1.884 V, and the other clamp rows hold (``signoff sim build/work/clamp.toml clamp --corner C --samples 0``, a scratch configuration that includes ``signoff/rectifier.toml``). A short feedforward device (l=0.35) leaked more into the gate at ff_hot than the OTA sinks and lowered the clamp level to 1.836 V, so it is l=1. A field ramping twice as fast as the bench's still peaks at 2.05 V at ss_cold, and in a strong field ``por_n`` releases 0.13 to 0.41 us later than before.
 
 4 Comparator and DAC
 ====================
@@ -105,6 +105,11 @@ A 40 um long pull-up gave "could not find a valid modelname", because the pfet_0
 
 ``ac`` rises at about 50 mV/ns near ``vdc``, so with a 3.5 ns turn-on delay it overshoots ``vdc`` by about 200 mV before the switch closes. The tank capacitance then dumps about 3.4 pC into the store in a 3.5 to 4 mA spike. This costs conduction loss and has no fix yet.
 
+4.11 Larger input pair, tried and not kept
+------------------------------------------
+
+A cut with a common-gate pair eight times wider, twice the trip current, wire loads on every inner node and an early closing arm brought the offset sigma under the 4 mV of the plan in a short probe of 16 seeds. It lost about 3.5 points of PCE at tt in the ``sweep`` bench, because the wide sense device draws about twice the current from ``ac`` while it is high, its turn-off delay grew by about 2 ns, and the closing arm did not shorten the closing in the core, where the time goes into charging the sense node from cutoff. A longer input pair loaded ``trim`` through its gate-channel charge and slowed both edges several times over. The cut was tried and not kept, and its netlist is not in the repository. The lvt input devices match about three times worse than nfet_01v8 in the kit's mismatch model, and a pfet_01v8 pair needs about 0.4 V more headroom on ``trim`` than the 1.0 V self-enable at ss_cold leaves, so the offset target and PCE pull against each other in this topology.
+
 5 Sampling latch and controller
 ===============================
 
@@ -123,25 +128,40 @@ When the tail switched on, kickback pulled both inputs down by about 0.4 V. ``la
 
 The SR latch loaded the StrongARM outputs differently in each held state, so it kept its old decision over more than 10 mV. Each output now drives one inverter, with a NOR SR latch after them.
 
-5.4 Built-in offset
--------------------
+5.4 Reference through a resistive tap
+-------------------------------------
 
-Widening the ac-side input device by 5% moved the trip by only about 2 mV, and the shift depended on the kickback. The reference input is now a tap about 0.9% below ``vdc`` (res_high_po, 3.9 kOhm over 433 kOhm, 3.4 uA), switched off with ``en``, so that the offset scales with ``vdc`` as the null does.
+The first cut took its reference from a tap 0.9% below ``vdc`` through 3.9 kOhm. After the StrongARM's kickback the tap recovered in about 2.5 to 3 ns, while the conduction window in the circuit is 4 to 11 ns long, so at the hold edge the reference sat 30 to 80 mV above its value and the latch said late at every code. The reference is now taken from ``vdc`` through a copy of the input switch, driven by the same gate, and held at the gate-off edge. The null is the step that a res_high_po discharges from the reference hold capacitor between the two hold edges, plus the lag of the held ``ac`` behind the falling ``la``. The old divider is gone.
 
 5.5 Null across corners
 -----------------------
 
-The sampling delay is set partly by gate delays and runs 0.60, 1.05 and 1.56 ns at ff_hot, tt and ss_cold. The null grows about with the square of that delay while the built-in offset does not, which leaves a +10.5 mV error at ss_cold (latch bench). A second cut of the latch addresses this and the offset spread, which was about 9 mV between two mismatch samples at tt.
+The null needed at the best-PCE code (``la - vdc`` at the hold edge) is +2.3, -20.6 and -48.5 mV at ff_hot, tt and ss_cold, because the sampling delay runs 0.74, 1.26 and 1.79 ns and ``la`` falls fast after turn-off (``truth`` bench, one side stepped through its 16 codes). The present null scales with ``vdc`` but hardly with the delay, because most of it is the lag of ``ac`` and the difference in switch injection. With the discharge resistor at 600 kOhm the flip fell between codes 8 and 9 at tt against a best-PCE code of 7.44 in that bench, and at ss_cold between 13 and 14 against 8.4. At 330 kOhm the tt flip falls between codes 6 and 7 against 6.63, and ss_cold and ff_hot were not rerun. A null taken wholly from the discharge, with an RC of about 31 ns and the lag of ``ac`` copied onto the reference, would track the delay.
 
 5.6 Reset edge in the controller test bench
 -------------------------------------------
 
 A reset given by a declaration initialiser makes no falling edge at time 0 in Icarus, so the outputs stayed unknown. The reset test bench drives ``rst_n`` low at time 0. The controller relies on a falling edge of ``rst_n``, which the power-on reset always provides.
 
-5.7 Second cut of the latch
----------------------------
+5.7 Clock racing the hold edge
+------------------------------
 
-A second cut addresses notes 5.5 and the offset. A 2 pF MIM on the reference tap now takes the switch charge as ``la`` does, which removes a systematic offset of about +8 mV. The sampling delay is four gates (0.31 to 0.66 ns over the corners), because an RC-set delay tracked worse (res_high_po and the MIM are both at their high corner at ss_cold). A pFET holds the tail at ``vdc`` in reset, which removes an 11 mV shift after short conductions, and 0.18 um logic gates cut the idle draw at ff_hot from 990 nW to 43 nW. In the latch bench the trip lies within 0.6 mV of the null at tt, ss_cold and ff_hot, and the offset sigma is 1.9 mV over 8 samples at tt. It has not been run in the whole circuit, its draw with ``en`` high rose to 28 uW at tt, and at a 0.5 ns sampling delay one LSB moves ``ac`` at the sample by only about 2.3 mV. It is kept on the branch ``latch-second-cut`` until a whole-circuit run shows it.
+The hold switch's unit NAND3 drove an 8 um gate, and its output crossed half supply only 20 ps before the latch clock rose, so the tail's kickback reached the held ``ac`` through a half-open switch. The three hold switches now share one four-unit driver cell, with the reference's spare input tied high, which also removed about 18 mV of offset from the unequal edges of a NAND2 and a NAND3 driver. Six inverters put the clock 0.30 ns after the hold edge.
+
+5.8 Tracking in short windows
+-----------------------------
+
+The sampling delay's RC acted on both edges, so reset and tracking began 2 ns after the gate-on edge, and in the 3.5 ns window of code 15 only 1.5 ns were left to recover the 0.3 V kickback. The RC now acts on the gate-off edge only. In reset the floating tail charged through the input pair in weak inversion and pulled the held gates up, so the reference depended on the window length by 45 mV. The tail is now precharged to ``vdc`` in reset. With 8 um switches on 0.5 pF the held ``ac`` followed the falling ``la`` with a gain of about 0.5, so the switches are now 16 um on 0.25 pF (about 0.15 ns).
+
+5.9 Second cut on a branch
+--------------------------
+
+An earlier second cut of the latch was kept on a branch that is not in the repository. It was tried and not kept, and its figures are dropped. The latch of note 5.4 replaces it.
+
+5.10 Enable in the clock of the code change
+-------------------------------------------
+
+With ``latch_en`` high in the clock in which the trial code changes, the first sample saw the trim node still settling. ``latch_en`` is now high for the second clock of each five-clock step, and ``late`` is held until the bit is decided at the end of the step. The latch draws about 16.7 uW at tt while enabled and 41 nW idle, so one clock in five gives about 3.3 uW on average, against 20.9 uW at full duty before.
 
 6 Whole circuit
 ===============
@@ -165,3 +185,32 @@ The last bit decision and the rise of ``cal_done`` come on the same clock edge. 
 ---------------------------------------------
 
 Trapezoidal integration rang on the sensed switch current (about 30 uA at every step) between the switch capacitance and the store. The exact zero split of the reverse-charge measurement counted the ringing and read 4.8% where the true figure was 1.6%. The decks that measure reverse charge use Gear integration.
+
+6.5 Run time of the whole circuit
+---------------------------------
+
+With all eight cores busy, one whole-circuit run took about 76 s per simulated microsecond at tt (160,473 time points in 24 us, about 11 ms a point). The cost is the model evaluation of every device at every point, so the KLU solver (``.option klu``) gave no gain on the same deck, and a 0.5 ns instead of 0.2 ns step limit only 16%. The held run of ``top`` now ends 7 us after ``cal_done`` and the held calibration of ``search`` 0.5 us after it, and the 34 code runs of ``search`` start beside its held run.
+
+6.6 Coarser step in the code sweep
+----------------------------------
+
+The ``sweep`` deck ran with a 0.1 ns step limit. With 0.2 ns (``signoff sim build/work/lead_step.toml sweepstep --corner tt --samples 0`` against ``signoff sim build/work/lead.toml sweep --corner tt --samples 0``, the same netlists) the knee code, the best code and the reverse charge at the best code are unchanged (5, 7 and 0%), the best PCE moves from 83.756 to 83.787%, and the reverse charge at codes 0 to 5 reads 0.18 to 0.38 points lower (12.10 against 12.46% at code 0, 0.28 against 0.46% at code 5). The run took 4.8 minutes on a lightly loaded machine against 16 minutes on a loaded one. The 0.2 ns limit is kept, and the knee is judged with that bias in mind.
+
+6.7 Current at the gate edge
+----------------------------
+
+The port current at the gate's crossing of half ``vdc`` is still 180 to 700 uA forward at every code, also at codes whose reverse charge is 12%, because the pMOS switch only turns off once its gate passes about ``vdc - |Vtp|``. A zero-current code taken at that instant is therefore meaningless. ``sweep`` prints instead the time from ``ac`` falling through ``vdc`` to the gate's half-``vdc`` crossing at each code, and the code at which that time passes zero (5.87 at tt).
+
+7 Drawn core
+============
+
+7.1 Contact enclosures
+----------------------
+
+The first drawing had li and diffusion enclosures of 0.06 um at the end contacts of a source or drain column, which passes licon.5 but fails li.5, and contacts in the corners of the tap rings that the tap covered by less than 0.12 um (licon.7). The contact columns now keep 0.08 um from the diffusion ends and the ring contacts 0.2 um from the ring corners, and both DRC decks report no error.
+
+7.2 Wire load on the comparator
+-------------------------------
+
+With all pMOS devices of a side in one well and all nMOS devices in one ring (about 190 um each), the comparator's inner nodes extracted at 79 to 103 fF (``sense``, ``cmpn``, ``cmp``, ``pre``), and with the groups split by signal flow into ten small rings a side at 20 to 37 fF, against 2 to 5 fF in the schematic's estimates. On that extraction the ``core`` bench gives 25.4% PCE at tt against 84.3% on the schematic (``signoff sim signoff/core.toml core --corner tt``). The loaded comparator at about 1 V fires in only one carrier cycle of four, the bridge runs on the body diodes, and the bench's field loop does not bring ``vdc`` back to 1.5 V before the field is held. The same schematic with those loads on the comparator's signal nodes alone gave 31.8%, and with each load at 30% of its extracted value 78.1%, so the drawing must keep every signal node of the comparator near 10 fF, and the comparator must be budgeted for the loads of a real drawing.
+

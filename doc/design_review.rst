@@ -104,3 +104,144 @@ The table below gives each finding, its severity, the fix carried into the desig
      - ``top`` prints the reverse charge at the searched codes at every corner, held to 5% by a row of the project's own. The latch input pair is sized for an offset sigma near 1 mV. A whole-circuit run under fixed-seed mismatch is a make target.
      - ``top.reverse_pct`` (row ``reverse_searched``), ``make top-mismatch``
      - Open: ``reverse_searched`` is met at every corner (1.49, 1.73 and 1.78%) without mismatch. Under fixed-seed mismatch at tt (``signoff sim bench/long/top_mismatch.toml top --corner tt --samples 4``, schematic) the whole circuit works in all 4 samples (PCE 80.06 to 80.34%, reverse charge 1.49 to 1.53%), but the searched side-A code is 15, 7, 15 and 3 and side B rails to 15 in every sample, so the search follows the latch's offset and not the best-PCE code. ss_cold and ff_hot were not run under mismatch, and the latch's second cut is not yet in the circuit.
+
+3 Review of the first cut
+=========================
+
+The first cut that landed was reviewed against the specification by reading its netlists, benches and design notes, by reading the waveforms and logs of a fresh-clone CI run of that commit, and by three short block runs (the latch at tt with a 5 ns window, the comparator at ss_cold with wire loads on its inner nodes, the clamp at ss_cold). The table below gives each finding, the fix and its status. Unless a status names another run, it gives what the CI run named in the README showed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 15 15
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - C1
+     - The latch said late at every code, so both codes railed to 15. Its reference recovered from the kickback through a 3.9 kOhm tap in 2.5 to 3 ns, longer than the shortest conduction window, and the latch bench used a 15 ns window.
+     - search_error
+     - Reference from ``vdc`` through a switch matched to the input switch, inputs reset before tracking, the latch bench driven with recorded windows of the core (codes 15, 7 and 0, and side B).
+     - ``latch`` bench, ``truth`` bench, ``top`` decisions
+     - @C1@
+   * - C2
+     - The null sat at about -5.5 mV, where the best-PCE code needs about -18 mV at the real sampling instant.
+     - search_error
+     - Null placed from the core's own turn-off at the best-PCE code (``truth`` bench at three corners).
+     - ``search``
+     - @C2@
+   * - C3
+     - The trim range did not hold offset plus corners, and the reverse-charge row hid it.
+     - reverse_charge, PCE under mismatch
+     - Knee code and its distance from the rails printed by ``sweep``, held by the row ``knee_margin``. Reverse charge counted between the gate edges (V2).
+     - ``sweep`` with 8 samples at every corner
+     - @C3@
+   * - C4
+     - The comparator's delay nodes carried no wire load.
+     - PCE and reverse charge after extraction
+     - The core is drawn and its extraction gives the loads (section 7 of the design notes).
+     - ``core`` bench on the extracted core
+     - @C4@
+   * - C5
+     - The store reached 2.51 V at field-on in a strong field.
+     - device stress
+     - A clamp path that acts before the POR releases, held by the row ``fieldon_peak``.
+     - ``clamp`` field-on case
+     - @C5@
+   * - C6
+     - ``ac`` overshot ``vdc`` by 166 to 190 mV at closing, and reached 2.02 to 2.03 V at ff_hot.
+     - PCE margin, device stress
+     - ``sweep`` prints the peak of ``la`` and ``lb``, held by the row ``closing_peak``.
+     - ``sweep``
+     - @C6@
+   * - C7
+     - The POR release sigma was 60 mV and the row was judged without mismatch.
+     - startup, function
+     - Rows ``por_release_mismatch`` (8 fixed seeds at every corner) and ``por_held``.
+     - ``por``
+     - @C7@
+   * - C8
+     - With the controller image missing, the second ``top`` run waited in ngspice until the time-out.
+     - a check that cannot run
+     - The command benches fail at once with a message when the image is missing or d_cosim reports a fault.
+     - pytest (``tests/test_decks.py``)
+     - Met: the case passes in the CI run.
+   * - C9
+     - The latch drew about 20 uW while enabled and ``vdc`` sagged 6% during the search.
+     - search_error
+     - ``latch_en`` high for one clock in five, latch draw cut to 16.7 uW while enabled.
+     - ``top`` prints ``vdc`` at each decision, row ``decision_vdc``
+     - @C9@
+   * - C10
+     - ``top.ok`` accepted a search that ended on a rail.
+     - function rows
+     - A searched code of 0 or 15 is a fault of the run.
+     - ``top``, pytest
+     - Met: the measurement reports it (pytest case), and @C10@
+   * - C11
+     - The reset test only displayed a wrong reset state.
+     - logic_reset
+     - Wrong reset states are counted, held by the row ``logic_reset_state``.
+     - ``logic``
+     - @C11@
+   * - C12
+     - The fitted peak and the worst-side pick had no test.
+     - measurement tests
+     - Moved into ``measure/search.py`` with known-vertex, convex-fallback and unequal-sides cases in both orders.
+     - pytest (``tests/test_search.py``)
+     - Met: the cases pass in the CI run.
+   * - C13
+     - Figures of a latch cut kept on a branch that is not in the repository.
+     - honest record
+     - The figures are dropped and the cut is recorded as tried and not kept (design note 5.9).
+     - the repository
+     - Met.
+
+4 Review of the changes
+=======================
+
+The changes of the plan that answer section 3 were then read against the specification and the sign-off tool's rules, by calculation from the figures above. The table below gives each finding and its status.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 15 15
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - V1
+     - A latch row judged against the crossing of ``la - vdc`` or of the current at the gate edge can pass while ``search_error`` fails, and a null that scales only with ``vdc`` drifts with the sampling delay.
+     - search_error
+     - No latch row. The ``truth`` bench prints, per code, the latch's answer beside the port current at the gate edge, ``la - vdc`` at the hold edge and the PCE.
+     - ``truth``, ``search``
+     - @V1@
+   * - V2
+     - Judging every sample at its best-PCE code needs 768 settled runs, and the channel current cannot be probed on the extracted core.
+     - reverse_charge
+     - Reverse charge counted between the end of the closing edge and the end of the opening edge, from the gate ports. Each sample's best code is its code of least reverse charge, with PCE deciding between codes that leave none, and PCE printed beside it.
+     - ``sweep``, pytest
+     - Met in the measurement (pytest cases with a displacement pulse left out). @V2@
+   * - V3
+     - Benches that simulate the core's leaves as schematic lose the wire loads once they leave the netlists.
+     - honest figures
+     - The spare comparator of ``sweep`` is gone. Turn-off delay at each code and the code at which the gate edge meets ``ac`` falling through ``vdc`` come from the core's own ports.
+     - ``sweep``
+     - @V3@
+   * - V4
+     - The extracted core may slow CI over 45 minutes.
+     - CI time
+     - The code runs of ``search`` start beside its held calibration, the held runs end 7 us (``top``) or 0.5 us (``search``) after ``cal_done``, and the extraction is simulated finger-merged (``layout/merge_extracted.py``), which ran a 1 us core run in 60 s against 158 s for the full extraction, with the bench's field amplitude within 0.3%.
+     - the fresh-clone CI time
+     - @V4@
+   * - V5
+     - The latch's draw would sag ``vdc`` during the search.
+     - search_error
+     - ``latch_en`` high for one clock in five.
+     - ``top`` decisions, row ``decision_vdc``
+     - @V5@
+

@@ -249,3 +249,19 @@ def test_results_table_picks_worst_and_marks_unmet(tmp_path):
     assert "| clamp_voltage | <= 1.95 V | 1.93 V | ss_cold | configured | met |" in text
     assert "| startup | <= 25 us | not measured |" in text
     assert text.endswith("Figures from a test run.")
+
+
+def test_readme_tables_are_kept_apart(tmp_path):
+    from measure import readme
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value,unit,netlist\npce,tt,70.5,%,extracted\n")
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[spec]]\nname = "pce"\nfigure = "core.pce_pct"\nmin = 60\nunit = "%"\n')
+    page = tmp_path / "README.md"
+    begin, end = readme.markers("")
+    core_begin, core_end = readme.markers("core")
+    page.write_text(f"{begin}\nold\n{end}\n{core_begin}\nold core\n{core_end}\n")
+    assert readme.main(["readme", "--label", "core", str(page), str(values), "run X", str(limits)]) == 0
+    text = page.read_text()
+    assert "old\n" in text and "old core" not in text
+    assert "| pce | >= 60 % | 70.5 % | tt | extracted | met |" in text
