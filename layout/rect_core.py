@@ -1,0 +1,730 @@
+# ---------------------------------------------------------------------------
+# rect_core.py  drawn rectifier core, sky130
+# ---------------------------------------------------------------------------
+
+import pathlib
+import struct
+import sys
+import zlib
+
+import gdstk
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CIRCUIT = ROOT / "circuit"
+GDS_OUT = ROOT / "build" / "gds" / "rect_core.gds"
+PNG_OUT = ROOT / "layout" / "rect_core.png"
+
+# ---------------------------------------------------------------- layers
+
+DIFF, TAP, NWELL = (65, 20), (65, 44), (64, 20)
+POLY, LICON, NPC = (66, 20), (66, 44), (95, 20)
+LI, MCON = (67, 20), (67, 44)
+MET1, VIA1, MET2, VIA2 = (68, 20), (68, 44), (69, 20), (69, 44)
+MET3, VIA3, MET4 = (70, 20), (70, 44), (71, 20)
+NSDM, PSDM, LVTN = (93, 44), (94, 20), (125, 44)
+RPM, POLYRES, CAPM = (86, 20), (66, 13), (89, 44)
+LABEL = {MET3: (70, 5), MET4: (71, 5)}
+
+# ---------------------------------------------------------------- rules in use
+# Every dimension is a multiple of 5 nm.
+
+GATE_SD      = 0.29     # source/drain strip between gates, one contact column
+POWER_SD     = 0.70     # strip of the switch and return arrays, wide riser
+BAR_GAP      = 0.20     # diffusion edge to gate bar
+BAR_HEIGHT   = 0.27
+BAR_LEFT     = 0.55     # gate bar run-out left of the diffusion
+ENDCAP       = 0.13
+ISLAND_GAP   = 0.35
+RING_MARGIN  = 0.45
+RING_WIDTH   = 0.29
+GROUP_GAP    = 1.60
+RISER        = 0.28
+POWER_RISER  = 0.50
+TRACK        = 0.40
+POWER_TRACK  = 2.00
+TRACK_SPACE  = 0.35
+SIGNAL_SPACE = 0.50     # inner band lanes
+INNER_SPAN   = 80.0     # longest net kept in the inner band
+BAND_GAP     = 0.60     # row edge to the first inner lane, and between the halves
+ROW_BOTTOM   = -(ENDCAP + 0.20 + RING_MARGIN + RING_WIDTH + 0.18)
+PAD          = 0.50     # met3 and met4 landing pads
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+class Canvas:
+    def __init__(self, cell):
+        self.cell = cell
+
+    def rect(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+
+    def square(self, layer, xc, yc, size):
+        self.rect(layer, xc - size / 2, yc - size / 2, xc + size / 2, yc + size / 2)
+
+    def row_of(self, layer, size, x0, x1, yc, pitch):
+        """Cuts of one size centred along x between x0 and x1."""
+        count = max(1, int((x1 - x0 - size) / pitch + 1e-6) + 1)
+        start = (x0 + x1) / 2 - (count - 1) * pitch / 2
+        for index in range(count):
+            self.square(layer, start + index * pitch, yc, size)
+
+    def column_of(self, layer, size, y0, y1, xc, pitch):
+        count = max(1, int((y1 - y0 - size) / pitch + 1e-6) + 1)
+        start = (y0 + y1) / 2 - (count - 1) * pitch / 2
+        for index in range(count):
+            self.square(layer, xc, start + index * pitch, size)
+
+    def label(self, layer, text, x, y):
+        lay, kind = LABEL[layer]
+        self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=lay, texttype=kind))
+
+
+# ---------------------------------------------------------------- netlist
+# Sizes and connections come from circuit/ at run time. Capacitors there are
+# estimated wire loads and are left out.
+
+def read_subcircuits():
+    subcircuits = {}
+    for path in sorted(CIRCUIT.glob("rect_*.sp")):
+        lines = []
+        for raw in path.read_text().splitlines():
+            text = raw.split("$")[0].rstrip()
+            if not text.strip() or text.lstrip().startswith("*"):
+                continue
+            if text.lstrip().startswith("+") and lines:
+                lines[-1] += " " + text.lstrip()[1:]
+            else:
+                lines.append(text.strip())
+        current = None
+        for line in lines:
+            words = line.split()
+            head = words[0].lower()
+            if head == ".subckt":
+                current = {"ports": words[2:], "items": []}
+                subcircuits[words[1]] = current
+            elif head == ".ends":
+                current = None
+            elif current is not None and head[0] == "x":
+                nets = [word for word in words[1:] if "=" not in word]
+                params = dict(word.split("=") for word in words[1:] if "=" in word)
+                current["items"].append((words[0], nets[:-1], nets[-1], params))
+    return subcircuits
+
+
+def flatten(subcircuits, name, mapping, prefix, devices):
+    for inst, nets, model, params in subcircuits[name]["items"]:
+        local = [mapping.get(net, prefix + net) for net in nets]
+        if model in subcircuits:
+            inner = dict(zip(subcircuits[model]["ports"], local))
+            flatten(subcircuits, model, inner, prefix + inst + ".", devices)
+        else:
+            devices[prefix + inst] = {"model": model, "nets": local, "params": params}
+
+
+def core_devices():
+    subcircuits = read_subcircuits()
+    ports = subcircuits["rect_core"]["ports"]
+    devices = {}
+    flatten(subcircuits, "rect_core", {port: port for port in ports}, "", devices)
+    return ports, devices
+
+
+def size(device):
+    params = device["params"]
+    nf = int(params.get("nf", 1))
+    return float(params["w"]) / nf, float(params["l"]), nf
+
+
+# ---------------------------------------------------------------- islands
+# An island is one diffusion with its gates side by side, one gate net, and a
+# net or None (no contact) for each source/drain strip.
+
+class Island:
+    def __init__(self, owner, model, width, length, strips, gate, power=False):
+        self.owner, self.model = owner, model
+        self.width, self.length = width, length
+        self.strips, self.gate, self.power = strips, gate, power
+        self.sd = POWER_SD if power else GATE_SD
+        self.span = len(strips) * self.sd + (len(strips) - 1) * length
+
+    def extent(self):
+        """Left and right edge of everything drawn, from the diffusion origin."""
+        return -BAR_LEFT - 0.10, self.span + 0.13
+
+
+def whole(devices, name, power=False):
+    device = devices[name]
+    drain, gate, source, _ = device["nets"]
+    width, length, nf = size(device)
+    strips = [source if index % 2 == 0 else drain for index in range(nf + 1)]
+    return [Island([name] * nf, device["model"], width, length, strips, gate, power)]
+
+
+def fingers(devices, name):
+    """One island for each finger, so that fingers can be interleaved."""
+    device = devices[name]
+    drain, gate, source, _ = device["nets"]
+    width, length, nf = size(device)
+    return [Island([name], device["model"], width, length, [source, drain], gate) for _ in range(nf)]
+
+
+def joined(devices, name, count, per_strip=1):
+    """Count fingers of one device in one diffusion with shared strips, each
+    per_strip times the netlist finger width, so the total width is kept."""
+    device = devices[name]
+    drain, gate, source, _ = device["nets"]
+    width, length, _ = size(device)
+    gates = count // per_strip
+    strips = [source if index % 2 == 0 else drain for index in range(gates + 1)]
+    return Island([name] * count, device["model"], width * per_strip, length, strips, gate)
+
+
+def stack(devices, names):
+    """Series devices with one gate net in one diffusion, inner nodes uncontacted."""
+    first = devices[names[0]]
+    width, length, _ = size(first)
+    strips = [first["nets"][2]] + [None] * (len(names) - 1) + [devices[names[-1]]["nets"][0]]
+    return [Island(list(names), first["model"], width, length, strips, first["nets"][1])]
+
+
+def dummy(model, width, length, net):
+    return Island([], model, width, length, [net, net], net)
+
+
+def interleave(pools):
+    """Spread units of several devices evenly along one array."""
+    total = sum(len(pool) for pool in pools)
+    taken = [0] * len(pools)
+    order = []
+    for step in range(1, total + 1):
+        deficit = [len(pool) * step / total - taken[i] for i, pool in enumerate(pools)]
+        pick = max(range(len(pools)), key=lambda i: (deficit[i], -i))
+        order.append(pools[pick][taken[pick]])
+        taken[pick] += 1
+    return order
+
+
+# ---------------------------------------------------------------- side plan
+# Placement by instance name, outer edge to centre for side A, in columns
+# that follow the signal from the DAC to the switch. A column holds a row of
+# groups above the wiring band and a row below it, so that the p and n
+# devices of one stage face each other across the band.
+
+def side_columns(devices, side):
+    cmp, dac = side + ".xcmp.", side + ".xdac."
+    vdc_local = devices[cmp + "xpb"]["nets"][3]
+    vss = devices[cmp + "xnb"]["nets"][3]
+
+    def many(prefix, names):
+        return [island for name in names for island in whole(devices, prefix + name)]
+
+    def edged(name, islands, ends=1):
+        """Interleaved units between dummies of the same device kind."""
+        device = devices[name]
+        width, length, _ = size(device)
+        bulk = device["nets"][3]
+        edge = [dummy(device["model"], width, length, bulk) for _ in range(ends)]
+        return edge + islands + list(edge)
+
+    # DAC: reference, offset and binary units in one array
+    units = interleave([fingers(devices, dac + name) for name in ("xnd", "xuf", "xu3", "xu2", "xu1", "xu0")])
+    array = edged(dac + "xnd", units, ends=2)
+    steering = many(dac, ["xt3", "xd3", "xt2", "xd2", "xt1", "xd1", "xt0", "xd0", "xtf"])
+    decode_p = many(dac, ["xpc3", "xpc2", "xpc1", "xpc0"])
+    decode_n = many(dac, ["xnc3", "xnc2", "xnc1", "xnc0"])
+
+    # comparator bias, valid detector and common-gate pair. The xp2 fingers
+    # share drain strips in islands between the xp1 fingers.
+    valid_p = stack(devices, [cmp + "xpv1", cmp + "xpv2", cmp + "xpv3", cmp + "xpv4"])
+    mirror = edged(cmp + "xnb", interleave([fingers(devices, cmp + name) for name in ("xnb", "xnb2", "xnv")]))
+    xp1_count, xp2_count = size(devices[cmp + "xp1"])[2], size(devices[cmp + "xp2"])[2]
+    chunks = [xp2_count // (xp1_count + 1) + (1 if index < xp2_count % (xp1_count + 1) else 0)
+              for index in range(xp1_count + 1)]
+    pair = [joined(devices, cmp + "xp2", chunks[0])] if chunks[0] else []
+    for chunk, finger in zip(chunks[1:], fingers(devices, cmp + "xp1")):
+        pair += [finger] + ([joined(devices, cmp + "xp2", chunk)] if chunk else [])
+    pair = edged(cmp + "xp1", pair)
+
+    # sense mirror, xnc in the middle of xnm
+    xnm_count, xnc_count = size(devices[cmp + "xnm"])[2], size(devices[cmp + "xnc"])[2]
+    sense = [joined(devices, cmp + "xnc", xnc_count)]
+    if xnm_count > 1:
+        sense = [joined(devices, cmp + "xnm", xnm_count // 2)] + sense
+    sense = edged(cmp + "xnc", sense + [joined(devices, cmp + "xnm", xnm_count - xnm_count // 2)])
+
+    # load: xpl and the fingers of xpl2 (if there is one) in one diffusion
+    # with cmpn strips between them, then the closing-arm switch and the
+    # inverters on cmpn
+    def present(names):
+        return [name for name in names if cmp + name in devices]
+
+    if cmp + "xpl2" in devices:
+        load = devices[cmp + "xpl2"]
+        load_count = size(load)[2]
+        strips = [devices[cmp + "xpl"]["nets"][2]] + [load["nets"][0] if index % 2 == 0 else load["nets"][2]
+                                                      for index in range(load_count + 1)]
+        loads = [Island([cmp + "xpl"] + [cmp + "xpl2"] * load_count, load["model"], size(load)[0],
+                        size(load)[1], strips, load["nets"][1])]
+    else:
+        xpl_count = size(devices[cmp + "xpl"])[2]
+        loads = [joined(devices, cmp + "xpl", xpl_count, per_strip=2 if xpl_count % 2 == 0 else 1)]
+    front_p = loads + many(cmp, present(["xpls", "xpi2", "xph"]))
+
+    # Logic and driver, p and n of each stage in the same order. The enable
+    # gate and pre-driver follow the inverters on cmpn directly, the final
+    # pull-up stands after them, and the rest of the one-pulse logic beyond.
+    path = ["f1a", "s1b", "g1", "g4", "g5", "g2", "g3", "p"]
+    rest = ["s1a", "d1a", "d1b", "d2b", "f1b", "f2b", "f2a", "d2a", "a", "va"]
+    logic_p = many(cmp, present(["xp" + stage for stage in path + rest]))
+    path_n = many(cmp, present(["xni2", "xnh"] + ["xn" + stage for stage in path] + ["xno"]))
+    rest_n = many(cmp, present(["xn" + stage for stage in rest]))
+    logic_n = path_n + rest_n
+
+    # devices of a later netlist that have no place yet go at the end of the logic
+    placed = {name for island in valid_p + decode_p + mirror + pair + sense + front_p + logic_p + logic_n
+              for name in island.owner}
+    placed |= {cmp + name for name in ("xpb", "xpo", "xrb", "xct")}
+    for name in sorted(devices):
+        if name.startswith(cmp) and name not in placed and devices[name]["model"].endswith(("fet_01v8", "_lvt")):
+            (logic_p if "pfet" in devices[name]["model"] else rest_n).extend(whole(devices, name))
+    final = whole(devices, cmp + "xpo")
+    switch = whole(devices, side + ".xsw.xp1", power=True)
+
+    # (upper row, lower row)
+    return [([("p", vdc_local, valid_p + decode_p + many(cmp, ["xpb"])), ("n", vss, decode_n),
+              ("n", vss, mirror)],
+             [("n", vss, array), ("n", vss, steering)]),
+            ([("p", vdc_local, pair)],
+             [("n", vss, sense), ("p", vdc_local, front_p)]),
+            ([("p", vdc_local, logic_p)],
+             [("n", vss, path_n), ("p", devices[cmp + "xpo"]["nets"][3], final), ("n", vss, rest_n)]),
+            ([],
+             [("p", devices[side + ".xsw.xp1"]["nets"][3], switch)])]
+
+
+# ---------------------------------------------------------------- drawing
+
+class Drawing:
+    def __init__(self, cell):
+        self.canvas = Canvas(cell)
+        self.risers = []      # (net, x, landing bottom, landing top, width)
+
+    # island at diffusion origin (x, 0)
+    def island(self, island, x, kind):
+        c = self.canvas
+        w, l, sd = island.width, island.length, island.sd
+        span = island.span
+        c.rect(DIFF, x, 0, x + span, w)
+        implant = NSDM if kind == "n" else PSDM
+        c.rect(implant, x - 0.125, -0.125, x + span + 0.125, w + 0.125)
+        if island.model.endswith("_lvt"):
+            c.rect(LVTN, x - 0.18, -ENDCAP - 0.18, x + span + 0.18, w + BAR_GAP + BAR_HEIGHT + 0.18)
+
+        # strips
+        for index, net in enumerate(island.strips):
+            x0 = x + index * (sd + l)
+            xc = x0 + sd / 2
+            if net is None:
+                continue
+            c.column_of(LICON, 0.17, 0.08, w - 0.08, xc, 0.34)
+            c.rect(LI, xc - 0.085, 0, xc + 0.085, w)
+            c.column_of(MCON, 0.17, 0.06, w - 0.06, xc, 0.36)
+            half = (0.50 if island.power else 0.26) / 2
+            c.rect(MET1, xc - half, 0, xc + half, w)
+            if island.power:
+                c.column_of(VIA1, 0.15, 0.085, w - 0.085, xc, 0.32)
+                self.risers.append((net, xc, 0, w, POWER_RISER))
+            else:
+                c.square(VIA1, xc, w - 0.16, 0.15)
+                self.risers.append((net, xc, w - 0.32, w, RISER))
+
+        # gates and bar
+        bar0, bar1 = w + BAR_GAP, w + BAR_GAP + BAR_HEIGHT
+        for index in range(len(island.strips) - 1):
+            gx = x + sd + index * (sd + l)
+            c.rect(POLY, gx, -ENDCAP, gx + l, bar0)
+        last = x + span - sd
+        c.rect(POLY, x - BAR_LEFT, bar0, last, bar1)
+        c.row_of(LICON, 0.17, x - BAR_LEFT + 0.08, last - 0.08, (bar0 + bar1) / 2, 0.34)
+        c.rect(NPC, x - BAR_LEFT - 0.10, bar0 - 0.05, last + 0.10, bar1 + 0.05)
+        c.rect(LI, x - BAR_LEFT, bar0, last, bar1)
+        c.row_of(MCON, 0.17, x - BAR_LEFT + 0.06, last - 0.06, (bar0 + bar1) / 2, 0.36)
+        c.rect(MET1, x - BAR_LEFT, bar0 - 0.03, last, bar1 + 0.03)
+        gate_x = x - BAR_LEFT + 0.24
+        c.square(VIA1, gate_x, (bar0 + bar1) / 2, 0.15)
+        self.risers.append((island.gate, gate_x, (bar0 + bar1) / 2 - 0.16, (bar0 + bar1) / 2 + 0.16, RISER))
+
+    def group(self, kind, bulk, islands, x):
+        """Islands in a row inside a tap ring, the ring tied to the bulk net."""
+        c = self.canvas
+        cursor = x + RING_WIDTH + RING_MARGIN
+        top = 0.0
+        for island in islands:
+            left, right = island.extent()
+            origin = cursor - left
+            self.island(island, origin, kind)
+            cursor = origin + right + ISLAND_GAP
+            top = max(top, island.width + BAR_GAP + BAR_HEIGHT + 0.10)
+        inner = (x + RING_WIDTH, -ENDCAP - 0.20 - RING_MARGIN,
+                 cursor - ISLAND_GAP + RING_MARGIN, top + RING_MARGIN)
+        outer = (inner[0] - RING_WIDTH, inner[1] - RING_WIDTH, inner[2] + RING_WIDTH, inner[3] + RING_WIDTH)
+        tap_implant = PSDM if kind == "n" else NSDM
+        for x0, y0, x1, y1 in ((outer[0], outer[1], outer[2], inner[1]),
+                               (outer[0], inner[3], outer[2], outer[3]),
+                               (outer[0], inner[1], inner[0], inner[3]),
+                               (inner[2], inner[1], outer[2], inner[3])):
+            c.rect(TAP, x0, y0, x1, y1)
+            c.rect(LI, x0, y0, x1, y1)
+        c.rect(tap_implant, outer[0] - 0.125, outer[1] - 0.125, outer[2] + 0.125, inner[1] + 0.125)
+        c.rect(tap_implant, outer[0] - 0.125, inner[3] - 0.125, outer[2] + 0.125, outer[3] + 0.125)
+        c.rect(tap_implant, outer[0] - 0.125, inner[1] + 0.125, inner[0] + 0.125, inner[3] - 0.125)
+        c.rect(tap_implant, inner[2] - 0.125, inner[1] + 0.125, outer[2] + 0.125, inner[3] - 0.125)
+        half = RING_WIDTH / 2
+        c.row_of(LICON, 0.17, outer[0] + 0.20, outer[2] - 0.20, outer[1] + half, 0.34)
+        c.row_of(LICON, 0.17, outer[0] + 0.20, outer[2] - 0.20, outer[3] - half, 0.34)
+        c.column_of(LICON, 0.17, inner[1] + 0.12, inner[3] - 0.12, outer[0] + half, 0.34)
+        c.column_of(LICON, 0.17, inner[1] + 0.12, inner[3] - 0.12, outer[2] - half, 0.34)
+        if kind == "p":
+            c.rect(NWELL, outer[0] - 0.18, outer[1] - 0.18, outer[2] + 0.18, outer[3] + 0.18)
+
+        # bulk contact at the bottom left corner, on the side of the outer band
+        tx, ty = outer[0] + half, outer[1] + half
+        c.square(MCON, tx, ty, 0.17)
+        c.square(MET1, tx, ty, 0.32)
+        c.square(VIA1, tx, ty, 0.15)
+        self.risers.append((bulk, tx, ty - 0.16, ty + 0.16, RISER))
+        extra = 0.18 if kind == "p" else 0.0
+        return outer[2] + extra, outer[3]
+
+
+# ---------------------------------------------------------------- passives
+# Poly resistors as series segments of the kit's 0.35 um high-resistance
+# poly, joined in first metal, and the MIM capacitor with both plates on met4.
+
+RES_PITCH = 0.83
+HEAD = 2.0
+
+
+def resistor(c, x, y, body, count):
+    """Segments standing on y; returns the two end terminals on met1 at the top."""
+    def seg(i):
+        return x + i * RES_PITCH
+    top = y + body + 2 * HEAD + 0.16
+    for i in range(count):
+        xc = seg(i)
+        y0, y1 = y + HEAD + 0.08, y + HEAD + 0.08 + body
+        c.rect(POLY, xc - 0.175, y, xc + 0.175, top)
+        c.rect(POLYRES, xc - 0.175, y0, xc + 0.175, y1)
+        for h0, h1 in ((y0 - HEAD, y0), (y1, y1 + HEAD)):
+            c.rect(LICON, xc - 0.095, h0, xc + 0.095, h1)
+            c.rect(LI, xc - 0.175, h0 - 0.08, xc + 0.175, h1 + 0.08)
+            c.column_of(MCON, 0.17, h0 + 0.01, h1 - 0.02, xc, 0.36)
+            c.rect(MET1, xc - 0.125, h0 - 0.055, xc + 0.125, h1 + 0.05)
+    c.rect(RPM, seg(0) - 0.635, y - 0.20, seg(count - 1) + 0.635, top + 0.20)
+    c.rect(PSDM, seg(0) - 0.285, y - 0.11, seg(count - 1) + 0.285, top + 0.11)
+    c.rect(NPC, seg(0) - 0.27, y - 0.095, seg(count - 1) + 0.27, top + 0.095)
+    low, high = y + 0.5, top - 0.5
+    for i in range(count - 1):
+        yj = low if i % 2 == 0 else high
+        c.rect(MET1, seg(i) - 0.125, yj - 0.25, seg(i + 1) + 0.125, yj + 0.25)
+    return (seg(0), high), (seg(count - 1), high)
+
+
+def mim(c, x, y, width, length):
+    """Capacitor with its lower left capm corner at (x, y); top and bottom plate taps."""
+    c.rect(CAPM, x, y, x + width, y + length)
+    c.rect(MET3, x - 0.20, y - 0.20, x + width + 1.9, y + length + 0.20)
+    c.rect(MET4, x + 0.195, y + 0.195, x + width - 0.195, y + length - 0.195)
+    for i in range(int((width - 0.6) / 0.4) + 1):
+        for j in range(int((length - 0.6) / 0.4) + 1):
+            c.square(VIA3, x + 0.4 + i * 0.4, y + 0.4 + j * 0.4, 0.2)
+    bottom_x = x + width + 1.2
+    c.rect(MET4, bottom_x - 0.25, y, bottom_x + 0.25, y + length)
+    c.column_of(VIA3, 0.2, y + 0.2, y + length - 0.2, bottom_x, 0.4)
+    return (x + width / 2, y + length - 0.195), (bottom_x, y + length)
+
+
+def stack_up(c, x, y):
+    """met1 pad up to a met4 pad at one point."""
+    c.square(MET1, x, y, 0.32)
+    c.square(VIA1, x, y, 0.15)
+    c.square(MET2, x, y, 0.40)
+    c.square(VIA2, x, y, 0.20)
+    c.square(MET3, x, y, PAD)
+    c.square(VIA3, x, y, 0.20)
+    c.square(MET4, x, y, PAD)
+
+
+# ---------------------------------------------------------------- tracks
+
+POWER_NETS = {"la", "lb", "vdc", "vss"}
+
+
+def assign_lanes(spans, supply, space):
+    """Met3 lanes counted outward from a row edge: the row's own supply, then
+    the signals with the shortest nearest, then the other power nets.
+
+    Returns the track of each net as (offset of its centre, width, x0, x1)
+    and the height of the half band."""
+    def rank(net):
+        return (0 if net == supply else 2 if net in POWER_NETS else 1, spans[net][1] - spans[net][0], net)
+    order = sorted(spans, key=rank)
+    lanes = []           # [width, [(x0, x1), ...]]
+    placed = {}
+    for net in order:
+        width = POWER_TRACK if net in POWER_NETS else TRACK
+        x0, x1 = spans[net]
+        for index, (lane_width, taken) in enumerate(lanes):
+            if lane_width == width and all(x1 + 1.0 < a or b + 1.0 < x0 for a, b in taken):
+                break
+        else:
+            index = len(lanes)
+            lanes.append((width, []))
+        lanes[index][1].append((x0, x1))
+        placed[net] = index
+    centres, offset = [], 0.0
+    for width, _ in lanes:
+        centres.append(offset + width / 2)
+        offset += width + space
+    tracks = {net: (centres[index], lanes[index][0]) + spans[net] for net, index in placed.items()}
+    return tracks, max(0.0, offset - space)
+
+
+def png(cell, path, scale):
+    """Small top view: wells, diffusion, poly and metals as flat colours."""
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    width, height = int((x1 - x0) * scale) + 1, int((y1 - y0) * scale) + 1
+    image = np.full((height, width, 3), 255, dtype=np.uint8)
+    colours = [(NWELL, (220, 220, 160)), (DIFF, (120, 200, 120)), (TAP, (120, 160, 120)),
+               (POLY, (220, 80, 80)), (POLYRES, (180, 40, 160)), (MET1, (90, 90, 230)),
+               (MET2, (200, 120, 40)), (MET3, (40, 170, 190)), (CAPM, (140, 140, 140)),
+               (MET4, (110, 60, 150))]
+    polygons = cell.get_polygons()
+    for layer, colour in colours:
+        for polygon in polygons:
+            if (polygon.layer, polygon.datatype) != layer:
+                continue
+            (a, b), (c, d) = polygon.bounding_box()
+            i0, i1 = int((a - x0) * scale), int((c - x0) * scale) + 1
+            j0, j1 = int((y1 - d) * scale), int((y1 - b) * scale) + 1
+            image[j0:j1, i0:i1] = (0.5 * image[j0:j1, i0:i1] + 0.5 * np.array(colour)).astype(np.uint8)
+    rows = b"".join(b"\x00" + image[j].tobytes() for j in range(height))
+
+    def chunk(kind, data):
+        return struct.pack(">I", len(data)) + kind + data + struct.pack(">I", zlib.crc32(kind + data))
+    header = struct.pack(">IIBBBBB", width, height, 8, 2, 0, 0, 0)
+    path.write_bytes(b"\x89PNG\r\n\x1a\n" + chunk(b"IHDR", header)
+                     + chunk(b"IDAT", zlib.compress(rows, 9)) + chunk(b"IEND", b""))
+
+
+# ---------------------------------------------------------------- core
+
+def mirrored(columns):
+    return [([(kind, bulk, list(reversed(islands))) for kind, bulk, islands in reversed(upper)],
+             [(kind, bulk, list(reversed(islands))) for kind, bulk, islands in reversed(lower)])
+            for upper, lower in reversed(columns)]
+
+
+def main():
+    ports, devices = core_devices()
+    library = gdstk.Library(unit=1e-6, precision=5e-9)
+    cell = library.new_cell("rect_core")
+    lower = Drawing(cell)
+    c = lower.canvas
+
+    # The upper row is drawn upside down in a cell of its own and folded over
+    # the band at the end, so that its gate bars and risers face the band too.
+    flipped = gdstk.Cell("upper")
+    upper = Drawing(flipped)
+
+    # columns: side A, return pair, side B mirrored. The switches stand on
+    # either side of the return pair, so the tank current loop stays short.
+    pair = ("n", "vss", whole(devices, "xn.xn1", power=True) + whole(devices, "xn.xn2", power=True))
+    columns = side_columns(devices, "xa") + [([], [pair])] + mirrored(side_columns(devices, "xb"))
+    x, lower_top, upper_top = 0.0, 0.0, 0.0
+    drawn = []
+    for upper_groups, lower_groups in columns:
+        ends = [x]
+        for drawing, groups in ((lower, lower_groups), (upper, upper_groups)):
+            cursor = x
+            for kind, bulk, islands in groups:
+                right, top = drawing.group(kind, bulk, islands, cursor)
+                if drawing is lower:
+                    lower_top = max(lower_top, top + (0.18 if kind == "p" else 0.0))
+                else:
+                    upper_top = max(upper_top, top + (0.18 if kind == "p" else 0.0))
+                cursor = right + GROUP_GAP
+                drawn += [name for island in islands for name in island.owner]
+            ends.append(cursor)
+        x = max(ends)
+    core_right = x - GROUP_GAP
+
+    # passives, drawn at y = 0 and moved below the outer band once its
+    # height is known
+    stubs = []                   # (net, x, y, stacked) met4 riser feet
+    below = gdstk.Cell("passives")
+    underneath = Canvas(below)
+    count = 64
+    for side, start, step in (("xa", 0.0, 1), ("xb", core_right, -1)):
+        resistors = [side + ".xcmp.xrb", side + ".xdac.xrd"]
+        drawn += resistors + [side + ".xcmp.xct"]
+        place = start
+        parts = []
+        for name in resistors:
+            device = devices[name]
+            body = float(device["params"]["l"]) / count
+            width = (count - 1) * RES_PITCH + 1.27
+            left = place if step > 0 else place - width
+            height = body + 2 * HEAD + 0.16
+            first, last = resistor(underneath, left + 0.635, -height, body, count)
+            parts.append((device, first, last))
+            place += step * (width + 3.0)
+        for device, first, last in parts:
+            stubs.append((device["nets"][0], first[0], first[1], True))
+            stubs.append((device["nets"][1], last[0], last[1], True))
+        cap = devices[side + ".xcmp.xct"]
+        cap_width, cap_length = float(cap["params"]["w"]), float(cap["params"]["l"])
+        cap_left = place if step > 0 else place - cap_width - 2.1
+        top_plate, bottom_plate = mim(underneath, cap_left + 0.2, -cap_length - 0.2, cap_width, cap_length)
+        stubs.append((cap["nets"][0], top_plate[0], top_plate[1], False))
+        stubs.append((cap["nets"][1], bottom_plate[0], bottom_plate[1], False))
+
+    # every device drawn, and every finger of it
+    expected = sorted(name for name, device in devices.items() for _ in range(
+        int(device["params"].get("nf", 1)) if device["model"].endswith(("fet_01v8", "fet_01v8_lvt")) else 1))
+    if sorted(drawn) != expected:
+        extra = sorted(set(drawn) ^ set(expected)) or ["finger counts"]
+        raise SystemExit("rect_core: drawn devices differ from the netlist: " + " ".join(extra))
+
+    # Short signal nets stay in the inner band between the rows. Supplies,
+    # ports, bias and DAC nets run in an outer band beyond each row, so that
+    # the inner band and the comparator nodes crossing it stay low.
+    whole_span = {}
+    for net, xc in [(r[0], r[1]) for r in lower.risers + upper.risers] + [(r[0], r[1]) for r in stubs]:
+        x0, x1 = whole_span.get(net, (xc, xc))
+        whole_span[net] = (min(x0, xc), max(x1, xc))
+    inner = {net for net, (x0, x1) in whole_span.items()
+             if x1 - x0 <= INNER_SPAN and net not in POWER_NETS and (net not in ports or net.startswith("gate"))}
+
+    # spans per band: inner low, inner high, outer low, outer high
+    spans = {band: {} for band in ("il", "ih", "ol", "oh")}
+
+    def reach(band, net, xc):
+        x0, x1 = spans[band].get(net, (xc, xc))
+        spans[band][net] = (min(x0, xc), max(x1, xc))
+
+    def band_of(net, row):
+        return ("i" if net in inner else "o") + row
+    for net, xc, *_ in lower.risers:
+        reach(band_of(net, "l"), net, xc)
+    for net, xc, *_ in stubs:
+        reach(band_of(net, "l"), net, xc)
+    for net, xc, *_ in upper.risers:
+        reach(band_of(net, "h"), net, xc)
+    for port in ports:
+        if port in ("la", "lb", "gate_a", "gate_b"):
+            continue
+        band = "ol" if port in spans["ol"] else "oh"
+        if port.startswith("code_a"):
+            reach(band, port, 0.0)
+        elif port.startswith("code_b"):
+            reach(band, port, core_right)
+        else:
+            reach(band, port, 0.0)
+            reach(band, port, core_right)
+
+    # met4 jumpers join a net's tracks in the low and high bands, clear of
+    # the passive risers and of one another
+    taken = [xc for _, xc, _, _ in stubs]
+    jumpers = []
+    for low, high in (("il", "ih"), ("ol", "oh")):
+        for net in sorted(set(spans[low]) & set(spans[high])):
+            (a0, a1), (b0, b1) = spans[low][net], spans[high][net]
+            lo, hi = sorted((max(a0, b0), min(a1, b1)))
+            centre = (lo + hi) / 2
+            for step in range(4000):
+                xj = snap(centre + (step // 2) * 0.5 * (1 if step % 2 else -1))
+                if all(abs(xj - other) > 1.3 for other in taken):
+                    break
+            taken.append(xj)
+            jumpers.append((net, xj, low, high))
+            reach(low, net, xj)
+            reach(high, net, xj)
+
+    # band heights and the fold of the upper row
+    lanes = {band: assign_lanes(spans[band], supply, space)
+             for band, supply, space in (("il", None, SIGNAL_SPACE), ("ih", None, SIGNAL_SPACE),
+                                         ("ol", "vss", TRACK_SPACE), ("oh", "vbias", TRACK_SPACE))}
+    low_base = lower_top + BAND_GAP
+    high_base = low_base + lanes["il"][1] + BAND_GAP + lanes["ih"][1]
+    fold = snap(high_base + BAND_GAP + upper_top)
+    outer_low = ROW_BOTTOM - 1.5
+    outer_high = fold - ROW_BOTTOM + 1.5
+    place = {"il": lambda off: low_base + off, "ih": lambda off: high_base - off,
+             "ol": lambda off: outer_low - off, "oh": lambda off: outer_high + off}
+    tracks = {band: {net: (snap(place[band](off)), width, x0, x1)
+                     for net, (off, width, x0, x1) in lanes[band][0].items()} for band in lanes}
+    for band in tracks:
+        for net, (y, width, x0, x1) in tracks[band].items():
+            c.rect(MET3, x0 - 0.35, y - width / 2, x1 + 0.35, y + width / 2)
+
+    # passives below the outer band
+    shift = snap(outer_low - lanes["ol"][1] - 2.5)
+    for polygon in below.polygons:
+        polygon.translate(0, shift)
+        cell.add(polygon)
+    stubs = [(net, xc, y0 + shift, stacked) for net, xc, y0, stacked in stubs]
+
+    # met2 risers from both rows, toward the band of their net
+    for drawing, row, local in ((lower, "l", lambda y: y), (upper, "h", lambda y: fold - y)):
+        for net, xc, bottom, top, width in drawing.risers:
+            y, track_width = tracks[band_of(net, row)][net][:2]
+            y = local(y)
+            if y > top:
+                drawing.canvas.rect(MET2, xc - width / 2, bottom, xc + width / 2, y + track_width / 2 - 0.015)
+            else:
+                drawing.canvas.rect(MET2, xc - width / 2, y - track_width / 2 + 0.015, xc + width / 2, top)
+            drawing.canvas.column_of(VIA2, 0.2, y - track_width / 2 + 0.065, y + track_width / 2 - 0.065, xc, 0.4)
+
+    # met4 risers from the passives and jumpers between bands
+    for net, xc, y0, stacked in stubs:
+        y, track_width = tracks[band_of(net, "l")][net][:2]
+        if stacked:
+            stack_up(c, xc, y0)
+        c.rect(MET4, xc - 0.2, y0 - 0.2, xc + 0.2, y + track_width / 2)
+        c.column_of(VIA3, 0.2, y - track_width / 2 + 0.06, y + track_width / 2 - 0.06, xc, 0.4)
+    for net, xj, low, high in jumpers:
+        (y0, w0), (y1, w1) = tracks[low][net][:2], tracks[high][net][:2]
+        c.rect(MET4, xj - 0.2, y0 - w0 / 2, xj + 0.2, y1 + w1 / 2)
+        c.column_of(VIA3, 0.2, y0 - w0 / 2 + 0.06, y0 + w0 / 2 - 0.06, xj, 0.4)
+        c.column_of(VIA3, 0.2, y1 - w1 / 2 + 0.06, y1 + w1 / 2 - 0.06, xj, 0.4)
+
+    # fold the upper row over the band
+    for polygon in flipped.polygons:
+        polygon.mirror((0, 0), (1, 0))
+        polygon.translate(0, fold)
+        cell.add(polygon)
+
+    # port labels on their tracks
+    for port in ports:
+        for band in ("ol", "oh", "il", "ih"):
+            if port in tracks[band]:
+                y, width, x0, x1 = tracks[band][port]
+                c.label(MET3, port, x0, y)
+                break
+
+    GDS_OUT.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(GDS_OUT)
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    png(cell, PNG_OUT, 2.0)
+    print(f"rect_core  {x1 - x0:.1f} x {y1 - y0:.1f} um  area {(x1 - x0) * (y1 - y0):.0f} um2")
+
+
+if __name__ == "__main__":
+    sys.exit(main())
