@@ -43,13 +43,14 @@ xdet  hold  fb    vss vss  sky130_fd_pr__nfet_01v8 w=1    l=1    nf=1 ad=0.29  a
 xnpd  g     hold  vss vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58
 
 * ---------------------------------------------------------------- slope feedforward
-* slope trails vdc by 1.6 us times its rate of rise. A field-on ramp of
+* slope trails vdc by 2.3 us times its rate of rise. A field-on ramp of
 * 0.6 V/us turns xsi on and lifts g ahead of the OTA, so the shunt slows
 * the ramp to about 0.2 V/us before vdc reaches the window. Settled vdc
 * and carrier ripple (tens of mV) leave xsi off.
-* 1.0 MOhm and 1.6 pF
+* 1.0 MOhm and 2.3 pF, the RC that still holds the peak under 1.95 V with
+* slow devices and low RC (1.6 pF peaked at 2.02 V there)
 xrs   vdc   slope vss      sky130_fd_pr__res_high_po w=0.35 l=1070
-xcs   slope vss            sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3
+xcs   slope vss            sky130_fd_pr__cap_mim_m3_1 w=34 l=34
 * lvt for a 0.6 V/us trip, long to keep its ff_hot leakage into g small
 xsi   g     slope vdc vdc  sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
