@@ -18,7 +18,7 @@ from measure.waves import MeasureError, read_wrdata, report
 
 CARRIER_HZ = 13.56e6
 STORE_F = 100e-12
-WORKERS = 5
+WORKERS = 8
 CODE_RUN_US = 5
 MEASURED_US = 2
 SIDES = ("a", "b")
