@@ -214,3 +214,13 @@ The first drawing had li and diffusion enclosures of 0.06 um at the end contacts
 
 With all pMOS devices of a side in one well and all nMOS devices in one ring (about 190 um each), the comparator's inner nodes extracted at 79 to 103 fF (``sense``, ``cmpn``, ``cmp``, ``pre``), and with the groups split by signal flow into ten small rings a side at 20 to 37 fF, against 2 to 5 fF in the schematic's estimates. On that extraction the ``core`` bench gives 25.4% PCE at tt against 84.3% on the schematic (``signoff sim signoff/core.toml core --corner tt``). The loaded comparator at about 1 V fires in only one carrier cycle of four, the bridge runs on the body diodes, and the bench's field loop does not bring ``vdc`` back to 1.5 V before the field is held. The same schematic with those loads on the comparator's signal nodes alone gave 31.8%, and with each load at 30% of its extracted value 78.1%, so the drawing must keep every signal node of the comparator near 10 fF, and the comparator must be budgeted for the loads of a real drawing.
 
+
+6.8 Whole-circuit time-out under load
+-------------------------------------
+
+With every core busy, one ``top`` corner (follow run and held run) took more than the bench's 60-minute limit, and ``search`` did too (scratch runs at tt, ss_cold and ff_hot started together with the latch and sweep runs). Both limits are now 120 minutes. In the fresh-clone CI run signoff started the whole-circuit benches after the 27 ``sweep`` runs, the follow runs then took 9 to 27 minutes, and the whole run took 74 minutes.
+
+6.9 Latch trip in the whole circuit
+-----------------------------------
+
+The ``truth`` bench put the tt flip of the latch between codes 6 and 7 with the 330 kOhm null, and in the whole circuit it falls between codes 7 and 8 (CI run: late at codes 4, 6 and 7, early at 8, on both sides), so the search ends on 7 against fitted best-PCE codes of 6.57 and 6.70. The truth bench holds the other side at code 8 and steps its codes every five clocks with the field loop following, while the whole circuit trims side B after side A, which accounts for about a code.
