@@ -223,4 +223,4 @@ With every core busy, one ``top`` corner (follow run and held run) took more tha
 6.9 Latch trip in the whole circuit
 -----------------------------------
 
-The ``truth`` bench put the tt flip of the latch between codes 6 and 7 with the 330 kOhm null, and in the whole circuit it falls between codes 7 and 8 (CI run: late at codes 4, 6 and 7, early at 8, on both sides), so the search ends on 7 against fitted best-PCE codes of 6.57 and 6.70. The truth bench holds the other side at code 8 and steps its codes every five clocks with the field loop following, while the whole circuit trims side B after side A, which accounts for about a code.
+The ``truth`` bench put the tt flip of the latch between codes 6 and 7 with the 330 kOhm null, and in the whole circuit it falls between codes 7 and 8 (CI run: late at codes 4, 6 and 7, early at 8, on both sides), so the search ends on 7 against fitted best-PCE codes of 6.57 and 6.70. The truth bench holds the other side at code 8 and steps its codes every five clocks with the field loop following, while the whole circuit trims side B after side A with the field held. The difference was not isolated.
