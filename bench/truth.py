@@ -15,6 +15,7 @@ sys.path.insert(0, str(ROOT))
 
 from measure.cycles import crossings, cycle_edges, mean  # noqa: E402
 from measure.pce import efficiency_percent, input_power, output_power  # noqa: E402
+from measure.search import fitted_peak  # noqa: E402
 from measure.waves import MeasureError, read_wrdata, report  # noqa: E402
 
 CARRIER_HZ = 13.56e6
@@ -33,16 +34,6 @@ def side_of(folder):
     log = (folder / "run.log").read_text() if (folder / "run.log").exists() else ""
     found = re.findall(r"^side = (\S+)$", log, re.M)
     return SIDES[int(float(found[-1]))] if found else "a"
-
-
-def fitted_peak(codes, values):
-    """Vertex of a parabola through the codes around the raw maximum."""
-    best = int(np.argmax(values))
-    around = [index for index in range(best - 2, best + 3) if 0 <= index < len(codes)]
-    curve = np.polyfit(np.array(codes)[around], np.array(values)[around], 2)
-    if curve[0] >= 0:
-        return float(codes[best])
-    return float(np.clip(-curve[1] / (2 * curve[0]), codes[0], codes[-1]))
 
 
 def zero_crossing(codes, values):

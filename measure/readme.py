@@ -8,6 +8,7 @@ import sys
 from .results import table
 from .waves import MeasureError
 
+
 def markers(label):
     """Comment lines around one generated table; label tells tables apart."""
     name = f"{label} results" if label else "results"
@@ -24,9 +25,9 @@ def main(argv):
               file=sys.stderr)
         return 2
     readme, values, run_name, *limits = argv[1:]
-    BEGIN, END = markers(label)
+    begin, end = markers(label)
     text = open(readme).read()
-    if BEGIN not in text or END not in text:
+    if begin not in text or end not in text:
         print(f"readme: {readme} has no results markers", file=sys.stderr)
         return 1
     try:
@@ -34,8 +35,8 @@ def main(argv):
     except MeasureError as error:
         print(f"readme: {error}", file=sys.stderr)
         return 1
-    pattern = re.compile(re.escape(BEGIN) + ".*?" + re.escape(END), re.S)
-    text = pattern.sub(lambda match: f"{BEGIN}\n{body}\n{END}", text)
+    pattern = re.compile(re.escape(begin) + ".*?" + re.escape(end), re.S)
+    text = pattern.sub(lambda match: f"{begin}\n{body}\n{end}", text)
     open(readme, "w").write(text)
     return 0
 
