@@ -189,7 +189,7 @@ Trapezoidal integration rang on the sensed switch current (about 30 uA at every 
 6.5 Run time of the whole circuit
 ---------------------------------
 
-With all eight cores busy, one whole-circuit run took about 76 s per simulated microsecond at tt (160,473 time points in 24 us, about 11 ms a point). The cost is the model evaluation of every device at every point, so the KLU solver (``.option klu``) gave no gain on the same deck, and a 0.5 ns instead of 0.2 ns step limit only 16%. The held run of ``top`` now ends 7 us after ``cal_done`` and the held calibration of ``search`` 0.5 us after it, and the 34 code runs of ``search`` start beside its held run.
+With all eight cores busy, one whole-circuit run took about 76 s per simulated microsecond at tt (160,473 time points in 24 us, about 11 ms a point, in the follow run of ``signoff sim build/work/lead.toml top --corner tt``). The cost is the model evaluation of every device at every point, so the KLU solver (``.option klu``) gave no gain on the same deck, and a 0.5 ns instead of 0.2 ns step limit only 16%. The held run of ``top`` now ends 7 us after ``cal_done`` and the held calibration of ``search`` 0.5 us after it, and the 34 code runs of ``search`` start beside its held run.
 
 6.6 Coarser step in the code sweep
 ----------------------------------
@@ -218,7 +218,7 @@ With all pMOS devices of a side in one well and all nMOS devices in one ring (ab
 6.8 Whole-circuit time-out under load
 -------------------------------------
 
-With every core busy, one ``top`` corner (follow run and held run) took more than the bench's 60-minute limit, and ``search`` did too (scratch runs at tt, ss_cold and ff_hot started together with the latch and sweep runs). Both limits are now 120 minutes. In the fresh-clone CI run signoff started the whole-circuit benches after the 27 ``sweep`` runs, the follow runs then took 9 to 27 minutes, and the whole run took 74 minutes.
+With every core busy, one ``top`` corner (follow run and held run) took more than the bench's 60-minute limit, and ``search`` did too (``signoff sim build/work/lead_search.toml search --corner tt`` and ``signoff sim build/work/lead_ss.toml top --corner ss_cold`` and its ff_hot twin, started together with the latch and sweep runs). Both limits are now 120 minutes. In the fresh-clone CI run signoff started the whole-circuit benches after the 27 ``sweep`` runs, the follow runs then took 9 to 27 minutes, and the whole run took 74 minutes.
 
 6.9 Latch trip in the whole circuit
 -----------------------------------
