@@ -210,13 +210,173 @@ def interleave(pools):
     return order
 
 
+# ---------------------------------------------------------------- logic strip
+# The comparator's logic and driver stand in one strip: a pMOS row over an
+# nMOS row, each in its own ring, with a met2 channel between them. A slice
+# is one gate column, a pMOS and an nMOS on the same gate net where the
+# netlist has such a pair. Source/drain strips reach the channel on met1
+# columns, and rails over the outer ring segments take the supplies.
+
+SLICE_SD     = 0.70     # strip to gate column leaves 0.14 um between met1 columns
+COLUMN       = 0.26
+PAD_GAP      = 0.20     # diffusion edge to gate pad
+PAD_HEIGHT   = 0.27
+CHANNEL_PITCH = 0.48
+CHANNEL_TRACK = 0.26
+WELL_GAP     = 0.60     # substrate ring to n-well edge
+PORT_PITCH   = 0.60
+LVT_GAP      = 0.40
+
+
+class Unit:
+    def __init__(self, name, device):
+        drain, gate, source, _ = device["nets"]
+        self.name, self.model = name, device["model"]
+        self.width, self.length, _ = size(device)
+        self.drain, self.gate, self.source = drain, gate, source
+
+
+class Slice:
+    """One gate column with a pMOS unit above, an nMOS unit below, or both.
+    Strips are given as (left, right) nets for each unit."""
+    def __init__(self, p, n, p_strips, n_strips):
+        self.p, self.n = p, n
+        self.p_strips, self.n_strips = p_strips, n_strips
+        self.gate = (p or n).gate
+        self.length = (p or n).length
+        self.lvt = any(unit and unit.model.endswith("_lvt") for unit in (p, n))
+
+    def mirrored(self):
+        flip = (lambda pair: (pair[1], pair[0]) if pair else None)
+        return Slice(self.p, self.n, flip(self.p_strips), flip(self.n_strips))
+
+    def span(self):
+        return 2 * SLICE_SD + self.length
+
+
+class Strip:
+    def __init__(self, slices, supply_p, supply_n, left, right, down, flipped=False):
+        self.slices, self.supply_p, self.supply_n = slices, supply_p, supply_n
+        self.left, self.right, self.down = left, right, down    # external nets by end
+        self.flipped = flipped
+        self.owner = [unit.name for piece in slices for unit in (piece.p, piece.n) if unit]
+
+    def mirrored(self):
+        return Strip(self.slices, self.supply_p, self.supply_n, self.left, self.right, self.down,
+                     not self.flipped)
+
+
+def plan_strip(devices, names, supply_p, supply_n, ports):
+    units = []
+    for name in names:
+        units += [Unit(name, devices[name])] * size(devices[name])[2]
+    p_units = [unit for unit in units if "pfet" in unit.model]
+    n_units = [unit for unit in units if "nfet" in unit.model]
+
+    def fits(top, bottom):
+        return top == bottom or top == supply_p or bottom == supply_n
+
+    # pair a pMOS with the first free nMOS on its gate net
+    slices = []
+    free = list(n_units)
+    for p in p_units:
+        best = None
+        for n in free:
+            if n.gate != p.gate or n.length != p.length:
+                continue
+            for p_strips in ((p.source, p.drain), (p.drain, p.source)):
+                for n_strips in ((n.source, n.drain), (n.drain, n.source)):
+                    if not all(fits(a, b) for a, b in zip(p_strips, n_strips)):
+                        continue
+                    shared = sum(a == b for a, b in zip(p_strips, n_strips))
+                    if best is None or shared > best[0]:
+                        best = (shared, n, p_strips, n_strips)
+        if best:
+            free.remove(best[1])
+            slices.append(Slice(p, best[1], best[2], best[3]))
+        else:
+            slices.append(Slice(p, None, (p.source, p.drain), None))
+    slices += [Slice(None, n, None, (n.source, n.drain)) for n in free]
+
+    # external nets: driven in the strip leave at the far end, inputs at the near end
+    inside = set(names)
+    outside = set(ports)
+    for name, device in devices.items():
+        if name not in inside:
+            outside |= set(device["nets"])
+    driven = {net for piece in slices for pair in (piece.p_strips, piece.n_strips) if pair for net in pair}
+    nets = {net for piece in slices for net in [piece.gate] + list(piece.p_strips or ()) + list(piece.n_strips or ())}
+    external = sorted(nets & outside - {supply_p, supply_n})
+    right = [net for net in external if net in driven]
+    left = [net for net in external if net not in driven]
+    down = {net for net in external if net in POWER_NETS or (net in ports and not net.startswith("gate"))}
+
+    # order: netlist order, then swaps and flips while the summed net span falls
+    def terminals(order):
+        where = {}
+        for index, piece in enumerate(order):
+            for offset, nets_here in ((0, [pair[0] for pair in (piece.p_strips, piece.n_strips) if pair]),
+                                      (1, [piece.gate]),
+                                      (2, [pair[1] for pair in (piece.p_strips, piece.n_strips) if pair])):
+                for net in nets_here:
+                    if net not in (supply_p, supply_n):
+                        where.setdefault(net, []).append(3 * index + offset)
+        for net in left:
+            where.setdefault(net, []).append(-3)
+        for net in right:
+            where.setdefault(net, []).append(3 * len(order) + 3)
+        return sum(max(xs) - min(xs) for xs in where.values())
+
+    order = list(slices)
+    cost = terminals(order)
+    improved = True
+    while improved:
+        improved = False
+        for i in range(len(order)):
+            for j in range(i, len(order)):
+                trial = list(order)
+                if i == j:
+                    trial[i] = trial[i].mirrored()
+                else:
+                    trial[i], trial[j] = trial[j], trial[i]
+                trial_cost = terminals(trial)
+                if trial_cost < cost:
+                    order, cost, improved = trial, trial_cost, True
+    return Strip(order, supply_p, supply_n, left, right, down)
+
+
+def route_channel(columns, tracks_above):
+    """Left-edge track assignment, top track first. columns: (x, net);
+    tracks_above: (upper, lower) pairs from columns holding two nets."""
+    spans = {}
+    for x, net in columns:
+        x0, x1 = spans.get(net, (x, x))
+        spans[net] = (min(x0, x), max(x1, x))
+    above = {net: set() for net in spans}
+    for upper, lower in tracks_above:
+        above[lower].add(upper)
+    rows, remaining = [], set(spans)
+    while remaining:
+        row = []
+        for net in sorted(remaining, key=lambda net: (spans[net][0], net)):
+            if above[net] & remaining:
+                continue
+            if all(spans[net][0] > spans[other][1] + 0.8 or spans[other][0] > spans[net][1] + 0.8 for other in row):
+                row.append(net)
+        if not row:
+            raise SystemExit("rect_core: channel constraints form a cycle: " + " ".join(sorted(remaining)))
+        remaining -= set(row)
+        rows.append(row)
+    return {net: index for index, row in enumerate(rows) for net in row}, spans, len(rows)
+
+
 # ---------------------------------------------------------------- side plan
 # Placement by instance name, outer edge to centre for side A, in columns
 # that follow the signal from the DAC to the switch. A column holds a row of
 # groups above the wiring band and a row below it, so that the p and n
 # devices of one stage face each other across the band.
 
-def side_columns(devices, side):
+def side_columns(devices, side, ports):
     cmp, dac = side + ".xcmp.", side + ".xdac."
     vdc_local = devices[cmp + "xpb"]["nets"][3]
     vss = devices[cmp + "xnb"]["nets"][3]
@@ -274,26 +434,24 @@ def side_columns(devices, side):
     else:
         xpl_count = size(devices[cmp + "xpl"])[2]
         loads = [joined(devices, cmp + "xpl", xpl_count, per_strip=2 if xpl_count % 2 == 0 else 1)]
-    front_p = loads + many(cmp, present(["xpls", "xpi2", "xph"]))
+    front_p = loads + many(cmp, present(["xpls", "xph"]))
 
-    # Logic and driver, p and n of each stage in the same order. The enable
-    # gate and pre-driver follow the inverters on cmpn directly, the final
-    # pull-up stands after them, and the rest of the one-pulse logic beyond.
-    path = ["f1a", "s1b", "g1", "g4", "g5", "g2", "g3", "p"]
-    rest = ["s1a", "d1a", "d1b", "d2b", "f1b", "f2b", "f2a", "d2a", "a", "va"]
-    logic_p = many(cmp, present(["xp" + stage for stage in path + rest]))
-    path_n = many(cmp, present(["xni2", "xnh"] + ["xn" + stage for stage in path] + ["xno"]))
-    rest_n = many(cmp, present(["xn" + stage for stage in rest]))
-    logic_n = path_n + rest_n
-
-    # devices of a later netlist that have no place yet go at the end of the logic
-    placed = {name for island in valid_p + decode_p + mirror + pair + sense + front_p + logic_p + logic_n
-              for name in island.owner}
-    placed |= {cmp + name for name in ("xpb", "xpo", "xrb", "xct")}
-    for name in sorted(devices):
-        if name.startswith(cmp) and name not in placed and devices[name]["model"].endswith(("fet_01v8", "_lvt")):
-            (logic_p if "pfet" in devices[name]["model"] else rest_n).extend(whole(devices, name))
+    # Logic and driver in one strip: every comparator MOS without a place
+    # above, so that devices of a later netlist are drawn without an edit.
+    # xpo has a well of its own on vdrv and stands beside the strip.
+    placed = {name for island in valid_p + decode_p + mirror + pair + sense + front_p for name in island.owner}
+    placed |= {cmp + name for name in ("xpb", "xpo")}
+    logic, apart = [], []
+    for name, device in devices.items():
+        if not name.startswith(cmp) or name in placed or "fet_01v8" not in device["model"]:
+            continue
+        bulk = device["nets"][3]
+        fits = bulk == (vdc_local if "pfet" in device["model"] else vss)
+        (logic if fits else apart).append(name)
+    strip = plan_strip(devices, logic, vdc_local, vss, ports)
     final = whole(devices, cmp + "xpo")
+    others = [("p" if "pfet" in devices[name]["model"] else "n", devices[name]["nets"][3], whole(devices, name))
+              for name in apart]
     switch = whole(devices, side + ".xsw.xp1", power=True)
 
     # (upper row, lower row)
@@ -302,10 +460,9 @@ def side_columns(devices, side):
              [("n", vss, array), ("n", vss, steering)]),
             ([("p", vdc_local, pair)],
              [("n", vss, sense), ("p", vdc_local, front_p)]),
-            ([("p", vdc_local, logic_p)],
-             [("n", vss, path_n), ("p", devices[cmp + "xpo"]["nets"][3], final), ("n", vss, rest_n)]),
             ([],
-             [("p", devices[side + ".xsw.xp1"]["nets"][3], switch)])]
+             [("s", None, [strip]), ("p", devices[cmp + "xpo"]["nets"][3], final)] + others
+             + [("p", devices[side + ".xsw.xp1"]["nets"][3], switch)])]
 
 
 # ---------------------------------------------------------------- drawing
@@ -314,6 +471,7 @@ class Drawing:
     def __init__(self, cell):
         self.canvas = Canvas(cell)
         self.risers = []      # (net, x, landing bottom, landing top, width)
+        self.forced_inner = set()
 
     # island at diffusion origin (x, 0)
     def island(self, island, x, kind):
@@ -360,19 +518,9 @@ class Drawing:
         c.square(VIA1, gate_x, (bar0 + bar1) / 2, 0.15)
         self.risers.append((island.gate, gate_x, (bar0 + bar1) / 2 - 0.16, (bar0 + bar1) / 2 + 0.16, RISER))
 
-    def group(self, kind, bulk, islands, x):
-        """Islands in a row inside a tap ring, the ring tied to the bulk net."""
-        c = self.canvas
-        cursor = x + RING_WIDTH + RING_MARGIN
-        top = 0.0
-        for island in islands:
-            left, right = island.extent()
-            origin = cursor - left
-            self.island(island, origin, kind)
-            cursor = origin + right + ISLAND_GAP
-            top = max(top, island.width + BAR_GAP + BAR_HEIGHT + 0.10)
-        inner = (x + RING_WIDTH, -ENDCAP - 0.20 - RING_MARGIN,
-                 cursor - ISLAND_GAP + RING_MARGIN, top + RING_MARGIN)
+    def ring(self, kind, inner, c=None):
+        """Tap ring around an inner rectangle; returns the outer one."""
+        c = c or self.canvas
         outer = (inner[0] - RING_WIDTH, inner[1] - RING_WIDTH, inner[2] + RING_WIDTH, inner[3] + RING_WIDTH)
         tap_implant = PSDM if kind == "n" else NSDM
         for x0, y0, x1, y1 in ((outer[0], outer[1], outer[2], inner[1]),
@@ -392,6 +540,164 @@ class Drawing:
         c.column_of(LICON, 0.17, inner[1] + 0.12, inner[3] - 0.12, outer[2] - half, 0.34)
         if kind == "p":
             c.rect(NWELL, outer[0] - 0.18, outer[1] - 0.18, outer[2] + 0.18, outer[3] + 0.18)
+        return outer
+
+    def strip(self, plan, x):
+        """Logic strip with its left edge at x; returns its right edge and top."""
+        scratch = gdstk.Cell("strip")
+        c = Canvas(scratch)
+        risers = []
+        n_top = max([piece.n.width for piece in plan.slices if piece.n] or [0.42])
+        p_width = max([piece.p.width for piece in plan.slices if piece.p] or [0.42])
+
+        # x: input ports, rings with the slices, supply column, output ports
+        ring_left = 0.30 + len(plan.left) * PORT_PITCH + 0.50 if plan.left else 0.18
+        cursor = ring_left + RING_WIDTH + RING_MARGIN
+        placed = []
+        for piece in plan.slices:
+            gap = LVT_GAP if piece.lvt else 0.0
+            placed.append((piece, cursor + gap))
+            cursor += piece.span() + 2 * gap + ISLAND_GAP
+        inner_right = cursor - ISLAND_GAP + RING_MARGIN
+        ring_right = inner_right + RING_WIDTH
+        supply_x = ring_right + 0.18 + 0.50 + COLUMN / 2
+        port_x = {net: 0.30 + index * PORT_PITCH for index, net in enumerate(plan.left)}
+        port_x.update({net: supply_x + (index + 1) * PORT_PITCH for index, net in enumerate(plan.right)})
+        width = max([supply_x] + list(port_x.values())) + 0.30
+
+        # channel columns; a strip column with a p net above an n net orders their tracks
+        columns, pairs = [], []
+        for piece, x0 in placed:
+            xs = (x0 + SLICE_SD / 2, x0 + SLICE_SD + piece.length / 2, x0 + 1.5 * SLICE_SD + piece.length)
+            for side in (0, 1):
+                top = piece.p_strips[side] if piece.p else None
+                bottom = piece.n_strips[side] if piece.n else None
+                top = None if top == plan.supply_p else top
+                bottom = None if bottom == plan.supply_n else bottom
+                for net in {top, bottom} - {None}:
+                    columns.append((xs[2 * side], net))
+                if top and bottom and top != bottom:
+                    pairs.append((top, bottom))
+            columns.append((xs[1], piece.gate))
+        columns += [(px, net) for net, px in port_x.items()]
+        for _, net in columns:
+            if net in (plan.supply_p, plan.supply_n):
+                raise SystemExit("rect_core: supply on a strip gate or wrong-side strip: " + net)
+        track_of, spans, count = route_channel(columns, pairs)
+
+        # y: n row on the bottom rail, channel, p row under the top rail
+        extra = max(0.0, (count - 1) * CHANNEL_PITCH - 1.96)
+        p_bottom = n_top + 3.40 + extra
+        n_pad = (n_top + PAD_GAP, n_top + PAD_GAP + PAD_HEIGHT)
+        p_pad = (p_bottom - PAD_GAP - PAD_HEIGHT, p_bottom - PAD_GAP)
+        track_y = {net: snap(p_pad[0] - 0.25 - index * CHANNEL_PITCH) for net, index in track_of.items()}
+        n_inner = (ring_left + RING_WIDTH, -ENDCAP - 0.20 - RING_MARGIN, inner_right, n_pad[1] + 0.10 + RING_MARGIN)
+        p_inner = (ring_left + RING_WIDTH, p_pad[0] - 0.10 - RING_MARGIN, inner_right,
+                   p_bottom + p_width + ENDCAP + 0.20 + RING_MARGIN)
+        n_outer = self.ring("n", n_inner, c)
+        p_outer = self.ring("p", p_inner, c)
+        top = p_outer[3] + 0.18
+
+        # rails and the supply risers
+        rail_y = n_outer[1] + RING_WIDTH / 2
+        c.rect(MET1, n_outer[0], n_outer[1], n_outer[2], n_inner[1])
+        c.row_of(MCON, 0.17, n_outer[0] + 0.20, n_outer[2] - 0.20, rail_y, 0.36)
+        c.square(VIA1, n_outer[0] + 0.30, rail_y, 0.15)
+        risers.append((plan.supply_n, n_outer[0] + 0.30, rail_y - 0.16, rail_y + 0.16, RISER))
+        c.rect(MET1, p_outer[0], p_inner[3], supply_x + COLUMN / 2, p_outer[3])
+        c.row_of(MCON, 0.17, p_outer[0] + 0.20, p_outer[2] - 0.20, p_outer[3] - RING_WIDTH / 2, 0.36)
+        c.rect(MET1, supply_x - COLUMN / 2, rail_y - 0.16, supply_x + COLUMN / 2, p_outer[3])
+        c.square(VIA1, supply_x, rail_y, 0.15)
+        risers.append((plan.supply_p, supply_x, rail_y - 0.16, rail_y + 0.16, RISER))
+
+        # one implant for each row, so that slices of unequal width leave no notch
+        first, last = placed[0][1], placed[-1][1] + placed[-1][0].span()
+        c.rect(NSDM, first - 0.125, -0.125, last + 0.125, n_top + 0.125)
+        c.rect(PSDM, first - 0.125, p_bottom - 0.125, last + 0.125, p_bottom + p_width + 0.125)
+
+        # slices
+        for piece, x0 in placed:
+            length, span = piece.length, piece.span()
+            xg = x0 + SLICE_SD + length / 2
+            xs = (x0 + SLICE_SD / 2, x0 + 1.5 * SLICE_SD + length)
+            pad_width = max(0.33, length)
+            gate_ys = [track_y[piece.gate] - 0.16, track_y[piece.gate] + 0.16]
+            for unit, strips, kind in ((piece.p, piece.p_strips, "p"), (piece.n, piece.n_strips, "n")):
+                if unit is None:
+                    continue
+                if kind == "p":
+                    y0, y1, pad, supply, rail = p_bottom, p_bottom + unit.width, p_pad, plan.supply_p, p_outer[3]
+                    poly = (pad[0], y1 + ENDCAP)
+                else:
+                    y0, y1, pad, supply, rail = n_top - unit.width, n_top, n_pad, plan.supply_n, n_outer[1]
+                    poly = (y0 - ENDCAP, pad[1])
+                c.rect(DIFF, x0, y0, x0 + span, y1)
+                if unit.model.endswith("_lvt"):
+                    c.rect(LVTN, x0 - 0.18, min(poly[0], y0) - 0.18, x0 + span + 0.18, max(poly[1], y1) + 0.18)
+                c.rect(POLY, x0 + SLICE_SD, poly[0], x0 + SLICE_SD + length, poly[1])
+                pad_y = (pad[0] + pad[1]) / 2
+                c.rect(POLY, xg - pad_width / 2, pad[0], xg + pad_width / 2, pad[1])
+                c.square(LICON, xg, pad_y, 0.17)
+                c.square(NPC, xg, pad_y, 0.37)
+                c.rect(LI, xg - pad_width / 2, pad[0], xg + pad_width / 2, pad[1])
+                c.square(MCON, xg, pad_y, 0.17)
+                gate_ys += [pad_y - 0.145, pad_y + 0.145]
+                for net, xc in zip(strips, xs):
+                    c.column_of(LICON, 0.17, y0 + 0.08, y1 - 0.08, xc, 0.34)
+                    c.rect(LI, xc - 0.085, y0, xc + 0.085, y1)
+                    c.column_of(MCON, 0.17, y0 + 0.06, y1 - 0.06, xc, 0.36)
+                    if net == supply:
+                        c.rect(MET1, xc - COLUMN / 2, min(y0, rail), xc + COLUMN / 2, max(y1, rail))
+                    else:
+                        ty = track_y[net]
+                        c.rect(MET1, xc - COLUMN / 2, min(y0, ty - 0.16), xc + COLUMN / 2, max(y1, ty + 0.16))
+                        c.square(VIA1, xc, ty, 0.15)
+            c.rect(MET1, xg - COLUMN / 2, min(gate_ys), xg + COLUMN / 2, max(gate_ys))
+            c.square(VIA1, xg, track_y[piece.gate], 0.15)
+
+        # channel tracks and port columns
+        for net, (x0, x1) in spans.items():
+            ty = track_y[net]
+            c.rect(MET2, x0 - 0.30, ty - CHANNEL_TRACK / 2, x1 + 0.30, ty + CHANNEL_TRACK / 2)
+        for net, px in port_x.items():
+            ty = track_y[net]
+            c.square(VIA1, px, ty, 0.15)
+            if net in plan.down:
+                c.rect(MET1, px - COLUMN / 2, rail_y - 0.16, px + COLUMN / 2, ty + 0.16)
+                c.square(VIA1, px, rail_y, 0.15)
+                risers.append((net, px, rail_y - 0.16, rail_y + 0.16, RISER))
+            else:
+                c.rect(MET1, px - COLUMN / 2, ty - 0.16, px + COLUMN / 2, top)
+                c.square(VIA1, px, top - 0.16, 0.15)
+                risers.append((net, px, top - 0.32, top, RISER))
+                self.forced_inner.add(net)
+
+        # mirrored for side B, then moved to x
+        for polygon in scratch.polygons:
+            if plan.flipped:
+                polygon.mirror((width / 2, 0), (width / 2, 1))
+            polygon.translate(x, 0)
+            self.canvas.cell.add(polygon)
+        for net, xc, bottom, upper, riser_width in risers:
+            xc = width - xc if plan.flipped else xc
+            self.risers.append((net, snap(x + xc), bottom, upper, riser_width))
+        return x + width, top
+
+    def group(self, kind, bulk, islands, x):
+        """Islands in a row inside a tap ring, the ring tied to the bulk net."""
+        c = self.canvas
+        cursor = x + RING_WIDTH + RING_MARGIN
+        top = 0.0
+        for island in islands:
+            left, right = island.extent()
+            origin = cursor - left
+            self.island(island, origin, kind)
+            cursor = origin + right + ISLAND_GAP
+            top = max(top, island.width + BAR_GAP + BAR_HEIGHT + 0.10)
+        inner = (x + RING_WIDTH, -ENDCAP - 0.20 - RING_MARGIN,
+                 cursor - ISLAND_GAP + RING_MARGIN, top + RING_MARGIN)
+        outer = self.ring(kind, inner)
+        half = RING_WIDTH / 2
 
         # bulk contact at the bottom left corner, on the side of the outer band
         tx, ty = outer[0] + half, outer[1] + half
@@ -526,9 +832,10 @@ def png(cell, path, scale):
 # ---------------------------------------------------------------- core
 
 def mirrored(columns):
-    return [([(kind, bulk, list(reversed(islands))) for kind, bulk, islands in reversed(upper)],
-             [(kind, bulk, list(reversed(islands))) for kind, bulk, islands in reversed(lower)])
-            for upper, lower in reversed(columns)]
+    def flip(groups):
+        return [(kind, bulk, [islands[0].mirrored()] if kind == "s" else list(reversed(islands)))
+                for kind, bulk, islands in reversed(groups)]
+    return [(flip(upper), flip(lower)) for upper, lower in reversed(columns)]
 
 
 def main():
@@ -546,7 +853,7 @@ def main():
     # columns: side A, return pair, side B mirrored. The switches stand on
     # either side of the return pair, so the tank current loop stays short.
     pair = ("n", "vss", whole(devices, "xn.xn1", power=True) + whole(devices, "xn.xn2", power=True))
-    columns = side_columns(devices, "xa") + [([], [pair])] + mirrored(side_columns(devices, "xb"))
+    columns = side_columns(devices, "xa", ports) + [([], [pair])] + mirrored(side_columns(devices, "xb", ports))
     x, lower_top, upper_top = 0.0, 0.0, 0.0
     drawn = []
     for upper_groups, lower_groups in columns:
@@ -554,7 +861,10 @@ def main():
         for drawing, groups in ((lower, lower_groups), (upper, upper_groups)):
             cursor = x
             for kind, bulk, islands in groups:
-                right, top = drawing.group(kind, bulk, islands, cursor)
+                if kind == "s":
+                    right, top = drawing.strip(islands[0], cursor)
+                else:
+                    right, top = drawing.group(kind, bulk, islands, cursor)
                 if drawing is lower:
                     lower_top = max(lower_top, top + (0.18 if kind == "p" else 0.0))
                 else:
@@ -611,6 +921,7 @@ def main():
         whole_span[net] = (min(x0, xc), max(x1, xc))
     inner = {net for net, (x0, x1) in whole_span.items()
              if x1 - x0 <= INNER_SPAN and net not in POWER_NETS and (net not in ports or net.startswith("gate"))}
+    inner |= lower.forced_inner | upper.forced_inner
 
     # spans per band: inner low, inner high, outer low, outer high
     spans = {band: {} for band in ("il", "ih", "ol", "oh")}
