@@ -2,7 +2,9 @@
 # rect_core.py  drawn rectifier core, sky130
 # ---------------------------------------------------------------------------
 
+import math
 import pathlib
+import random
 import struct
 import sys
 import zlib
@@ -222,7 +224,7 @@ COLUMN       = 0.26
 PAD_GAP      = 0.20     # diffusion edge to gate pad
 PAD_HEIGHT   = 0.27
 CHANNEL_PITCH = 0.48
-CHANNEL_TRACK = 0.26
+WIRE         = 0.14     # channel wires between landings
 WELL_GAP     = 0.60     # substrate ring to n-well edge
 PORT_PITCH   = 0.60
 LVT_GAP      = 0.40
@@ -254,6 +256,31 @@ class Slice:
         return 2 * SLICE_SD + self.length
 
 
+def shares(left, right):
+    """Adjacent slices share a strip where both rows agree on it."""
+    if left.lvt or right.lvt or (left.p is None) != (right.p is None) or (left.n is None) != (right.n is None):
+        return False
+    for a, b, sa, sb in ((left.p, right.p, left.p_strips, right.p_strips),
+                         (left.n, right.n, left.n_strips, right.n_strips)):
+        if a and (a.width != b.width or sa[1] != sb[0]):
+            return False
+    return True
+
+
+def slice_origins(slices, start):
+    """Diffusion origin of each slice and the right end of the last."""
+    origins, cursor = [], start
+    for index, piece in enumerate(slices):
+        gap = LVT_GAP if piece.lvt else 0.0
+        if index and shares(slices[index - 1], piece):
+            cursor = origins[-1] + slices[index - 1].span() - SLICE_SD
+        else:
+            cursor += gap
+        origins.append(cursor)
+        cursor += piece.span() + gap + ISLAND_GAP
+    return origins, cursor - ISLAND_GAP
+
+
 class Strip:
     def __init__(self, slices, supply_p, supply_n, left, right, down, flipped=False):
         self.slices, self.supply_p, self.supply_n = slices, supply_p, supply_n
@@ -266,7 +293,7 @@ class Strip:
                      not self.flipped)
 
 
-def plan_strip(devices, names, supply_p, supply_n, ports):
+def plan_strip(devices, names, supply_p, supply_n, ports, far):
     units = []
     for name in names:
         units += [Unit(name, devices[name])] * size(devices[name])[2]
@@ -309,40 +336,63 @@ def plan_strip(devices, names, supply_p, supply_n, ports):
     external = sorted(nets & outside - {supply_p, supply_n})
     right = [net for net in external if net in driven]
     left = [net for net in external if net not in driven]
-    down = {net for net in external if net in POWER_NETS or (net in ports and not net.startswith("gate"))}
+    down = {net for net in external if net in far or net in POWER_NETS or (net in ports and not net.startswith("gate"))}
 
-    # order: netlist order, then swaps and flips while the summed net span falls
+    # order: netlist order, then moves and flips while the summed net span
+    # (um) falls
     def terminals(order):
+        origins, end = slice_origins(order, 0.0)
         where = {}
-        for index, piece in enumerate(order):
-            for offset, nets_here in ((0, [pair[0] for pair in (piece.p_strips, piece.n_strips) if pair]),
-                                      (1, [piece.gate]),
-                                      (2, [pair[1] for pair in (piece.p_strips, piece.n_strips) if pair])):
+        for piece, x0 in zip(order, origins):
+            for offset, nets_here in ((SLICE_SD / 2, [pair[0] for pair in (piece.p_strips, piece.n_strips) if pair]),
+                                      (SLICE_SD + piece.length / 2, [piece.gate]),
+                                      (1.5 * SLICE_SD + piece.length,
+                                       [pair[1] for pair in (piece.p_strips, piece.n_strips) if pair])):
                 for net in nets_here:
                     if net not in (supply_p, supply_n):
-                        where.setdefault(net, []).append(3 * index + offset)
+                        where.setdefault(net, []).append(x0 + offset)
         for net in left:
-            where.setdefault(net, []).append(-3)
+            where.setdefault(net, []).append(-2.0)
         for net in right:
-            where.setdefault(net, []).append(3 * len(order) + 3)
-        return sum(max(xs) - min(xs) for xs in where.values())
+            where.setdefault(net, []).append(end + 2.0)
+        return sum(max(xs) - min(xs) for xs in where.values()) + end
 
+    # annealing with a fixed seed and step count, so the drawing repeats
+    chance = random.Random(1)
     order = list(slices)
     cost = terminals(order)
-    improved = True
-    while improved:
-        improved = False
-        for i in range(len(order)):
-            for j in range(i, len(order)):
-                trial = list(order)
-                if i == j:
-                    trial[i] = trial[i].mirrored()
-                else:
-                    trial[i], trial[j] = trial[j], trial[i]
-                trial_cost = terminals(trial)
-                if trial_cost < cost:
-                    order, cost, improved = trial, trial_cost, True
-    return Strip(order, supply_p, supply_n, left, right, down)
+    best, best_cost = order, cost
+    steps = 30000
+    for step in range(steps):
+        temperature = 4.0 * (0.005 ** (step / steps))
+        trial = list(order)
+        i, j = chance.randrange(len(trial)), chance.randrange(len(trial))
+        move = chance.random()
+        if move < 0.2:
+            trial[i] = trial[i].mirrored()
+        elif move < 0.6:
+            trial.insert(j, trial.pop(i))
+        else:
+            trial[i], trial[j] = trial[j], trial[i]
+        trial_cost = terminals(trial)
+        if trial_cost < cost or chance.random() < math.exp((cost - trial_cost) / temperature):
+            order, cost = trial, trial_cost
+            if cost < best_cost:
+                best, best_cost = order, cost
+    return Strip(best, supply_p, supply_n, left, right, down)
+
+
+def landing(c, x, y):
+    """Via1 with its met1 and met2 pads."""
+    c.rect(MET1, x - COLUMN / 2, y - 0.16, x + COLUMN / 2, y + 0.16)
+    c.square(VIA1, x, y, 0.15)
+    c.rect(MET2, x - 0.16, y - 0.13, x + 0.16, y + 0.13)
+
+
+def wire(c, x, y0, y1):
+    """Met1 between two pads, full width where a thin wire would leave a notch."""
+    width = WIRE if abs(y1 - y0) > 0.60 else COLUMN
+    c.rect(MET1, x - width / 2, min(y0, y1), x + width / 2, max(y0, y1))
 
 
 def route_channel(columns, tracks_above):
@@ -448,7 +498,10 @@ def side_columns(devices, side, ports):
         bulk = device["nets"][3]
         fits = bulk == (vdc_local if "pfet" in device["model"] else vss)
         (logic if fits else apart).append(name)
-    strip = plan_strip(devices, logic, vdc_local, vss, ports)
+    # nets shared with the DAC and bias column run in the outer band
+    far = {net for island in valid_p + decode_p + decode_n + mirror + array + steering for net in island.strips}
+    far |= {island.gate for island in valid_p + decode_p + decode_n + mirror + array + steering}
+    strip = plan_strip(devices, logic, vdc_local, vss, ports, far)
     final = whole(devices, cmp + "xpo")
     others = [("p" if "pfet" in devices[name]["model"] else "n", devices[name]["nets"][3], whole(devices, name))
               for name in apart]
@@ -472,6 +525,7 @@ class Drawing:
         self.canvas = Canvas(cell)
         self.risers = []      # (net, x, landing bottom, landing top, width)
         self.forced_inner = set()
+        self.forced_outer = set()
 
     # island at diffusion origin (x, 0)
     def island(self, island, x, kind):
@@ -552,13 +606,9 @@ class Drawing:
 
         # x: input ports, rings with the slices, supply column, output ports
         ring_left = 0.30 + len(plan.left) * PORT_PITCH + 0.50 if plan.left else 0.18
-        cursor = ring_left + RING_WIDTH + RING_MARGIN
-        placed = []
-        for piece in plan.slices:
-            gap = LVT_GAP if piece.lvt else 0.0
-            placed.append((piece, cursor + gap))
-            cursor += piece.span() + 2 * gap + ISLAND_GAP
-        inner_right = cursor - ISLAND_GAP + RING_MARGIN
+        origins, end = slice_origins(plan.slices, ring_left + RING_WIDTH + RING_MARGIN)
+        placed = list(zip(plan.slices, origins))
+        inner_right = end + RING_MARGIN
         ring_right = inner_right + RING_WIDTH
         supply_x = ring_right + 0.18 + 0.50 + COLUMN / 2
         port_x = {net: 0.30 + index * PORT_PITCH for index, net in enumerate(plan.left)}
@@ -590,7 +640,8 @@ class Drawing:
         p_bottom = n_top + 3.40 + extra
         n_pad = (n_top + PAD_GAP, n_top + PAD_GAP + PAD_HEIGHT)
         p_pad = (p_bottom - PAD_GAP - PAD_HEIGHT, p_bottom - PAD_GAP)
-        track_y = {net: snap(p_pad[0] - 0.25 - index * CHANNEL_PITCH) for net, index in track_of.items()}
+        pitch = max(CHANNEL_PITCH, min(0.80, 1.96 / max(1, count - 1)))
+        track_y = {net: snap(p_pad[0] - 0.25 - index * pitch) for net, index in track_of.items()}
         n_inner = (ring_left + RING_WIDTH, -ENDCAP - 0.20 - RING_MARGIN, inner_right, n_pad[1] + 0.10 + RING_MARGIN)
         p_inner = (ring_left + RING_WIDTH, p_pad[0] - 0.10 - RING_MARGIN, inner_right,
                    p_bottom + p_width + ENDCAP + 0.20 + RING_MARGIN)
@@ -621,7 +672,7 @@ class Drawing:
             xg = x0 + SLICE_SD + length / 2
             xs = (x0 + SLICE_SD / 2, x0 + 1.5 * SLICE_SD + length)
             pad_width = max(0.33, length)
-            gate_ys = [track_y[piece.gate] - 0.16, track_y[piece.gate] + 0.16]
+            gate_ys = [track_y[piece.gate]]
             for unit, strips, kind in ((piece.p, piece.p_strips, "p"), (piece.n, piece.n_strips, "n")):
                 if unit is None:
                     continue
@@ -641,7 +692,8 @@ class Drawing:
                 c.square(NPC, xg, pad_y, 0.37)
                 c.rect(LI, xg - pad_width / 2, pad[0], xg + pad_width / 2, pad[1])
                 c.square(MCON, xg, pad_y, 0.17)
-                gate_ys += [pad_y - 0.145, pad_y + 0.145]
+                c.rect(MET1, xg - COLUMN / 2, pad_y - 0.16, xg + COLUMN / 2, pad_y + 0.16)
+                gate_ys.append(pad_y)
                 for net, xc in zip(strips, xs):
                     c.column_of(LICON, 0.17, y0 + 0.08, y1 - 0.08, xc, 0.34)
                     c.rect(LI, xc - 0.085, y0, xc + 0.085, y1)
@@ -650,24 +702,29 @@ class Drawing:
                         c.rect(MET1, xc - COLUMN / 2, min(y0, rail), xc + COLUMN / 2, max(y1, rail))
                     else:
                         ty = track_y[net]
-                        c.rect(MET1, xc - COLUMN / 2, min(y0, ty - 0.16), xc + COLUMN / 2, max(y1, ty + 0.16))
-                        c.square(VIA1, xc, ty, 0.15)
-            c.rect(MET1, xg - COLUMN / 2, min(gate_ys), xg + COLUMN / 2, max(gate_ys))
-            c.square(VIA1, xg, track_y[piece.gate], 0.15)
+                        c.rect(MET1, xc - COLUMN / 2, y0, xc + COLUMN / 2, y1)
+                        wire(c, xc, ty, y0 if ty < y0 else y1)
+                        landing(c, xc, ty)
+            for low, high in zip(sorted(gate_ys), sorted(gate_ys)[1:]):
+                wire(c, xg, low, high)
+            landing(c, xg, track_y[piece.gate])
 
         # channel tracks and port columns
         for net, (x0, x1) in spans.items():
             ty = track_y[net]
-            c.rect(MET2, x0 - 0.30, ty - CHANNEL_TRACK / 2, x1 + 0.30, ty + CHANNEL_TRACK / 2)
+            c.rect(MET2, x0, ty - WIRE / 2, x1, ty + WIRE / 2)
         for net, px in port_x.items():
             ty = track_y[net]
-            c.square(VIA1, px, ty, 0.15)
+            landing(c, px, ty)
             if net in plan.down:
-                c.rect(MET1, px - COLUMN / 2, rail_y - 0.16, px + COLUMN / 2, ty + 0.16)
+                wire(c, px, rail_y, ty)
+                c.rect(MET1, px - COLUMN / 2, rail_y - 0.16, px + COLUMN / 2, rail_y + 0.16)
                 c.square(VIA1, px, rail_y, 0.15)
                 risers.append((net, px, rail_y - 0.16, rail_y + 0.16, RISER))
+                self.forced_outer.add(net)
             else:
-                c.rect(MET1, px - COLUMN / 2, ty - 0.16, px + COLUMN / 2, top)
+                wire(c, px, ty, top - 0.16)
+                c.rect(MET1, px - COLUMN / 2, top - 0.32, px + COLUMN / 2, top)
                 c.square(VIA1, px, top - 0.16, 0.15)
                 risers.append((net, px, top - 0.32, top, RISER))
                 self.forced_inner.add(net)
@@ -921,7 +978,7 @@ def main():
         whole_span[net] = (min(x0, xc), max(x1, xc))
     inner = {net for net, (x0, x1) in whole_span.items()
              if x1 - x0 <= INNER_SPAN and net not in POWER_NETS and (net not in ports or net.startswith("gate"))}
-    inner |= lower.forced_inner | upper.forced_inner
+    inner = (inner | lower.forced_inner | upper.forced_inner) - lower.forced_outer - upper.forced_outer
 
     # spans per band: inner low, inner high, outer low, outer high
     spans = {band: {} for band in ("il", "ih", "ol", "oh")}
