@@ -228,6 +228,7 @@ WIRE         = 0.14     # channel wires between landings
 WELL_GAP     = 0.60     # substrate ring to n-well edge
 PORT_PITCH   = 0.60
 LVT_GAP      = 0.40
+MAX_FINGER   = 1.50
 
 
 class Unit:
@@ -289,14 +290,22 @@ class Strip:
         self.owner = [unit.name for piece in slices for unit in (piece.p, piece.n) if unit]
 
     def mirrored(self):
-        return Strip(self.slices, self.supply_p, self.supply_n, self.left, self.right, self.down,
-                     not self.flipped)
+        strip = Strip(self.slices, self.supply_p, self.supply_n, self.left, self.right, self.down,
+                      not self.flipped)
+        strip.owner = self.owner
+        return strip
 
 
 def plan_strip(devices, names, supply_p, supply_n, ports, far):
+    # Wide fingers are split, so that the strip stays no taller than the switch.
     units = []
     for name in names:
-        units += [Unit(name, devices[name])] * size(devices[name])[2]
+        unit = Unit(name, devices[name])
+        parts = math.ceil(unit.width / MAX_FINGER - 1e-9)
+        while abs(unit.width * 200 / parts - round(unit.width * 200 / parts)) > 1e-6:
+            parts += 1
+        unit.width = round(unit.width / parts, 3)
+        units += [unit] * (size(devices[name])[2] * parts)
     p_units = [unit for unit in units if "pfet" in unit.model]
     n_units = [unit for unit in units if "nfet" in unit.model]
 
@@ -379,7 +388,9 @@ def plan_strip(devices, names, supply_p, supply_n, ports, far):
             order, cost = trial, trial_cost
             if cost < best_cost:
                 best, best_cost = order, cost
-    return Strip(best, supply_p, supply_n, left, right, down)
+    strip = Strip(best, supply_p, supply_n, left, right, down)
+    strip.owner = [name for name in names for _ in range(size(devices[name])[2])]
+    return strip
 
 
 def landing(c, x, y):
@@ -511,8 +522,7 @@ def side_columns(devices, side, ports):
     return [([("p", vdc_local, valid_p + decode_p + many(cmp, ["xpb"])), ("n", vss, decode_n),
               ("n", vss, mirror)],
              [("n", vss, array), ("n", vss, steering)]),
-            ([("p", vdc_local, pair)],
-             [("n", vss, sense), ("p", vdc_local, front_p)]),
+            ([("p", vdc_local, pair), ("n", vss, sense), ("p", vdc_local, front_p)], []),
             ([],
              [("s", None, [strip]), ("p", devices[cmp + "xpo"]["nets"][3], final)] + others
              + [("p", devices[side + ".xsw.xp1"]["nets"][3], switch)])]
