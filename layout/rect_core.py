@@ -480,8 +480,7 @@ def side_columns(devices, side, ports):
     sense = edged(cmp + "xnc", sense + [joined(devices, cmp + "xnm", xnm_count - xnm_count // 2)])
 
     # load: xpl and the fingers of xpl2 (if there is one) in one diffusion
-    # with cmpn strips between them, then the closing-arm switch and the
-    # inverters on cmpn
+    # with cmpn strips between them, then the closing-arm switch
     def present(names):
         return [name for name in names if cmp + name in devices]
 
