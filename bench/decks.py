@@ -117,6 +117,11 @@ FOLLOW_US = 24
 HELD_US = 27
 SETTLE_US = 7
 
+# The follow run ends once the field loop has taken up the searched codes,
+# and the induced voltage is its mean over the last cycles.
+FOLLOW_SETTLE_US = 4
+FOLLOW_AVERAGE_US = 1.5
+
 
 def follow_run(folder):
     """First run: the field follows the controller that holds vdc at 1.5 V.
@@ -124,7 +129,9 @@ def follow_run(folder):
     if not IMAGE.is_file():
         raise MeasureError(f"controller image {IMAGE} is missing (make rtl)")
     output = run(folder / "follow", from_deck(folder / "follow", "bench/top.sp",
-                                              {"follow": 1, "finish": f"{FOLLOW_US}u"}))
+                                              {"follow": 1, "finish": f"{FOLLOW_US}u",
+                                               "settle_us": FOLLOW_SETTLE_US,
+                                               "average_us": FOLLOW_AVERAGE_US}))
     induced = printed(output, "induced_v")
     if induced < 0.05:
         raise MeasureError(f"the first run found an induced voltage of {induced:.3g} V")

@@ -8,13 +8,14 @@ rect_latch trip point in the circuit's own turn-off windows
 * (shortest conduction), at the best-PCE code and at code 0 (longest), then
 * side B at the best-PCE code. en falls for the last cycles, for the idle draw.
 .param period = 73.746n
-.param walk   = 20
-.param span   = 40m
-* Each walk starts so that ac - vdc at the hold edge begins about 20 mV
-* below the tt trip point of the recorded window.
-.param start_short = -48m
-.param start_mid   = -17m
-.param start_long  = 41m
+.param walk   = 50
+.param span   = 100m
+* Each walk starts so that ac - vdc at the hold edge begins about 50 mV
+* below the tt trip point of the recorded window, so that the trip points
+* of the other corners and crossings stay inside its 100 mV.
+.param start_short = -78m
+.param start_mid   = -47m
+.param start_long  = 11m
 .param t_walk = {walk*period}
 .param t_idle = {4*t_walk}
 .param t_stop = {t_idle + 12*period}
@@ -248,7 +249,7 @@ run
 let vdd_now = mean(v(vdc))
 let half = vdd_now/2
 let period = 73.746e-9
-let walk = 20
+let walk = 50
 let cycles = 4*walk
 
 * ---------------------------------------------------------------- walk

@@ -3,7 +3,7 @@
 * ---------------------------------------------------------------------------
 * Nodes tank_a and tank_b span the tank, and vdc is read by the controller.
 * The including deck drives field (0 or 1, the carrier on) and follow (1
-* while the induced voltage follows the integrator that holds the cycle mean
+* while the induced voltage follows the controller that holds the cycle mean
 * of vdc at target, 0 to hold it), and sets the params induced (the first
 * guess, or the held value) and target.
 
@@ -19,10 +19,16 @@ bind   coil_s tank_b v = v(field) * v(amplitude) * sin(2*3.14159265*{carrier}*ti
 ctune  tank_a tank_b {ctune}
 rfloat tank_b 0 1g
 
-* field controller, about 3 us closed loop against the 1.5 us store
+* field controller
+* Proportional and integral on the filtered vdc. The zero at 1.5 us sits on
+* the store's pole, so the loop crosses over near 1 MHz with about 55
+* degrees of margin and settles in a few microseconds.
+.param kp = 0.2
+.param ki = 1.4e5
 rfilter vdc filtered 10k
-cfilter filtered 0 50p
-bfield  0 amplitude i = v(follow) * 5e-5 * ({target} - v(filtered))
-cfield  amplitude 0 1n
-rleak   amplitude 0 1t
-.ic v(amplitude) = {induced}
+cfilter filtered 0 20p
+bfield  0 integral i = v(follow) * {ki} * 1n * ({target} - v(filtered))
+cfield  integral 0 1n
+rleak   integral 0 1t
+bamp    amplitude 0 v = max(v(integral) + v(follow) * {kp} * ({target} - v(filtered)), 0)
+.ic v(integral) = {induced}

@@ -31,15 +31,29 @@ vlb     tank_b lb 0
 .ic v(vdc)={vdd}
 
 * ------------------------------------------------------------ trim codes
-* Code 0 for 3 us, then one code every 0.6 us up to 15, both sides together.
-vc3    cs3 0 pwl(0 0 7.2u 0 7.2001u {vdd})
-vc2    cs2 0 pwl(0 0 4.8u 0 4.8001u {vdd} 7.2u {vdd} 7.2001u 0 9.6u 0 9.6001u {vdd})
-vc1    cs1 0 pwl(0 0 3.6u 0 3.6001u {vdd} 4.8u {vdd} 4.8001u 0 6u 0 6.0001u {vdd}
-+                7.2u {vdd} 7.2001u 0 8.4u 0 8.4001u {vdd} 9.6u {vdd} 9.6001u 0 10.8u 0 10.8001u {vdd})
-vc0    cs0 0 pwl(0 0 3u 0 3.0001u {vdd} 3.6u {vdd} 3.6001u 0 4.2u 0 4.2001u {vdd}
-+                4.8u {vdd} 4.8001u 0 5.4u 0 5.4001u {vdd} 6u {vdd} 6.0001u 0 6.6u 0 6.6001u {vdd}
-+                7.2u {vdd} 7.2001u 0 7.8u 0 7.8001u {vdd} 8.4u {vdd} 8.4001u 0 9u 0 9.0001u {vdd}
-+                9.6u {vdd} 9.6001u 0 10.2u 0 10.2001u {vdd} 10.8u {vdd} 10.8001u 0 11.4u 0 11.4001u {vdd})
+* Code 0 until first, then one code every dwell up to 15, both sides
+* together. dwell holds six carrier cycles: the trim node settles in the
+* first two and the last four are measured.
+.param first  = 2u
+.param dwell  = 0.45u
+.param finish = {first + 15*dwell}
+.csparam finish = {finish}
+.csparam last_from = {finish - 0.45u}
+vc3    cs3 0 pwl(0 0 {first+7*dwell} 0 {first+7*dwell+0.1n} {vdd})
+vc2    cs2 0 pwl(0 0 {first+3*dwell} 0 {first+3*dwell+0.1n} {vdd} {first+7*dwell} {vdd} {first+7*dwell+0.1n} 0
++                {first+11*dwell} 0 {first+11*dwell+0.1n} {vdd})
+vc1    cs1 0 pwl(0 0 {first+1*dwell} 0 {first+1*dwell+0.1n} {vdd} {first+3*dwell} {vdd} {first+3*dwell+0.1n} 0
++                {first+5*dwell} 0 {first+5*dwell+0.1n} {vdd} {first+7*dwell} {vdd} {first+7*dwell+0.1n} 0
++                {first+9*dwell} 0 {first+9*dwell+0.1n} {vdd} {first+11*dwell} {vdd} {first+11*dwell+0.1n} 0
++                {first+13*dwell} 0 {first+13*dwell+0.1n} {vdd})
+vc0    cs0 0 pwl(0 0 {first} 0 {first+0.1n} {vdd} {first+1*dwell} {vdd} {first+1*dwell+0.1n} 0
++                {first+2*dwell} 0 {first+2*dwell+0.1n} {vdd} {first+3*dwell} {vdd} {first+3*dwell+0.1n} 0
++                {first+4*dwell} 0 {first+4*dwell+0.1n} {vdd} {first+5*dwell} {vdd} {first+5*dwell+0.1n} 0
++                {first+6*dwell} 0 {first+6*dwell+0.1n} {vdd} {first+7*dwell} {vdd} {first+7*dwell+0.1n} 0
++                {first+8*dwell} 0 {first+8*dwell+0.1n} {vdd} {first+9*dwell} {vdd} {first+9*dwell+0.1n} 0
++                {first+10*dwell} 0 {first+10*dwell+0.1n} {vdd} {first+11*dwell} {vdd} {first+11*dwell+0.1n} 0
++                {first+12*dwell} 0 {first+12*dwell+0.1n} {vdd} {first+13*dwell} {vdd} {first+13*dwell+0.1n} 0
++                {first+14*dwell} 0 {first+14*dwell+0.1n} {vdd})
 rc3    cs3 cb3 1k
 rc2    cs2 cb2 1k
 rc1    cs1 cb1 1k
@@ -59,7 +73,7 @@ save v(la) v(lb) v(vdc) i(vsense) i(vla) i(vbias) i(vdrv) v(gate_a) v(gate_b) v(
 + v(code_b3) v(code_b2) v(code_b1) v(code_b0) v(amplitude)
 * Nothing is kept before 0.5 us, while the tank rings up from rest, because
 * its first zero crossings are not carrier cycles.
-tran 0.2n 12u 0.5u 0.2n
+tran 0.2n $&finish 0.5u 0.2n
 
 * ------------------------------------------------------------ waveforms for the post script
 linearize v(la) v(lb) v(vdc) i(vsense) i(vla) i(vbias) i(vdrv) v(gate_a) v(gate_b) v(code_a3) v(code_a2) v(code_a1) v(code_a0) v(code_b3) v(code_b2) v(code_b1) v(code_b0)
@@ -70,7 +84,7 @@ setplot tran1
 
 * ------------------------------------------------------------ store voltage in the last window
 let vdc_last = -1
-meas tran vdc_last avg v(vdc) from=11.5u to=12u
+meas tran vdc_last avg v(vdc) from=$&last_from to=$&finish
 if vdc_last < 0
   echo "error: store voltage not measured"
   quit 1
@@ -79,8 +93,8 @@ end
 * ------------------------------------------------------------ bias and drive power in the last window
 let ibias_last = -1
 let idrv_last = -1
-meas tran ibias_last avg i(vbias) from=11.5u to=12u
-meas tran idrv_last avg i(vdrv) from=11.5u to=12u
+meas tran ibias_last avg i(vbias) from=$&last_from to=$&finish
+meas tran idrv_last avg i(vdrv) from=$&last_from to=$&finish
 if ibias_last < 0 | idrv_last < 0
   echo "error: bias or drive current not measured"
   quit 1

@@ -24,8 +24,10 @@ merganser-rect whole circuit from field-on
 .param dip_at  = 1
 .param dip_us  = 3
 .param settle_us = 1000
+.param average_us = 2
 .csparam finish = {finish}
 .csparam settle = {settle_us*1u}
+.csparam average = {average_us*1u}
 .tran 0.2n {finish} 0 0.2n
 
 * The field dips out at dip_at for dip_us only in the reset recovery run.
@@ -80,7 +82,7 @@ if done_at < finish
 end
 
 let hold_to = time[length(time) - 1]
-let hold_from = hold_to - 2e-6
+let hold_from = hold_to - average
 meas tran induced_v avg v(amplitude) from=$&hold_from to=$&hold_to
 echo "induced_v = $&induced_v"
 

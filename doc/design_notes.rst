@@ -163,6 +163,12 @@ An earlier second cut of the latch was kept on a branch that is not in the repos
 
 With ``latch_en`` high in the clock in which the trial code changes, the first sample saw the trim node still settling. ``latch_en`` is now high for the second clock of each five-clock step, and ``late`` is held until the bit is decided at the end of the step. The latch draws about 16.7 uW at tt while enabled and 41 nW idle, so one clock in five gives about 3.3 uW on average, against 20.9 uW at full duty before.
 
+5.11 Walk range of the latch bench
+----------------------------------
+
+The latch bench walked ``ac - vdc`` over 40 mV around the tt trip, so at fast and hot with 1.5 V the trip fell outside the walk and the bench stopped. The walk now spans 100 mV in 50 cycles, still 2 mV a step. The trips of the shortest, best-PCE and longest windows are -13.3, -15.4 and -19.9 mV at tt, -11.4, -12.3 and -16.7 mV at fast and hot with 1.5 V, -24.1, -28.8 and -36.5 mV at slow and cold with low RC, and -4.5, -5.7 and -9.4 mV at fast and hot with high RC (``signoff sim build/work/latch_x.toml latch --corner C --samples 0``, a copy of ``bench/long/crossings.toml``).
+
+
 6 Whole circuit
 ===============
 
@@ -201,6 +207,27 @@ The ``sweep`` deck ran with a 0.1 ns step limit. With 0.2 ns (``signoff sim buil
 
 The port current at the gate's crossing of half ``vdc`` is still 180 to 700 uA forward at every code, also at codes whose reverse charge is 12%, because the pMOS switch only turns off once its gate passes about ``vdc - |Vtp|``. A zero-current code taken at that instant is therefore meaningless. ``sweep`` prints instead the time from ``ac`` falling through ``vdc`` to the gate's half-``vdc`` crossing at each code, and the code at which that time passes zero (5.87 at tt).
 
+6.8 Whole-circuit time-out under load
+-------------------------------------
+
+With every core busy, one ``top`` corner (follow run and held run) took more than the bench's 60-minute limit, and ``search`` did too (``signoff sim build/work/lead_search.toml search --corner tt`` and ``signoff sim build/work/lead_ss.toml top --corner ss_cold`` and its ff_hot twin, started together with the latch and sweep runs). Both limits are now 120 minutes. In the fresh-clone CI run signoff started the whole-circuit benches after the 27 ``sweep`` runs, the follow runs then took 9 to 27 minutes, and the whole run took 74 minutes.
+
+6.9 Latch trip in the whole circuit
+-----------------------------------
+
+The ``truth`` bench put the tt flip of the latch between codes 6 and 7 with the 330 kOhm null, and in the whole circuit it falls between codes 7 and 8 (CI run: late at codes 4, 6 and 7, early at 8, on both sides), so the search ends on 7 against fitted best-PCE codes of 6.57 and 6.70. The truth bench holds the other side at code 8 and steps its codes every five clocks with the field loop following, while the whole circuit trims side B after side A with the field held. The difference was not isolated.
+
+6.10 Shorter runs
+-----------------
+
+The ``sweep`` deck now holds each code for six carrier cycles (0.45 us) after 2 us at code 0, and ends at 8.75 us instead of 12 us. At tt on the schematic (``signoff sim build/work/sweep_pi.toml sweep --corner tt --samples 0``, where the scratch configuration includes ``signoff/rectifier.toml`` under a name of its own) the best code stays 7, its reverse charge 0% and its PCE 83.83% against 83.79%, and the knee moves from 5 to 6, because the proportional and integral field loop holds ``vdc`` within 1.50 to 1.53 V where the integrator let it wander from 1.42 to 1.55 V. The follow run of ``top`` and ``search`` ends 4 us after ``cal_done`` and takes the induced voltage from its last 1.5 us. At tt it ended at 18.8 us instead of 24 us, with an induced voltage of 0.21615 V against 0.21586 V and the same PCE and codes.
+
+6.11 Reset during operation
+---------------------------
+
+``make recovery`` (at commit ed5cb0a, schematic core, the integrating field loop) takes the field out from 20 to 23 us. ``vdc`` falls to 0.28 V, the reset is asserted at 21.1 us and clears ``cal_done``, the reset releases again at 26.8 us and the second calibration ends at 37.6 us with codes 7 and 7, as in the first one. After it ``ok`` is 1, ``vdc`` averages 1.497 V and PCE is 81.15%.
+
+
 7 Drawn core
 ============
 
@@ -212,15 +239,19 @@ The first drawing had li and diffusion enclosures of 0.06 um at the end contacts
 7.2 Wire load on the comparator
 -------------------------------
 
-With all pMOS devices of a side in one well and all nMOS devices in one ring (about 190 um each), the comparator's inner nodes extracted at 79 to 103 fF (``sense``, ``cmpn``, ``cmp``, ``pre``), and with the groups split by signal flow into ten small rings a side at 20 to 37 fF, against 2 to 5 fF in the schematic's estimates. On that extraction the ``core`` bench gives 25.4% PCE at tt against 84.3% on the schematic (``signoff sim signoff/core.toml core --corner tt``). The loaded comparator at about 1 V fires in only one carrier cycle of four, the bridge runs on the body diodes, and the bench's field loop does not bring ``vdc`` back to 1.5 V before the field is held. The same schematic with those loads on the comparator's signal nodes alone gave 31.8%, and with each load at 30% of its extracted value 78.1%, so the drawing must keep every signal node of the comparator near 10 fF, and the comparator must be budgeted for the loads of a real drawing.
+With all pMOS devices of a side in one well and all nMOS devices in one ring (about 190 um each), the comparator's inner nodes extracted at 79 to 103 fF (``sense``, ``cmpn``, ``cmp``, ``pre``), and with the groups split by signal flow into ten small rings a side at 20 to 37 fF, against 2 to 5 fF in the schematic's estimates. The comparator at about 1 V then fired in only one carrier cycle of four. The comparator's logic and gate driver are now drawn as one strip a side, a pMOS row over an nMOS row with a met2 channel between them, and the sense mirror and the load sit beside the common-gate pair. Every logic and stack node now extracts at 1 to 5.4 fF, ``sense`` at 8.9 to 9.5 fF, ``cmpn`` at 7.2 to 7.6 fF and ``gate`` at 16 to 18 fF. The core measures 765.6 um x 117.9 um (90,286 um2). The bias and DAC nets were not redrawn (DAC ``nd`` about 171 fF, ``nb`` about 100 fF), because they are static.
 
+7.3 Field loop of the core bench
+--------------------------------
 
-6.8 Whole-circuit time-out under load
--------------------------------------
+On the new drawing the ``core`` bench first gave 73.2% at tt and 41.5% at ss_cold, with ``vdc`` at 1.09 V at ss_cold. The bench's field controller was a pure integrator with about a 10 us period, so it had not brought ``vdc`` back to 1.5 V when the field was held at 3.5 us, and below about 1.1 V the nMOS pair no longer pulls ``la`` under the trip of the comparator's ac inverter, so the one-pulse logic stops clearing. The controller in ``bench/reader.sp`` is now proportional and integral (0.2 V/V, 1.4e5 /s, 0.2 us filter). With it the merged extraction gives 74.8, 73.4 and 73.9% at tt, ss_cold and ff_hot, ``vdc`` at 1.50 V and one closing a cycle on both sides (``signoff run signoff/core.toml``). The same controller leaves the whole circuit at tt unchanged (81.15% against 81.16%, ``signoff sim build/work/top_pi.toml top --corner tt --samples 0``, schematic core).
 
-With every core busy, one ``top`` corner (follow run and held run) took more than the bench's 60-minute limit, and ``search`` did too (``signoff sim build/work/lead_search.toml search --corner tt`` and ``signoff sim build/work/lead_ss.toml top --corner ss_cold`` and its ff_hot twin, started together with the latch and sweep runs). Both limits are now 120 minutes. In the fresh-clone CI run signoff started the whole-circuit benches after the 27 ``sweep`` runs, the follow runs then took 9 to 27 minutes, and the whole run took 74 minutes.
+7.4 Comparator under the drawn loads
+------------------------------------
 
-6.9 Latch trip in the whole circuit
------------------------------------
+A schematic comparator was tried with the extracted loads put in as estimates (a 10 uA load, a closing arm on ``sense`` and dynamic one-pulse nodes). It opened within 0.6 ns of the current zero but drew about 4.5 uW more, so the core alone passed the 24 uW that the specification allows the whole circuit, and its codes moved the turn-off by only 0.6 ns. It was not kept and is not in the repository. What it showed is kept: the loaded ``cmpn`` needs about 3.4 ns to reach the first inverter's trip, a cold ``sense`` node delays the closing, and each logic net toggling once a cycle costs about 0.6 uW per 20 fF.
 
-The ``truth`` bench put the tt flip of the latch between codes 6 and 7 with the 330 kOhm null, and in the whole circuit it falls between codes 7 and 8 (CI run: late at codes 4, 6 and 7, early at 8, on both sides), so the search ends on 7 against fitted best-PCE codes of 6.57 and 6.70. The truth bench holds the other side at code 8 and steps its codes every five clocks with the field loop following, while the whole circuit trims side B after side A with the field held. The difference was not isolated.
+7.5 Code sweep on the extraction
+--------------------------------
+
+With ``rect_core`` given its layout key in a copy of ``signoff/rectifier.toml``, the ``sweep`` bench at tt (no samples) ran on the merged extraction. The switch then opens 2.2 to 9.1 ns after the current zero, against -3.1 to 2.9 ns on the schematic, the best code still has 7.4% reverse charge, and PCE runs from 44 to 79% over the codes. Odd codes open 1.2 to 2.7 ns later than their even neighbours. ``vdc`` moves from 1.19 to 1.71 V over the sweep, because the field loop cannot follow a PCE that changes that much in 0.45 us a code, so the per-code figures of that run mix code and supply. The whole-circuit rows therefore still run on the schematic core. The ``core`` bench at codes 7, 8 and 9 on the extraction gives 73.9, 74.8 and 75.6%, in order.

@@ -55,7 +55,7 @@ The table below gives each finding, its severity, the fix carried into the desig
      - function, startup
      - Each comparator enables itself at code 8 once its own bias is valid, from 1.0 V at ss_cold.
      - ``top`` at ss_cold, and a recorded reset-during-operation run
-     - Partly shown: ``top`` starts from an empty store and calibrates at every corner (ready in 15.7, 19.9 and 15.5 us at tt, ss_cold and ff_hot in the CI run). The bias-valid signal rises at 0.75 V on a slow ramp (scratch run). The reset-during-operation run (``make recovery``) did not finish inside its 90-minute limit on a loaded machine and is not recorded.
+     - Partly shown: ``top`` starts from an empty store and calibrates at every corner (ready in 15.7, 19.9 and 15.5 us at tt, ss_cold and ff_hot in the CI run). The bias-valid signal rises at 0.75 V on a slow ramp (scratch run). The reset-during-operation run (``make recovery``) is recorded in design note 6.11: the reset is asserted in the field dip, ``cal_done`` clears and a second calibration ends with the same codes.
    * - R6
      - A diode-stack release level drifts about 0.4 V over the corners, wider than the 1.1 to 1.4 V window.
      - por_release
@@ -143,7 +143,7 @@ The first cut that landed was reviewed against the specification by reading its 
      - PCE and reverse charge after extraction
      - The core is drawn and its extraction gives the loads (section 7 of the design notes).
      - ``core`` bench on the extracted core
-     - Open: the drawn core extracts 7 to 21 fF on the comparator's signal nodes, and the core's PCE on the merged extraction is 33.4, 34.8 and 68.4% at tt, ss_cold and ff_hot (``signoff run signoff/core.toml`` in CI), against 60%. The whole circuit still runs on the schematic core.
+     - Partly met: the comparator's logic nodes now extract at 1 to 5.4 fF and the core's PCE on the merged extraction is 74.8, 73.4 and 73.9% at tt, ss_cold and ff_hot (``signoff run signoff/core.toml``, SIGNOFF PASS). On the extraction the code sweep still opens 2.2 to 9.1 ns late at tt (design note 7.5), so the whole circuit still runs on the schematic core.
    * - C5
      - The store reached 2.51 V at field-on in a strong field.
      - device stress

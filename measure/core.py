@@ -38,8 +38,9 @@ def measure(path):
     figures["vdc_drift_mv"] = 1e3 * float(means[-1] - means[0])
     figures["power_in_uw"] = 1e6 * power_in
     figures["power_out_uw"] = 1e6 * power_out
-    figures["bias_uw"] = 1e6 * float(np.mean(vdc * vectors["i(vbias)"]))
-    figures["drive_uw"] = 1e6 * float(np.mean(vdc * vectors["i(vdrv)"]))
+    window = (time >= start) & (time <= stop)
+    figures["bias_uw"] = 1e6 * float(np.mean((vdc * vectors["i(vbias)"])[window]))
+    figures["drive_uw"] = 1e6 * float(np.mean((vdc * vectors["i(vdrv)"])[window]))
 
     # switch closings per carrier cycle
     cycles = len(edges) - 1
