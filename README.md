@@ -69,7 +69,7 @@ The drawn core (`signoff/core.toml`, kind analog) is judged on its own, with DRC
 |---|---|---|---|---|---|
 | pce | >= 60 % | 73.44 % | ss_cold | layout | met |
 
-Figures from signoff run signoff/core.toml on the tree of commit 05b91ad, 2026-12-23 (SIGNOFF PASS), not from a fresh-clone CI run.
+Figures from signoff run signoff/core.toml on the tree of commit 05b91ad, 2026-12-23 (SIGNOFF PASS), not a fresh-clone CI run.
 <!-- end of core results -->
 
 The drawn core measures 765.6 by 117.9 um (90,286 um2, the figure ``rect_core.area_um2`` of the same run), with side A on the left, side B mirrored on the right and the nMOS pair between them. `layout/rect_core.py` draws it and writes `layout/rect_core.png`.
