@@ -20,9 +20,9 @@ ctune  tank_a tank_b {ctune}
 rfloat tank_b 0 1g
 
 * field controller
-* Proportional and integral on the filtered vdc. The zero at 1.5 us sits on
-* the store's pole, so the loop crosses over near 1 MHz with about 55
-* degrees of margin and settles in a few microseconds.
+* Proportional and integral on the filtered vdc. The zero at 1.5 us is put
+* on the store's pole, and the gains aim at a crossover near 1e6 rad/s
+* (160 kHz), by hand estimate rather than a measured loop gain.
 .param kp = 0.2
 .param ki = 1.4e5
 rfilter vdc filtered 10k

@@ -38,7 +38,7 @@ vlb     tank_b lb 0
 .param dwell  = 0.45u
 .param finish = {first + 15*dwell}
 .csparam finish = {finish}
-.csparam last_from = {finish - 0.45u}
+.csparam last_from = {finish - dwell}
 vc3    cs3 0 pwl(0 0 {first+7*dwell} 0 {first+7*dwell+0.1n} {vdd})
 vc2    cs2 0 pwl(0 0 {first+3*dwell} 0 {first+3*dwell+0.1n} {vdd} {first+7*dwell} {vdd} {first+7*dwell+0.1n} 0
 +                {first+11*dwell} 0 {first+11*dwell+0.1n} {vdd})
