@@ -255,3 +255,22 @@ A schematic comparator was tried with the extracted loads put in as estimates (a
 --------------------------------
 
 With ``rect_core`` given its layout key in a copy of ``signoff/rectifier.toml``, the ``sweep`` bench at tt (no samples) ran on the merged extraction. The switch then opens 2.2 to 9.1 ns after the current zero, against -3.1 to 2.9 ns on the schematic, the best code still has 7.4% reverse charge, and PCE runs from 44 to 79% over the codes. Odd codes open 1.2 to 2.7 ns later than their even neighbours. ``vdc`` moves from 1.19 to 1.71 V over the sweep, because the field loop cannot follow a PCE that changes that much in 0.45 us a code, so the per-code figures of that run mix code and supply. The whole-circuit rows therefore still run on the schematic core. The ``core`` bench at codes 7, 8 and 9 on the extraction gives 73.9, 74.8 and 75.6%, in order.
+
+7.6 Late opening on the extraction
+----------------------------------
+
+On the merged extraction at trim code 7 and tt, the switch of side A opens 5.45 ns after its current zero and closes 3.43 ns after ``ac`` passes ``vdc``, against 0.20 and 2.42 ns on the schematic. This was measured with a copy of the ``core`` bench set to code 7 that saves every node, run by ``signoff sim`` on ``signoff/core.toml`` and on ``signoff/rectifier.toml``. Copies of the extraction with the capacitors of chosen nodes deleted located the loss. Without the 7.2 fF of ``cmpn`` the opening comes at 3.06 ns, without ``cmpn`` and ``sense`` at 2.66 ns, without those and the gate-path logic (``cmp``, ``nd``, ``pre``) at 2.18 ns, and without any comparator inner node at 0.76 ns. The load ``xpl`` is also drawn with two fingers instead of four, which gives 5.47 against 5.86 uA at the same bias, and redrawing it as four fingers in the netlist moved the opening to 4.66 ns. The opening delay goes as the square root of the ``cmpn`` capacitance over the current ramp, and near the zero the ramp is only about 7 mV/ns across the closed switch, so each femtofarad on ``cmpn`` costs about 0.3 ns.
+
+7.7 Switched comparator load, tried on the extraction
+-----------------------------------------------------
+
+A comparator that switches its load with the gate command was tried. While the switch is off, only a 1.25 uA keeper holds ``cmpn``, so the closing trips at about 0.6 uA in ``xp2``. While it is on, the 5 uA leg is added through a pMOS gated by ``nd``, so the opening trips at about 3.1 uA, ahead of the zero. The extra current flows only while ``xp2`` conducts. With the first inverter, the NAND pull-ups and the pre-driver's pull-down also doubled, and the new devices added by hand to the same extraction, it closed at 3.02 ns and opened at 2.77 ns at code 7. Three ways to close still earlier were tried from the 3.19 ns of the switched load alone. Twice the keeper's length gave 3.01 ns. A 0.25 uA standing current into ``sense`` gave 2.74 ns but opened 1 ns later. An 8 fF capacitor from ``ac`` to ``sense`` gave 2.83 ns. A lower first-inverter threshold (a 3x nMOS or a 0.5 um pMOS) made both edges 0.1 to 1.3 ns later. The closing is set by the charging of ``sense`` from cutoff, as in the larger-pair cut (4.11), so the closing peak stays open.
+
+With the fixed DAC cell cut from 10 to 3 units as well, so that the trim reaches earlier, the drawn core with the new comparator gave at code 8 and the three corners, no samples, in ``sweep`` with ``rect_core`` on its extraction: reverse charge at the best code 0.96%, 4.26% and 0% at tt, ss_cold and ff_hot (best codes 14, 14 and 2), and a closing peak of 2.07 V at ff_hot. Past code 8 the reverse charge falls toward a floor of about 1% at tt and 4% at ss_cold rather than to zero, because with less than about 0.2 uA in ``xp1`` the trim node no longer settles within a carrier cycle after the kick through the gate of ``xp2``.
+
+The whole circuit on that extraction did not calibrate. The ``truth`` bench at the three corners shows the ``la - vdc`` that the latch must null at the best-PCE code: -39 mV at tt, -87 mV at ss_cold and +11 mV at ff_hot, a spread of 98 mV against 51 mV on the schematic core (5.5). With the latch's discharge resistor cut from 330 to 110 kOhm, the tt flip fell near -50 mV and every code read late at ss_cold and early at ff_hot, so the search would end on a rail at both. At tt that follow run ended at codes 9 and 9 with 76.4% PCE and 6.2% reverse charge, an odd code of section 7.8. The follow run at tt with the 330 kOhm latch ended at codes 15 and 15 with 76.3% PCE and 5.3% reverse charge. A null that tracks the opening delay over corners is needed before the whole circuit can move onto the extraction, so the switched load, the re-centred DAC and the new null were not kept.
+
+7.8 Code line coupled into the bias reference
+---------------------------------------------
+
+The code sweeps on the extraction show odd codes opening 1.1 to 1.3 ns later than the even code below them. Deleting the capacitors of ``code_a0`` and ``code0_n`` removed the pattern, and deleting only the 8.9 fF from ``code0_n`` to the comparator's bias reference ``nb`` removed it too. ``nb`` is held only by a 3.6 MOhm resistor and a diode at 0.29 uA, and a code line at logic one carries the ripple of ``vbias``. With the LSB low, ``code0_n`` is high and ``nb`` follows part of that ripple, which speeds the opening. Moving the reference mirror to the other side of the decoder put ``nb`` against the MSB line instead (11 to 17 fF), and a 16 um2 gate capacitor on ``nb`` cut the coupling ratio only from 8% to 6%, because its gate sits in weak inversion. Both were undone. A shield between the decoder and the reference is the fix, and it is not drawn yet.
