@@ -115,7 +115,7 @@ def printed(output, name):
 
 FOLLOW_US = 24
 HELD_US = 27
-SETTLE_US = 7
+SETTLE_US = 4
 
 # The follow run ends once the field loop has taken up the searched codes,
 # and the induced voltage is its mean over the last cycles.

@@ -13,6 +13,10 @@ merganser-rect whole circuit from field-on
 * between the switch capacitance and the store.
 .option method=gear
 
+* KLU factors this matrix in about two thirds of the time of the default
+* solver, with the same codes and figures.
+.option klu
+
 * ---------------------------------------------------------------- reader
 * With follow = 1 the induced voltage follows the controller that holds
 * vdc at target. With follow = 0 it is held at induced from field-on.
@@ -63,6 +67,10 @@ rload load 0 15k
 
 .control
 set num_threads=1
+* ngspice cuts trtol from 7 to 1 for the whole circuit once it holds an
+* XSPICE device (the controller). The 0.2 ns step limit sets the step, so
+* the usual 7 is restored.
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 option noinit

@@ -195,7 +195,7 @@ Trapezoidal integration rang on the sensed switch current (about 30 uA at every 
 6.5 Run time of the whole circuit
 ---------------------------------
 
-With all eight cores busy, one whole-circuit run took about 76 s per simulated microsecond at tt (160,473 time points in 24 us, about 11 ms a point, in the follow run of ``signoff sim build/work/lead.toml top --corner tt``). The cost is the model evaluation of every device at every point, so the KLU solver (``.option klu``) gave no gain on the same deck, and a 0.5 ns instead of 0.2 ns step limit only 16%. The held run of ``top`` now ends 7 us after ``cal_done`` and the held calibration of ``search`` 0.5 us after it, and the 34 code runs of ``search`` start beside its held run.
+With all eight cores busy, one whole-circuit run took about 76 s per simulated microsecond at tt (160,473 time points in 24 us, about 11 ms a point, in the follow run of ``signoff sim build/work/lead.toml top --corner tt``). The cost is the model evaluation of every device at every point, so the KLU solver (``.option klu``) gave no gain on the same deck, and a 0.5 ns instead of 0.2 ns step limit only 16%. The held run of ``top`` now ends 4 us after ``cal_done`` (section 6.12) and the held calibration of ``search`` 0.5 us after it, and the 34 code runs of ``search`` start beside its held run.
 
 6.6 Coarser step in the code sweep
 ----------------------------------
@@ -226,6 +226,32 @@ The ``sweep`` deck now holds each code for six carrier cycles (0.45 us) after 2 
 ---------------------------
 
 ``make recovery`` (at commit ed5cb0a, schematic core, the integrating field loop) takes the field out from 20 to 23 us. ``vdc`` falls to 0.28 V, the reset is asserted at 21.1 us and clears ``cal_done``, the reset releases again at 26.8 us and the second calibration ends at 37.6 us with codes 7 and 7, as in the first one. After it ``ok`` is 1, ``vdc`` averages 1.497 V and PCE is 81.15%.
+
+6.12 Step control of the whole circuit
+--------------------------------------
+
+ngspice lowers ``trtol`` from 7 to 1 for the whole circuit once it holds an XSPICE device, and the controller's ``d_cosim`` instance is one. In ``top.sp`` the 0.2 ns step limit sets most steps anyway, so ``set xtrtol=7`` restores the usual value there, and the matrix is solved with KLU. Both apply to the follow and held runs of ``top`` and ``search``. The held run of ``top`` now ends 4 us after ``cal_done`` instead of 7 us. On the follow run at tt the number of time points fell from 145,250 to 108,290 with ``xtrtol`` alone, and KLU then cut the factor and solve time from 79 to 54 s (363 and 311 s in all). Section 6.5 found no gain from KLU, measured with every core busy.
+
+The figures of ``signoff sim signoff/rectifier.toml top --corner tt --samples 0`` on the schematic are given below, before the change (commit 358defd) and after it. Both ran on the shared machine, the first at a load average of about 4 and the second at 5 to 8.
+
+=========================  ==============  ==============
+Figure                     Before          After
+=========================  ==============  ==============
+``induced_v``              0.21615 V       0.21615 V
+``ready_us``               15.211 us       15.211 us
+``code_a``, ``code_b``     7, 7            7, 7
+latch answers              01110111        01110111
+``pce_pct``                81.154%         81.330%
+``reverse_pct``            1.523%          1.345%
+``bias_uw``                13.916 uW       13.839 uW
+``ripple_mv``              36.55 mV        36.46 mV
+follow run                 8.4 min         5.2 min
+held run                   10.0 min        5.2 min
+=========================  ==============  ==============
+
+The shorter held run accounts for 0.013 points of PCE at tt. In the held records of ``top`` at ss_cold and ff_hot (after the change, ending 7 us after ``cal_done``) a cut at 4 us moves PCE by 0.003 and 0.036 points and reverse charge by 0.015 and 0.002 points, and the settled window is still 2.36 and 2.66 us against the 20 cycles (1.47 us) that the measurement needs. The rest of the change in PCE and reverse charge comes from ``trtol``.
+
+A longer step limit was tried on the tt follow run and not kept. With ``xtrtol=7`` and a 0.3 ns limit side B ended on code 6, at 0.5 ns both sides did, and at 2 ns the search ran to code 15 and the switches closed more than once a cycle. ``.option bypass=1`` moved the reset release from 3.95 to 5.17 us and saved no time. The ``sweep`` deck holds no XSPICE device, so its ``trtol`` is already 7. With a 0.3 ns limit its knee moved from 6 to 5 and its turn-off delays by up to 0.25 ns, and at 0.5 ns ``ac_peak_v`` read 2.01 V against 1.67 V. KLU saved it 3.5 s of 79 s and moved its reverse charge by up to 0.07 points. The ``sweep`` and ``core`` decks and the code runs of ``search`` are therefore unchanged.
 
 
 7 Drawn core
