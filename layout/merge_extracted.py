@@ -63,7 +63,13 @@ def merge_mos(devices):
     for (model, _, _, _, length), members in groups.items():
         name, nets, _ = members[0]
         fingers = sum(int(params.get("nf", 1)) for _, _, params in members)
-        total = {key: sum(float(params.get(key, 0)) for _, _, params in members) for key in SUMMED}
+
+        # Magic names either side of a finger as its drain, so junction
+        # figures follow the nets of the first member.
+        swap = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
+        oriented = [params if other[0] == nets[0] else {swap.get(key, key): value for key, value in params.items()}
+                    for _, other, params in members]
+        total = {key: sum(float(params.get(key, 0)) for params in oriented) for key in SUMMED}
         merged.append((name, nets, model, {"w": total["w"], "l": length, "nf": fingers,
                                            **{key: total[key] for key in SUMMED[1:]}}))
     return merged

@@ -34,6 +34,7 @@ LABEL = {MET3: (70, 5), MET4: (71, 5)}
 GATE_SD      = 0.29     # source/drain strip between gates, one contact column
 POWER_SD     = 0.70     # strip of the switch and return arrays, wide riser
 BAR_GAP      = 0.20     # diffusion edge to gate bar
+ROW_GAP      = 0.30     # between diffusion rows of a folded island
 BAR_HEIGHT   = 0.27
 BAR_LEFT     = 0.55     # gate bar run-out left of the diffusion
 ENDCAP       = 0.13
@@ -51,6 +52,8 @@ INNER_SPAN   = 80.0     # longest net kept in the inner band
 BAND_GAP     = 0.60     # row edge to the first inner lane, and between the halves
 ROW_BOTTOM   = -(ENDCAP + 0.20 + RING_MARGIN + RING_WIDTH + 0.18)
 PAD          = 0.50     # met3 and met4 landing pads
+RAIL_Y       = -0.52    # local met1 rail under the diffusions, bottom edge
+RAIL_WIDTH   = 0.14
 
 
 def snap(value):
@@ -148,16 +151,22 @@ def size(device):
 # net or None (no contact) for each source/drain strip.
 
 class Island:
-    def __init__(self, owner, model, width, length, strips, gate, power=False):
+    def __init__(self, owner, model, width, length, strips, gate, power=False, rows=1):
         self.owner, self.model = owner, model
         self.width, self.length = width, length
         self.strips, self.gate, self.power = strips, gate, power
+        self.rows = rows
+        self.height = rows * width + (rows - 1) * ROW_GAP
         self.sd = POWER_SD if power else GATE_SD
         self.span = len(strips) * self.sd + (len(strips) - 1) * length
 
     def extent(self):
         """Left and right edge of everything drawn, from the diffusion origin."""
         return -BAR_LEFT - 0.10, self.span + 0.13
+
+    def mirrored(self):
+        return Island(list(reversed(self.owner)), self.model, self.width, self.length,
+                      list(reversed(self.strips)), self.gate, self.power, self.rows)
 
 
 def whole(devices, name, power=False):
@@ -185,6 +194,18 @@ def joined(devices, name, count, per_strip=1):
     gates = count // per_strip
     strips = [source if index % 2 == 0 else drain for index in range(gates + 1)]
     return Island([name] * count, device["model"], width * per_strip, length, strips, gate)
+
+
+def folded(devices, name, rows):
+    """Fingers of one device in rows of diffusion under common gates, so that
+    the drain strips are fewer and closer while each finger keeps its width."""
+    device = devices[name]
+    drain, gate, source, _ = device["nets"]
+    width, length, nf = size(device)
+    if nf % rows:
+        rows = 1
+    strips = [source if index % 2 == 0 else drain for index in range(nf // rows + 1)]
+    return Island([name] * nf, device["model"], width, length, strips, gate, rows=rows)
 
 
 def stack(devices, names):
@@ -229,6 +250,7 @@ WELL_GAP     = 0.60     # substrate ring to n-well edge
 PORT_PITCH   = 0.60
 LVT_GAP      = 0.40
 MAX_FINGER   = 1.50
+CHAIN_WEIGHT = 4.0
 
 
 class Unit:
@@ -347,8 +369,26 @@ def plan_strip(devices, names, supply_p, supply_n, ports, far):
     left = [net for net in external if net not in driven]
     down = {net for net in external if net in far or net in POWER_NETS or (net in ports and not net.startswith("gate"))}
 
-    # order: netlist order, then moves and flips while the summed net span
-    # (um) falls
+    # The shortest gate-to-drain chain from an input to an output carries
+    # the opening edge. Its inner nets weigh more in the span sum, so that
+    # the stiff output makes the long run.
+    reach, frontier = {net: [net] for net in left}, list(left)
+    while frontier:
+        following = []
+        for net in frontier:
+            for name in names:
+                drain, gate, source, _ = devices[name]["nets"]
+                for out in (drain, source):
+                    if gate == net and out not in reach and out not in (supply_p, supply_n):
+                        reach[out] = reach[net] + [out]
+                        following.append(out)
+        frontier = following
+    ends = [reach[net] for net in right if net in reach]
+    chain = set(min(ends, key=len)[:-1]) if ends else set()
+    weight = {net: CHAIN_WEIGHT if net in chain else 1.0 for net in nets | set(left) | set(right)}
+
+    # order: netlist order, then moves and flips while the weighted sum of
+    # net spans (um) falls
     def terminals(order):
         origins, end = slice_origins(order, 0.0)
         where = {}
@@ -364,7 +404,7 @@ def plan_strip(devices, names, supply_p, supply_n, ports, far):
             where.setdefault(net, []).append(-2.0)
         for net in right:
             where.setdefault(net, []).append(end + 2.0)
-        return sum(max(xs) - min(xs) for xs in where.values()) + end
+        return sum(weight[net] * (max(xs) - min(xs)) for net, xs in where.items()) + end
 
     # annealing with a fixed seed and step count, so the drawing repeats
     chance = random.Random(1)
@@ -462,8 +502,12 @@ def side_columns(devices, side, ports):
 
     # comparator bias, valid detector and common-gate pair. The xp2 fingers
     # share drain strips in islands between the xp1 fingers.
+    # The load bias pb runs from xnb2 to xpb and xpl, and every fF on it
+    # delays the opening, so xnb2 shares the end of the mirror nearest the
+    # pair with xnb, and xpb stands in a well of its own beyond the mirror.
     valid_p = stack(devices, [cmp + "xpv1", cmp + "xpv2", cmp + "xpv3", cmp + "xpv4"])
-    mirror = edged(cmp + "xnb", interleave([fingers(devices, cmp + name) for name in ("xnb", "xnb2", "xnv")]))
+    mirror = edged(cmp + "xnb", fingers(devices, cmp + "xnv")
+                   + interleave([fingers(devices, cmp + name) for name in ("xnb", "xnb2")]))
     xp1_count, xp2_count = size(devices[cmp + "xp1"])[2], size(devices[cmp + "xp2"])[2]
     chunks = [xp2_count // (xp1_count + 1) + (1 if index < xp2_count % (xp1_count + 1) else 0)
               for index in range(xp1_count + 1)]
@@ -472,12 +516,21 @@ def side_columns(devices, side, ports):
         pair += [finger] + ([joined(devices, cmp + "xp2", chunk)] if chunk else [])
     pair = edged(cmp + "xp1", pair)
 
-    # sense mirror, xnc in the middle of xnm
-    xnm_count, xnc_count = size(devices[cmp + "xnm"])[2], size(devices[cmp + "xnc"])[2]
-    sense = [joined(devices, cmp + "xnc", xnc_count)]
-    if xnm_count > 1:
-        sense = [joined(devices, cmp + "xnm", xnm_count // 2)] + sense
-    sense = edged(cmp + "xnc", sense + [joined(devices, cmp + "xnm", xnm_count - xnm_count // 2)])
+    # sense mirror: xnc and xnm in one diffusion on the sense gate, so that
+    # sense and cmpn each have a single drain strip there
+    xnc, xnm = devices[cmp + "xnc"], devices[cmp + "xnm"]
+    sense_net, cmpn_net = xnc["nets"][0], xnm["nets"][0]
+    xnc_count, xnm_count = size(xnc)[2], size(xnm)[2]
+    source = xnc["nets"][2]
+    if size(xnc)[:2] == size(xnm)[:2] and xnc["model"] == xnm["model"] and xnm["nets"][1:3] == [sense_net, source]:
+        strips = [sense_net if (index + xnc_count) % 2 else source for index in range(xnc_count + 1)]
+        strips += [cmpn_net if index % 2 == 0 else source for index in range(xnm_count)]
+        width, length, _ = size(xnc)
+        sense = [Island([cmp + "xnc"] * xnc_count + [cmp + "xnm"] * xnm_count, xnc["model"], width, length,
+                        strips, sense_net)]
+    else:
+        sense = [joined(devices, cmp + "xnc", xnc_count), joined(devices, cmp + "xnm", xnm_count)]
+    sense = edged(cmp + "xnc", sense)
 
     # load: xpl and the fingers of xpl2 (if there is one) in one diffusion
     # with cmpn strips between them, then the closing-arm switch
@@ -492,14 +545,21 @@ def side_columns(devices, side, ports):
         loads = [Island([cmp + "xpl"] + [cmp + "xpl2"] * load_count, load["model"], size(load)[0],
                         size(load)[1], strips, load["nets"][1])]
     else:
-        xpl_count = size(devices[cmp + "xpl"])[2]
-        loads = [joined(devices, cmp + "xpl", xpl_count, per_strip=2 if xpl_count % 2 == 0 else 1)]
-    front_p = loads + many(cmp, present(["xpls", "xph"]))
+        loads = [folded(devices, cmp + "xpl", 2)]
+
+    # The first stage on cmpn stands between the mirror and the load, its
+    # nMOS in the mirror's ring and its pMOS in the load's well.
+    first = [name for name, device in devices.items() if name.startswith(cmp) and device["nets"][1] == cmpn_net
+             and "fet_01v8" in device["model"] and device["nets"][3] == (vdc_local if "pfet" in device["model"] else vss)]
+    sense += many("", [name for name in first if "nfet" in devices[name]["model"]])
+    front_p = many("", [name for name in first if "pfet" in devices[name]["model"]])
+    front_p += loads + many(cmp, present(["xpls", "xph"]))
 
     # Logic and driver in one strip: every comparator MOS without a place
     # above, so that devices of a later netlist are drawn without an edit.
     # xpo has a well of its own on vdrv and stands beside the strip.
-    placed = {name for island in valid_p + decode_p + mirror + pair + sense + front_p for name in island.owner}
+    front = {name for island in pair + sense + front_p for name in island.owner}
+    placed = {name for island in valid_p + decode_p + mirror for name in island.owner} | front
     placed |= {cmp + name for name in ("xpb", "xpo")}
     logic, apart = [], []
     for name, device in devices.items():
@@ -517,9 +577,17 @@ def side_columns(devices, side, ports):
               for name in apart]
     switch = whole(devices, side + ".xsw.xp1", power=True)
 
+    # sense and cmpn run on rails when every device on them stands in the
+    # front column
+    local = set()
+    for net in (sense_net, cmpn_net):
+        users = {name for name, device in devices.items() if net in device["nets"][:3]}
+        if users <= front:
+            local.add(net)
+
     # (upper row, lower row)
-    return [([("p", vdc_local, valid_p + decode_p + many(cmp, ["xpb"])), ("n", vss, decode_n),
-              ("n", vss, mirror)],
+    return local, [([("p", vdc_local, valid_p + decode_p), ("n", vss, decode_n),
+              ("n", vss, mirror), ("p", vdc_local, many(cmp, ["xpb"]))],
              [("n", vss, array), ("n", vss, steering)]),
             ([("p", vdc_local, pair), ("n", vss, sense), ("p", vdc_local, front_p)], []),
             ([],
@@ -535,13 +603,18 @@ class Drawing:
         self.risers = []      # (net, x, landing bottom, landing top, width)
         self.forced_inner = set()
         self.forced_outer = set()
+        self.local = set()    # nets joined on a met1 rail under the row
+        self.taps = {}        # local net: x of each column reaching its rail
 
     # island at diffusion origin (x, 0)
     def island(self, island, x, kind):
         c = self.canvas
-        w, l, sd = island.width, island.length, island.sd
+        w, l, sd = island.height, island.length, island.sd
         span = island.span
-        c.rect(DIFF, x, 0, x + span, w)
+        rows = [(row * (island.width + ROW_GAP), row * (island.width + ROW_GAP) + island.width)
+                for row in range(island.rows)]
+        for y0, y1 in rows:
+            c.rect(DIFF, x, y0, x + span, y1)
         implant = NSDM if kind == "n" else PSDM
         c.rect(implant, x - 0.125, -0.125, x + span + 0.125, w + 0.125)
         if island.model.endswith("_lvt"):
@@ -553,12 +626,21 @@ class Drawing:
             xc = x0 + sd / 2
             if net is None:
                 continue
-            c.column_of(LICON, 0.17, 0.08, w - 0.08, xc, 0.34)
+            for y0, y1 in rows:
+                c.column_of(LICON, 0.17, y0 + 0.08, y1 - 0.08, xc, 0.34)
             c.rect(LI, xc - 0.085, 0, xc + 0.085, w)
             c.column_of(MCON, 0.17, 0.06, w - 0.06, xc, 0.36)
             half = (0.50 if island.power else 0.26) / 2
             c.rect(MET1, xc - half, 0, xc + half, w)
-            if island.power:
+            if net in self.local:
+                c.rect(MET1, xc - half, RAIL_Y, xc + half, 0)
+                if net == island.gate:
+                    bar0, last = w + BAR_GAP, x + span - sd
+                    c.rect(MET1, xc - half, w, xc + half, bar0)
+                    c.rect(MET1, min(xc - half, x - BAR_LEFT), bar0 - 0.03, max(xc + half, last),
+                           bar0 + BAR_HEIGHT + 0.03)
+                self.taps.setdefault(net, []).append(xc)
+            elif island.power:
                 c.column_of(VIA1, 0.15, 0.085, w - 0.085, xc, 0.32)
                 self.risers.append((net, xc, 0, w, POWER_RISER))
             else:
@@ -578,8 +660,22 @@ class Drawing:
         c.row_of(MCON, 0.17, x - BAR_LEFT + 0.06, last - 0.06, (bar0 + bar1) / 2, 0.36)
         c.rect(MET1, x - BAR_LEFT, bar0 - 0.03, last, bar1 + 0.03)
         gate_x = x - BAR_LEFT + 0.24
+        if island.gate in self.local:
+            if island.gate not in island.strips:
+                c.rect(MET1, gate_x - COLUMN / 2, RAIL_Y, gate_x + COLUMN / 2, bar0)
+                self.taps.setdefault(island.gate, []).append(gate_x)
+            return
         c.square(VIA1, gate_x, (bar0 + bar1) / 2, 0.15)
         self.risers.append((island.gate, gate_x, (bar0 + bar1) / 2 - 0.16, (bar0 + bar1) / 2 + 0.16, RISER))
+
+    def rails(self):
+        """One met1 rail a local net, under the diffusions of its row."""
+        spans = sorted((min(xs), max(xs), net) for net, xs in self.taps.items())
+        for (_, right, net), (left, _, other) in zip(spans, spans[1:]):
+            if left - right < COLUMN + 0.14:
+                raise SystemExit(f"rect_core: local rails of {net} and {other} overlap")
+        for left, right, _ in spans:
+            self.canvas.rect(MET1, left - COLUMN / 2, RAIL_Y, right + COLUMN / 2, RAIL_Y + RAIL_WIDTH)
 
     def ring(self, kind, inner, c=None):
         """Tap ring around an inner rectangle; returns the outer one."""
@@ -759,7 +855,7 @@ class Drawing:
             origin = cursor - left
             self.island(island, origin, kind)
             cursor = origin + right + ISLAND_GAP
-            top = max(top, island.width + BAR_GAP + BAR_HEIGHT + 0.10)
+            top = max(top, island.height + BAR_GAP + BAR_HEIGHT + 0.10)
         inner = (x + RING_WIDTH, -ENDCAP - 0.20 - RING_MARGIN,
                  cursor - ISLAND_GAP + RING_MARGIN, top + RING_MARGIN)
         outer = self.ring(kind, inner)
@@ -840,12 +936,17 @@ POWER_NETS = {"la", "lb", "vdc", "vss"}
 
 def assign_lanes(spans, supply, space):
     """Met3 lanes counted outward from a row edge: the row's own supply, then
-    the signals with the shortest nearest, then the other power nets.
+    the signals, then the other power nets. In an outer band the longest
+    signals lie nearest the supply, so that the short ones take the lanes
+    beside la and lb. The bias of the comparator load is the longest, and
+    la coupled into it delays the opening by about 1 ns. In an inner band
+    the shortest lie nearest the row.
 
     Returns the track of each net as (offset of its centre, width, x0, x1)
     and the height of the half band."""
     def rank(net):
-        return (0 if net == supply else 2 if net in POWER_NETS else 1, spans[net][1] - spans[net][0], net)
+        length = spans[net][1] - spans[net][0]
+        return (0 if net == supply else 2 if net in POWER_NETS else 1, -length if supply else length, net)
     order = sorted(spans, key=rank)
     lanes = []           # [width, [(x0, x1), ...]]
     placed = {}
@@ -899,7 +1000,7 @@ def png(cell, path, scale):
 
 def mirrored(columns):
     def flip(groups):
-        return [(kind, bulk, [islands[0].mirrored()] if kind == "s" else list(reversed(islands)))
+        return [(kind, bulk, [island.mirrored() for island in reversed(islands)])
                 for kind, bulk, islands in reversed(groups)]
     return [(flip(upper), flip(lower)) for upper, lower in reversed(columns)]
 
@@ -919,13 +1020,33 @@ def main():
     # columns: side A, return pair, side B mirrored. The switches stand on
     # either side of the return pair, so the tank current loop stays short.
     pair = ("n", "vss", whole(devices, "xn.xn1", power=True) + whole(devices, "xn.xn2", power=True))
-    columns = side_columns(devices, "xa", ports) + [([], [pair])] + mirrored(side_columns(devices, "xb", ports))
+    local_a, columns_a = side_columns(devices, "xa", ports)
+    local_b, columns_b = side_columns(devices, "xb", ports)
+    upper.local = local_a | local_b
+    columns = columns_a + [([], [pair])] + mirrored(columns_b)
+    def width(kind, bulk, islands):
+        scratch = Drawing(gdstk.Cell("scratch"))
+        scratch.local = upper.local
+        if kind == "s":
+            return scratch.strip(islands[0], 0.0)[0]
+        return scratch.group(kind, bulk, islands, 0.0)[0]
+
+    # A column with one row only slides under the facing group of a
+    # neighbour that has only the other row, so that the comparator's first
+    # stage stands over the inputs of the logic strip and cmp stays short.
     x, lower_top, upper_top = 0.0, 0.0, 0.0
     drawn = []
+    previous = ([], [])
     for upper_groups, lower_groups in columns:
+        starts = {"lower": x, "upper": x}
+        if previous[0] and not previous[1] and lower_groups and not upper_groups:
+            starts["lower"] = x - GROUP_GAP - width(*previous[0][-1])
+        elif previous[1] and not previous[0] and upper_groups and not lower_groups:
+            starts["upper"] = x - GROUP_GAP - width(*upper_groups[0])
+        previous = (upper_groups, lower_groups)
         ends = [x]
-        for drawing, groups in ((lower, lower_groups), (upper, upper_groups)):
-            cursor = x
+        for drawing, groups, row in ((lower, lower_groups, "lower"), (upper, upper_groups, "upper")):
+            cursor = starts[row]
             for kind, bulk, islands in groups:
                 if kind == "s":
                     right, top = drawing.strip(islands[0], cursor)
@@ -940,6 +1061,8 @@ def main():
             ends.append(cursor)
         x = max(ends)
     core_right = x - GROUP_GAP
+    lower.rails()
+    upper.rails()
 
     # passives, drawn at y = 0 and moved below the outer band once its
     # height is known
