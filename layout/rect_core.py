@@ -54,6 +54,7 @@ ROW_BOTTOM   = -(ENDCAP + 0.20 + RING_MARGIN + RING_WIDTH + 0.18)
 PAD          = 0.50     # met3 and met4 landing pads
 RAIL_Y       = -0.52    # local met1 rail under the diffusions, bottom edge
 RAIL_WIDTH   = 0.14
+RAIL_GAP     = 0.60     # between groups that share a rail, well edge to tap
 
 
 def snap(value):
@@ -502,12 +503,26 @@ def side_columns(devices, side, ports):
 
     # comparator bias, valid detector and common-gate pair. The xp2 fingers
     # share drain strips in islands between the xp1 fingers.
-    # The load bias pb runs from xnb2 to xpb and xpl, and every fF on it
-    # delays the opening, so xnb2 shares the end of the mirror nearest the
-    # pair with xnb, and xpb stands in a well of its own beyond the mirror.
+    # Bias mirror in one diffusion on nb, fingers in pairs around shared
+    # drains: the xnv pairs, then xnb and xnb2 centred on each other at the
+    # end nearest the pair. The load bias pb runs from xnb2 to xpb and xpl,
+    # and every fF on it delays the opening, so xpb stands in a well of its
+    # own beyond the mirror.
     valid_p = stack(devices, [cmp + "xpv1", cmp + "xpv2", cmp + "xpv3", cmp + "xpv4"])
-    mirror = edged(cmp + "xnb", fingers(devices, cmp + "xnv")
-                   + interleave([fingers(devices, cmp + name) for name in ("xnb", "xnb2")]))
+    bias = [devices[cmp + name] for name in ("xnb", "xnb2", "xnv")]
+    if all(size(device)[:2] == size(bias[0])[:2] and size(device)[2] % 2 == 0 and device["model"] == bias[0]["model"]
+           and device["nets"][1:] == bias[0]["nets"][1:] for device in bias):
+        pairs = {name: size(device)[2] // 2 for name, device in zip(("xnb", "xnb2", "xnv"), bias)}
+        order = (["xnv"] * pairs["xnv"] + ["xnb"] * (pairs["xnb"] // 2) + ["xnb2"] * pairs["xnb2"]
+                 + ["xnb"] * (pairs["xnb"] - pairs["xnb"] // 2))
+        source = bias[0]["nets"][2]
+        strips = [source] + [net for name in order for net in (devices[cmp + name]["nets"][0], source)]
+        width, length, _ = size(bias[0])
+        mirror = edged(cmp + "xnb", [Island([cmp + name for name in order for _ in range(2)], bias[0]["model"],
+                                            width, length, strips, bias[0]["nets"][1])])
+    else:
+        mirror = edged(cmp + "xnb", fingers(devices, cmp + "xnv")
+                       + interleave([fingers(devices, cmp + name) for name in ("xnb", "xnb2")]))
     xp1_count, xp2_count = size(devices[cmp + "xp1"])[2], size(devices[cmp + "xp2"])[2]
     chunks = [xp2_count // (xp1_count + 1) + (1 if index < xp2_count % (xp1_count + 1) else 0)
               for index in range(xp1_count + 1)]
@@ -517,7 +532,8 @@ def side_columns(devices, side, ports):
     pair = edged(cmp + "xp1", pair)
 
     # sense mirror: xnc and xnm in one diffusion on the sense gate, so that
-    # sense and cmpn each have a single drain strip there
+    # sense and cmpn each have a single drain strip there. Its end fingers
+    # see the diffusion ends, and dummies would only lengthen both rails.
     xnc, xnm = devices[cmp + "xnc"], devices[cmp + "xnm"]
     sense_net, cmpn_net = xnc["nets"][0], xnm["nets"][0]
     xnc_count, xnm_count = size(xnc)[2], size(xnm)[2]
@@ -530,7 +546,6 @@ def side_columns(devices, side, ports):
                         strips, sense_net)]
     else:
         sense = [joined(devices, cmp + "xnc", xnc_count), joined(devices, cmp + "xnm", xnm_count)]
-    sense = edged(cmp + "xnc", sense)
 
     # load: xpl and the fingers of xpl2 (if there is one) in one diffusion
     # with cmpn strips between them, then the closing-arm switch
@@ -585,8 +600,11 @@ def side_columns(devices, side, ports):
         if users <= front:
             local.add(net)
 
+    # The load bias keeps to the outer band, where its neighbours are static.
+    outer = {devices[cmp + "xpl"]["nets"][1]}
+
     # (upper row, lower row)
-    return local, [([("p", vdc_local, valid_p + decode_p), ("n", vss, decode_n),
+    return local, outer, [([("p", vdc_local, valid_p + decode_p), ("n", vss, decode_n),
               ("n", vss, mirror), ("p", vdc_local, many(cmp, ["xpb"]))],
              [("n", vss, array), ("n", vss, steering)]),
             ([("p", vdc_local, pair), ("n", vss, sense), ("p", vdc_local, front_p)], []),
@@ -605,6 +623,7 @@ class Drawing:
         self.forced_outer = set()
         self.local = set()    # nets joined on a met1 rail under the row
         self.taps = {}        # local net: x of each column reaching its rail
+        self.quiet = []       # x extent of the groups that hold a rail
 
     # island at diffusion origin (x, 0)
     def island(self, island, x, kind):
@@ -868,6 +887,8 @@ class Drawing:
         c.square(VIA1, tx, ty, 0.15)
         self.risers.append((bulk, tx, ty - 0.16, ty + 0.16, RISER))
         extra = 0.18 if kind == "p" else 0.0
+        if any(net in self.local for island in islands for net in island.strips + [island.gate]):
+            self.quiet.append((x - extra, outer[2] + extra))
         return outer[2] + extra, outer[3]
 
 
@@ -1020,10 +1041,20 @@ def main():
     # columns: side A, return pair, side B mirrored. The switches stand on
     # either side of the return pair, so the tank current loop stays short.
     pair = ("n", "vss", whole(devices, "xn.xn1", power=True) + whole(devices, "xn.xn2", power=True))
-    local_a, columns_a = side_columns(devices, "xa", ports)
-    local_b, columns_b = side_columns(devices, "xb", ports)
+    local_a, outer_a, columns_a = side_columns(devices, "xa", ports)
+    local_b, outer_b, columns_b = side_columns(devices, "xb", ports)
     upper.local = local_a | local_b
+    upper.forced_outer = outer_a | outer_b
     columns = columns_a + [([], [pair])] + mirrored(columns_b)
+    def railed(group):
+        return group[0] != "s" and any(net in upper.local for island in group[2]
+                                       for net in island.strips + [island.gate])
+
+    def gap(groups, index):
+        if index + 1 < len(groups) and railed(groups[index]) and railed(groups[index + 1]):
+            return RAIL_GAP
+        return GROUP_GAP
+
     def width(kind, bulk, islands):
         scratch = Drawing(gdstk.Cell("scratch"))
         scratch.local = upper.local
@@ -1031,15 +1062,21 @@ def main():
             return scratch.strip(islands[0], 0.0)[0]
         return scratch.group(kind, bulk, islands, 0.0)[0]
 
-    # A column with one row only slides under the facing group of a
-    # neighbour that has only the other row, so that the comparator's first
-    # stage stands over the inputs of the logic strip and cmp stays short.
+    # The shorter row of a column stands at its end nearest the centre. A
+    # column with one row only slides under the facing group of a neighbour
+    # that has only the other row, so that the comparator's first stage
+    # stands over the inputs of the logic strip and cmp stays short.
     x, lower_top, upper_top = 0.0, 0.0, 0.0
     drawn = []
     previous = ([], [])
-    for upper_groups, lower_groups in columns:
+    for index, (upper_groups, lower_groups) in enumerate(columns):
         starts = {"lower": x, "upper": x}
-        if previous[0] and not previous[1] and lower_groups and not upper_groups:
+        if upper_groups and lower_groups and index < len(columns_a):
+            lengths = {row: sum(width(*group) + gap(groups, number) for number, group in enumerate(groups))
+                       for row, groups in (("upper", upper_groups), ("lower", lower_groups))}
+            for row in starts:
+                starts[row] += max(lengths.values()) - lengths[row]
+        elif previous[0] and not previous[1] and lower_groups and not upper_groups:
             starts["lower"] = x - GROUP_GAP - width(*previous[0][-1])
         elif previous[1] and not previous[0] and upper_groups and not lower_groups:
             starts["upper"] = x - GROUP_GAP - width(*upper_groups[0])
@@ -1047,7 +1084,7 @@ def main():
         ends = [x]
         for drawing, groups, row in ((lower, lower_groups, "lower"), (upper, upper_groups, "upper")):
             cursor = starts[row]
-            for kind, bulk, islands in groups:
+            for number, (kind, bulk, islands) in enumerate(groups):
                 if kind == "s":
                     right, top = drawing.strip(islands[0], cursor)
                 else:
@@ -1056,7 +1093,7 @@ def main():
                     lower_top = max(lower_top, top + (0.18 if kind == "p" else 0.0))
                 else:
                     upper_top = max(upper_top, top + (0.18 if kind == "p" else 0.0))
-                cursor = right + GROUP_GAP
+                cursor = right + gap(groups, number)
                 drawn += [name for island in islands for name in island.owner]
             ends.append(cursor)
         x = max(ends)
@@ -1140,8 +1177,16 @@ def main():
             reach(band, port, core_right)
 
     # met4 jumpers join a net's tracks in the low and high bands, clear of
-    # the passive risers and of one another
+    # the passive risers and of one another. Outer-band jumpers, la's among
+    # them, also keep clear of the groups that hold a rail and the gaps
+    # between them.
     taken = [xc for _, xc, _, _ in stubs]
+    quiet = []
+    for a, b in sorted(lower.quiet + upper.quiet):
+        if quiet and a < quiet[-1][1] + GROUP_GAP + 0.5:
+            quiet[-1] = (quiet[-1][0], max(quiet[-1][1], b))
+        else:
+            quiet.append((a, b))
     jumpers = []
     for low, high in (("il", "ih"), ("ol", "oh")):
         for net in sorted(set(spans[low]) & set(spans[high])):
@@ -1150,7 +1195,8 @@ def main():
             centre = (lo + hi) / 2
             for step in range(4000):
                 xj = snap(centre + (step // 2) * 0.5 * (1 if step % 2 else -1))
-                if all(abs(xj - other) > 1.3 for other in taken):
+                if all(abs(xj - other) > 1.3 for other in taken) and (
+                        low == "il" or not any(a - 0.5 < xj < b + 0.5 for a, b in quiet)):
                     break
             taken.append(xj)
             jumpers.append((net, xj, low, high))
