@@ -504,25 +504,19 @@ def side_columns(devices, side, ports):
     # comparator bias, valid detector and common-gate pair. The xp2 fingers
     # share drain strips in islands between the xp1 fingers.
     # Bias mirror in one diffusion on nb, fingers in pairs around shared
-    # drains: the xnv pairs, then xnb and xnb2 centred on each other at the
-    # end nearest the pair. The load bias pb runs from xnb2 to xpb and xpl,
-    # and every fF on it delays the opening, so xpb stands in a well of its
-    # own beyond the mirror.
+    # drains. xnb2 stands beside the load instead (see below).
     valid_p = stack(devices, [cmp + "xpv1", cmp + "xpv2", cmp + "xpv3", cmp + "xpv4"])
-    bias = [devices[cmp + name] for name in ("xnb", "xnb2", "xnv")]
+    bias = [devices[cmp + name] for name in ("xnv", "xnb")]
     if all(size(device)[:2] == size(bias[0])[:2] and size(device)[2] % 2 == 0 and device["model"] == bias[0]["model"]
            and device["nets"][1:] == bias[0]["nets"][1:] for device in bias):
-        pairs = {name: size(device)[2] // 2 for name, device in zip(("xnb", "xnb2", "xnv"), bias)}
-        order = (["xnv"] * pairs["xnv"] + ["xnb"] * (pairs["xnb"] // 2) + ["xnb2"] * pairs["xnb2"]
-                 + ["xnb"] * (pairs["xnb"] - pairs["xnb"] // 2))
+        order = [name for name, device in zip(("xnv", "xnb"), bias) for _ in range(size(device)[2] // 2)]
         source = bias[0]["nets"][2]
         strips = [source] + [net for name in order for net in (devices[cmp + name]["nets"][0], source)]
         width, length, _ = size(bias[0])
         mirror = edged(cmp + "xnb", [Island([cmp + name for name in order for _ in range(2)], bias[0]["model"],
                                             width, length, strips, bias[0]["nets"][1])])
     else:
-        mirror = edged(cmp + "xnb", fingers(devices, cmp + "xnv")
-                       + interleave([fingers(devices, cmp + name) for name in ("xnb", "xnb2")]))
+        mirror = edged(cmp + "xnb", interleave([fingers(devices, cmp + name) for name in ("xnb", "xnv")]))
     xp1_count, xp2_count = size(devices[cmp + "xp1"])[2], size(devices[cmp + "xp2"])[2]
     chunks = [xp2_count // (xp1_count + 1) + (1 if index < xp2_count % (xp1_count + 1) else 0)
               for index in range(xp1_count + 1)]
@@ -570,12 +564,19 @@ def side_columns(devices, side, ports):
     front_p = many("", [name for name in first if "pfet" in devices[name]["model"]])
     front_p += loads + many(cmp, present(["xpls", "xph"]))
 
+    # The load bias pb is held by a diode with 0.3 uA, and every fF on it
+    # delays the opening by about 0.02 ns, so xpb and xnb2 stand beside the
+    # load. The xnb2 pairs share their drains in two rows, and nb, which
+    # is static, makes the long run from the mirror instead.
+    front_p += [island.mirrored() for island in many(cmp, ["xpb"])]
+    bias_n = [folded(devices, cmp + "xnb2", 2)]
+
     # Logic and driver in one strip: every comparator MOS without a place
     # above, so that devices of a later netlist are drawn without an edit.
     # xpo has a well of its own on vdrv and stands beside the strip.
-    front = {name for island in pair + sense + front_p for name in island.owner}
+    front = {name for island in pair + sense + front_p + bias_n for name in island.owner}
     placed = {name for island in valid_p + decode_p + mirror for name in island.owner} | front
-    placed |= {cmp + name for name in ("xpb", "xpo")}
+    placed.add(cmp + "xpo")
     logic, apart = [], []
     for name, device in devices.items():
         if not name.startswith(cmp) or name in placed or "fet_01v8" not in device["model"]:
@@ -601,13 +602,15 @@ def side_columns(devices, side, ports):
             local.add(net)
 
     # The load bias keeps to the outer band, where its neighbours are static.
+    # The logic strip starts under the load's well.
     outer = {devices[cmp + "xpl"]["nets"][1]}
+    anchor = loads[0].owner[0]
 
     # (upper row, lower row)
-    return local, outer, [([("p", vdc_local, valid_p + decode_p), ("n", vss, decode_n),
-              ("n", vss, mirror), ("p", vdc_local, many(cmp, ["xpb"]))],
+    return local, outer, anchor, [([("p", vdc_local, valid_p + decode_p), ("n", vss, decode_n),
+              ("n", vss, mirror)],
              [("n", vss, array), ("n", vss, steering)]),
-            ([("p", vdc_local, pair), ("n", vss, sense), ("p", vdc_local, front_p)], []),
+            ([("p", vdc_local, pair), ("n", vss, sense), ("p", vdc_local, front_p), ("n", vss, bias_n)], []),
             ([],
              [("s", None, [strip]), ("p", devices[cmp + "xpo"]["nets"][3], final)] + others
              + [("p", devices[side + ".xsw.xp1"]["nets"][3], switch)])]
@@ -1041,8 +1044,8 @@ def main():
     # columns: side A, return pair, side B mirrored. The switches stand on
     # either side of the return pair, so the tank current loop stays short.
     pair = ("n", "vss", whole(devices, "xn.xn1", power=True) + whole(devices, "xn.xn2", power=True))
-    local_a, outer_a, columns_a = side_columns(devices, "xa", ports)
-    local_b, outer_b, columns_b = side_columns(devices, "xb", ports)
+    local_a, outer_a, anchor_a, columns_a = side_columns(devices, "xa", ports)
+    local_b, outer_b, anchor_b, columns_b = side_columns(devices, "xb", ports)
     upper.local = local_a | local_b
     upper.forced_outer = outer_a | outer_b
     columns = columns_a + [([], [pair])] + mirrored(columns_b)
@@ -1055,6 +1058,9 @@ def main():
             return RAIL_GAP
         return GROUP_GAP
 
+    def anchored(group):
+        return group[0] != "s" and any(name in (anchor_a, anchor_b) for island in group[2] for name in island.owner)
+
     def width(kind, bulk, islands):
         scratch = Drawing(gdstk.Cell("scratch"))
         scratch.local = upper.local
@@ -1063,12 +1069,14 @@ def main():
         return scratch.group(kind, bulk, islands, 0.0)[0]
 
     # The shorter row of a column stands at its end nearest the centre. A
-    # column with one row only slides under the facing group of a neighbour
-    # that has only the other row, so that the comparator's first stage
-    # stands over the inputs of the logic strip and cmp stays short.
+    # column with one row only slides under a neighbour that has only the
+    # other row, until the logic strip's input end meets the edge of the
+    # load's well, so that the comparator's first stage stands over the
+    # inputs of the strip and cmp stays short.
     x, lower_top, upper_top = 0.0, 0.0, 0.0
     drawn = []
     previous = ([], [])
+    anchor_left = None
     for index, (upper_groups, lower_groups) in enumerate(columns):
         starts = {"lower": x, "upper": x}
         if upper_groups and lower_groups and index < len(columns_a):
@@ -1076,15 +1084,21 @@ def main():
                        for row, groups in (("upper", upper_groups), ("lower", lower_groups))}
             for row in starts:
                 starts[row] += max(lengths.values()) - lengths[row]
-        elif previous[0] and not previous[1] and lower_groups and not upper_groups:
-            starts["lower"] = x - GROUP_GAP - width(*previous[0][-1])
+        elif previous[0] and not previous[1] and lower_groups and not upper_groups and anchor_left is not None:
+            starts["lower"] = anchor_left
         elif previous[1] and not previous[0] and upper_groups and not lower_groups:
-            starts["upper"] = x - GROUP_GAP - width(*upper_groups[0])
+            ahead = next(number for number, group in enumerate(upper_groups) if anchored(group))
+            starts["upper"] = x - GROUP_GAP - sum(width(*group) + gap(upper_groups, number)
+                                                  for number, group in enumerate(upper_groups[:ahead]))
+            starts["upper"] -= width(*upper_groups[ahead])
+        anchor_left = None
         previous = (upper_groups, lower_groups)
         ends = [x]
         for drawing, groups, row in ((lower, lower_groups, "lower"), (upper, upper_groups, "upper")):
             cursor = starts[row]
             for number, (kind, bulk, islands) in enumerate(groups):
+                if anchored((kind, bulk, islands)):
+                    anchor_left = cursor
                 if kind == "s":
                     right, top = drawing.strip(islands[0], cursor)
                 else:
