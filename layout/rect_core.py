@@ -562,7 +562,7 @@ def side_columns(devices, side, ports):
              and "fet_01v8" in device["model"] and device["nets"][3] == (vdc_local if "pfet" in device["model"] else vss)]
     sense += many("", [name for name in first if "nfet" in devices[name]["model"]])
     front_p = many("", [name for name in first if "pfet" in devices[name]["model"]])
-    front_p += loads + many(cmp, present(["xpls", "xph"]))
+    front_p += loads + many(cmp, [name for name in present(["xpls", "xph"]) if cmp + name not in first])
 
     # The load bias pb is held by a diode with 0.3 uA, and every fF on it
     # delays the opening by about 0.02 ns, so xpb and xnb2 stand beside the
@@ -593,12 +593,13 @@ def side_columns(devices, side, ports):
               for name in apart]
     switch = whole(devices, side + ".xsw.xp1", power=True)
 
-    # sense and cmpn run on rails when every device on them stands in the
-    # front column
+    # sense runs on a rail when every device on it stands in the pair or the
+    # sense ring, and cmpn when every device on it stands in the sense ring
+    # or the load's well, so that the two rails never overlap
     local = set()
-    for net in (sense_net, cmpn_net):
+    for net, groups in ((sense_net, pair + sense), (cmpn_net, sense + front_p)):
         users = {name for name, device in devices.items() if net in device["nets"][:3]}
-        if users <= front:
+        if users <= {name for island in groups for name in island.owner}:
             local.add(net)
 
     # The load bias keeps to the outer band, where its neighbours are static.
