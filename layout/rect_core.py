@@ -52,7 +52,7 @@ INNER_SPAN   = 80.0     # longest net kept in the inner band
 BAND_GAP     = 0.60     # row edge to the first inner lane, and between the halves
 ROW_BOTTOM   = -(ENDCAP + 0.20 + RING_MARGIN + RING_WIDTH + 0.18)
 PAD          = 0.50     # met3 and met4 landing pads
-RAIL_Y       = -0.52    # local met1 rail under the diffusions, bottom edge
+RAIL_Y       = -0.30    # local met1 rail under the diffusions, bottom edge
 RAIL_WIDTH   = 0.14
 RAIL_GAP     = 0.60     # between groups that share a rail, well edge to tap
 
@@ -501,10 +501,10 @@ def side_columns(devices, side, ports):
     decode_p = many(dac, ["xpc3", "xpc2", "xpc1", "xpc0"])
     decode_n = many(dac, ["xnc3", "xnc2", "xnc1", "xnc0"])
 
-    # comparator bias, valid detector and common-gate pair. The xp2 fingers
+    # comparator bias, valid detector and common-gate pair. The bias mirror
+    # is one diffusion on nb with its fingers paired around shared drains,
+    # and xnb2 stands beside the load instead (see below). The xp2 fingers
     # share drain strips in islands between the xp1 fingers.
-    # Bias mirror in one diffusion on nb, fingers in pairs around shared
-    # drains. xnb2 stands beside the load instead (see below).
     valid_p = stack(devices, [cmp + "xpv1", cmp + "xpv2", cmp + "xpv3", cmp + "xpv4"])
     bias = [devices[cmp + name] for name in ("xnv", "xnb")]
     if all(size(device)[:2] == size(bias[0])[:2] and size(device)[2] % 2 == 0 and device["model"] == bias[0]["model"]
@@ -692,7 +692,7 @@ class Drawing:
         self.risers.append((island.gate, gate_x, (bar0 + bar1) / 2 - 0.16, (bar0 + bar1) / 2 + 0.16, RISER))
 
     def rails(self):
-        """One met1 rail a local net, under the diffusions of its row."""
+        """One met1 rail for each local net, under the diffusions of its row."""
         spans = sorted((min(xs), max(xs), net) for net, xs in self.taps.items())
         for (_, right, net), (left, _, other) in zip(spans, spans[1:]):
             if left - right < COLUMN + 0.14:
@@ -962,10 +962,10 @@ POWER_NETS = {"la", "lb", "vdc", "vss"}
 def assign_lanes(spans, supply, space):
     """Met3 lanes counted outward from a row edge: the row's own supply, then
     the signals, then the other power nets. In an outer band the longest
-    signals lie nearest the supply, so that the short ones take the lanes
-    beside la and lb. The bias of the comparator load is the longest, and
-    la coupled into it delays the opening by about 1 ns. In an inner band
-    the shortest lie nearest the row.
+    signals lie nearest the supply, so that only short runs lie beside la
+    and lb. With the comparator's load bias in the lane beside la, its 3 fF
+    of coupling delayed the opening by about 1 ns. In an inner band the
+    shortest signals lie nearest the row.
 
     Returns the track of each net as (offset of its centre, width, x0, x1)
     and the height of the half band."""
@@ -1050,6 +1050,8 @@ def main():
     upper.local = local_a | local_b
     upper.forced_outer = outer_a | outer_b
     columns = columns_a + [([], [pair])] + mirrored(columns_b)
+
+    # group tests and widths, the latter from a drawing thrown away
     def railed(group):
         return group[0] != "s" and any(net in upper.local for island in group[2]
                                        for net in island.strips + [island.gate])
@@ -1088,7 +1090,7 @@ def main():
         elif previous[0] and not previous[1] and lower_groups and not upper_groups and anchor_left is not None:
             starts["lower"] = anchor_left
         elif previous[1] and not previous[0] and upper_groups and not lower_groups:
-            ahead = next(number for number, group in enumerate(upper_groups) if anchored(group))
+            ahead = next((number for number, group in enumerate(upper_groups) if anchored(group)), 0)
             starts["upper"] = x - GROUP_GAP - sum(width(*group) + gap(upper_groups, number)
                                                   for number, group in enumerate(upper_groups[:ahead]))
             starts["upper"] -= width(*upper_groups[ahead])
