@@ -255,3 +255,8 @@ A schematic comparator was tried with the extracted loads put in as estimates (a
 --------------------------------
 
 With ``rect_core`` given its layout key in a copy of ``signoff/rectifier.toml``, the ``sweep`` bench at tt (no samples) ran on the merged extraction. The switch then opens 2.2 to 9.1 ns after the current zero, against -3.1 to 2.9 ns on the schematic, the best code still has 7.4% reverse charge, and PCE runs from 44 to 79% over the codes. Odd codes open 1.2 to 2.7 ns later than their even neighbours. ``vdc`` moves from 1.19 to 1.71 V over the sweep, because the field loop cannot follow a PCE that changes that much in 0.45 us a code, so the per-code figures of that run mix code and supply. The whole-circuit rows therefore still run on the schematic core. The ``core`` bench at codes 7, 8 and 9 on the extraction gives 73.9, 74.8 and 75.6%, in order.
+
+7.6 Late opening on the extraction
+----------------------------------
+
+At code 7 and tt the merged extraction opened side A's switch 5.45 ns after its current zero and closed it 3.43 ns after ``ac`` passed ``vdc``, against 0.20 and 2.42 ns on the schematic. Copies of the merged netlist with the capacitors of single nodes deleted put the delay on ``cmpn``, ``pb``, ``cmp`` and ``sense``, and 3.2 fF between ``pb`` and ``la``, whose outer-band lanes lay side by side, cost 0.9 ns alone. The load xpl is now drawn with the schematic's four 1.05 um fingers, folded into two rows under two gates, and the first inverter stands between the sense mirror and the load. ``sense`` and ``cmpn`` each join on a short met1 rail under their diffusions, ``cmp`` makes the run to the logic strip, which now starts under the load's well, and xpb and xnb2 stand beside the load. Summed over the capacitors that touch each node, side A extracts at 3.7 fF on ``cmpn`` (7.2 fF before), 5.5 fF on ``sense`` (8.9), 8.8 fF on ``cmp`` (8.2) and 14.7 fF on ``pb`` (49.6), and the core measures 717.6 um x 115.1 um (82,578 um2). The same probe then opens 2.01 ns after the current zero and closes 3.27 ns after the crossing, so both edges are still later than on the schematic. With the capacitors of ``cmpn`` deleted the opening comes at 1.05 ns, and with those of every other comparator node deleted at 0.57 ns. The finger merge now keeps each finger's junction area with the net of its own drain, which alone moved the old drawing's opening from 5.45 to 5.35 ns. The probe is the ``core`` bench at code 7 with every node saved, run by ``signoff sim CONFIG probe --corner tt`` from a scratch configuration that includes ``signoff/core.limits.toml`` and names the merged extraction. ``signoff run signoff/core.toml`` on the new drawing gives 79.5, 79.2 and 77.7% at tt, ss_cold and ff_hot, with one closing a cycle on both sides.
