@@ -300,3 +300,8 @@ The whole circuit on that extraction did not calibrate. The ``truth`` bench at t
 ---------------------------------------------
 
 The code sweeps on the extraction show odd codes opening 1.1 to 1.3 ns later than the even code below them. Deleting the capacitors of ``code_a0`` and ``code0_n`` removed the pattern, and deleting only the 8.9 fF from ``code0_n`` to the comparator's bias reference ``nb`` removed it too. ``nb`` is held only by a 3.6 MOhm resistor and a diode at 0.29 uA, and a code line at logic one carries the ripple of ``vbias``. With the LSB low, ``code0_n`` is high and ``nb`` follows part of that ripple, which speeds the opening. Moving the reference mirror to the other side of the decoder put ``nb`` against the MSB line instead (11 to 17 fF), and a 16 um2 gate capacitor on ``nb`` cut the coupling ratio only from 8% to 6%, because its gate sits in weak inversion. Both were undone. A shield between the decoder and the reference is the fix, and it is not drawn yet.
+
+7.9 Comparator nodes redrawn
+----------------------------
+
+At code 7 and tt the merged extraction opened side A's switch 5.45 ns after its current zero and closed it 3.43 ns after ``ac`` passed ``vdc``, against 0.20 and 2.42 ns on the schematic. Copies of the merged netlist with the capacitors of single nodes deleted put the delay on ``cmpn``, ``pb``, ``cmp`` and ``sense``, and 3.2 fF between ``pb`` and ``la``, whose outer-band lanes lay side by side, cost 0.9 ns alone. The load xpl is now drawn with the schematic's four 1.05 um fingers, folded into two rows under two gates, and the first inverter stands between the sense mirror and the load. ``sense`` and ``cmpn`` each join on a short met1 rail under their diffusions, ``cmp`` makes the run to the logic strip, which now starts under the load's well, and xpb and xnb2 stand beside the load. Summed over the capacitors that touch each node, side A extracts at 3.7 fF on ``cmpn`` (7.2 fF before), 5.5 fF on ``sense`` (8.9), 8.8 fF on ``cmp`` (8.2) and 14.7 fF on ``pb`` (49.6), and the core measures 717.6 um x 115.1 um (82,578 um2). The same probe then opens 2.01 ns after the current zero and closes 3.27 ns after the crossing, so both edges are still later than on the schematic. With the capacitors of ``cmpn`` deleted the opening comes at 1.05 ns, and with those of every other comparator node deleted at 0.57 ns. The finger merge now keeps each finger's junction area with the net of its own drain, which alone moved the old drawing's opening from 5.45 to 5.35 ns. The probe is the ``core`` bench at code 7 with every node saved, run by ``signoff sim CONFIG probe --corner tt`` from a scratch configuration that includes ``signoff/core.limits.toml`` and names the merged extraction. ``signoff run signoff/core.toml`` on the new drawing gives 79.5, 79.2 and 77.7% at tt, ss_cold and ff_hot, with one closing a cycle on both sides.
