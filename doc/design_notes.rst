@@ -299,7 +299,7 @@ The whole circuit on that extraction did not calibrate. The ``truth`` bench at t
 7.8 Code line coupled into the bias reference
 ---------------------------------------------
 
-The code sweeps on the extraction show odd codes opening 1.1 to 1.3 ns later than the even code below them. Deleting the capacitors of ``code_a0`` and ``code0_n`` removed the pattern, and deleting only the 8.9 fF from ``code0_n`` to the comparator's bias reference ``nb`` removed it too. ``nb`` is held only by a 3.6 MOhm resistor and a diode at 0.29 uA, and a code line at logic one carries the ripple of ``vbias``. With the LSB low, ``code0_n`` is high and ``nb`` follows part of that ripple, which speeds the opening. Moving the reference mirror to the other side of the decoder put ``nb`` against the MSB line instead (11 to 17 fF), and a 16 um2 gate capacitor on ``nb`` cut the coupling ratio only from 8% to 6%, because its gate sits in weak inversion. Both were undone. A shield between the decoder and the reference is the fix, and it is not drawn yet.
+The code sweeps on the extraction show odd codes opening 1.1 to 1.3 ns later than the even code below them. Deleting the capacitors of ``code_a0`` and ``code0_n`` removed the pattern, and deleting only the 8.9 fF from ``code0_n`` to the comparator's bias reference ``nb`` removed it too. ``nb`` is held only by a 3.6 MOhm resistor and a diode at 0.29 uA, and a code line at logic one carries the ripple of ``vbias``. With the LSB low, ``code0_n`` is high and ``nb`` follows part of that ripple, which speeds the opening. Moving the reference mirror to the other side of the decoder put ``nb`` against the MSB line instead (11 to 17 fF), and a 16 um2 gate capacitor on ``nb`` cut the coupling ratio only from 8% to 6%, because its gate sits in weak inversion. Both were undone. The redrawing of section 7.9 moved xnb2 beside the load, and ``nb`` now couples at most 2.3 fF to any DAC node and none to a code line. On that drawing, with the present comparator and DAC, ``sweep`` on the extraction (no samples) opens 0.7 to 4.8 ns after the current zero at tt, falling with every code step except 8 to 9, and gives best-code reverse charge of 0.23, 2.87 and 0% at tt, ss_cold and ff_hot (best codes 15, 15 and 11, knees 14, none and 6, closing peak 2.04 V at ff_hot). The runs used a scratch configuration that includes ``signoff/rectifier.limits.toml`` and gives ``rect_core`` its layout and extraction as in ``signoff/core.toml``.
 
 7.9 Comparator nodes redrawn
 ----------------------------
