@@ -143,7 +143,7 @@ The first cut that landed was reviewed against the specification by reading its 
      - PCE and reverse charge after extraction
      - The core is drawn and its extraction gives the loads (section 7 of the design notes).
      - ``core`` bench on the extracted core
-     - Partly met: the comparator's logic nodes now extract at 1 to 5.4 fF and the core's PCE on the merged extraction is 74.8, 73.4 and 73.9% at tt, ss_cold and ff_hot (``signoff run signoff/core.toml``, SIGNOFF PASS). On the extraction the code sweep still opens 2.2 to 9.1 ns late at tt (design note 7.5), so the whole circuit still runs on the schematic core.
+     - Partly met: the comparator's inner nodes were redrawn (``cmpn`` 3.7 fF, ``sense`` 5.5 fF, ``pb`` 14.7 fF on side A) and the core's PCE on the merged extraction is 79.5, 79.2 and 77.7% at tt, ss_cold and ff_hot (``signoff run signoff/core.toml``, design note 7.9). On the extraction the switch still opens 2.01 ns after the current zero at code 7 and tt, the code sweep has no code under the knee's 0.5% at ss_cold (design note 7.8), and the latch's null does not follow the extraction's spread over corners (design note 7.7), so the whole circuit still runs on the schematic core.
    * - C5
      - The store reached 2.51 V at field-on in a strong field.
      - device stress
@@ -231,7 +231,7 @@ The changes of the plan that answer section 3 were then read against the specifi
      - honest figures
      - The spare comparator of ``sweep`` is gone. Turn-off delay at each code and the code at which the gate edge meets ``ac`` falling through ``vdc`` come from the core's own ports.
      - ``sweep``
-     - Partly met: the spare comparator is gone and the figures come from the core's own ports, but the core in ``sweep`` is still the schematic, because the drawn core misses its PCE row.
+     - Partly met: the spare comparator is gone and the figures come from the core's own ports, but the core in ``sweep`` is still the schematic. The drawn core meets its PCE row, but on its extraction the trim range is not yet centred and the whole circuit does not yet calibrate (design notes 7.7 and 7.8).
    * - V4
      - The extracted core may slow CI over 45 minutes.
      - CI time
