@@ -237,7 +237,7 @@ The changes of the plan that answer section 3 were then read against the specifi
      - CI time
      - The code runs of ``search`` start beside its held calibration, the held runs end 7 us (``top``) or 0.5 us (``search``) after ``cal_done``, and the extraction is simulated finger-merged (``layout/merge_extracted.py``), which ran a 1 us core run in 60 s against 158 s for the full extraction, with the bench's field amplitude within 0.3%.
      - the fresh-clone CI time
-     - Open: the fresh-clone CI run took 74 minutes on 8 cores, over 45 and under 90. The critical path was the ``search`` bench, which signoff started about 30 minutes into the run, after the 27 ``sweep`` runs: its follow run of the whole circuit took 27 minutes, and its held calibration with the code runs beside it about 17 minutes more. The whole circuit still runs on the schematic core, so the slowdown of the extracted core in the whole circuit is not measured.
+     - Met for the present netlists: the fresh-clone CI run of commit 812bee0 took 17.8 minutes on 8 cores, with nothing else running on the machine, after the whole-circuit deck got back its usual ``trtol`` and KLU and the held run of ``top`` was cut to 4 us after ``cal_done`` (design note 6.12). How much of the drop from 74 minutes comes from these changes and how much from the load on the machine during the earlier run was not measured. The whole circuit still runs on the schematic core, so the slowdown of the extracted core there is not part of that figure.
    * - V5
      - The latch's draw would sag ``vdc`` during the search.
      - search_error
