@@ -110,6 +110,17 @@ A 40 um long pull-up gave "could not find a valid modelname", because the pfet_0
 
 A cut with a common-gate pair eight times wider, twice the trip current, wire loads on every inner node and an early closing arm brought the offset sigma under the 4 mV of the plan in a short probe of 16 seeds. It lost about 3.5 points of PCE at tt in the ``sweep`` bench, because the wide sense device draws about twice the current from ``ac`` while it is high, its turn-off delay grew by about 2 ns, and the closing arm did not shorten the closing in the core, where the time goes into charging the sense node from cutoff. A longer input pair loaded ``trim`` through its gate-channel charge and slowed both edges several times over. The cut was tried and not kept, and its netlist is not in the repository. The lvt input devices match about three times worse than nfet_01v8 in the kit's mismatch model, and a pfet_01v8 pair needs about 0.4 V more headroom on ``trim`` than the 1.0 V self-enable at ss_cold leaves, so the offset target and PCE pull against each other in this topology.
 
+4.12 Trim range too narrow for the mismatch
+-------------------------------------------
+
+With ten offset units and a 0.5 um unit cell the trim current ran from 25 units at code 0 to 10 at code 15, and in the fresh-clone CI run of 812bee0 mismatch sample 4 of side A left no reverse charge even at code 0, so its knee sat on code 0 at every corner. In the whole circuit under mismatch (6.13) the search ended on code 0 or code 15 in 5 of 12 samples. The threshold goes as the log of the trim current, so the span is set by the ratio of the code-0 current to the code-15 current, and the unit size then places code 8. Two cuts were run in ``sweep`` at the three corners with 8 fixed-seed samples each, on the schematic (``signoff sim CONFIG sweep --corner tt,ss_cold,ff_hot --samples 8``, where the scratch configuration includes ``signoff/rectifier.toml`` under a name of its own):
+
+- 0.8 um units and 4 offset units (19 to 4 units): knee margin 0, 1 and 0 codes at tt, ss_cold and ff_hot, all at sample 4 of side A, whose code-0 reverse charge was 0.12%, 0.92% and 0.03%. At tt that side opened 0.6 ns after the current zero at code 0, where sample 1 of the same side opened 4.5 ns after it with 34% reverse charge. Not kept.
+- 0.96 um units and 3 offset units (18 to 3 units, about 60 nA a unit by width against the 31 nA of the reference's 0.5 um fingers): the worst knee margin is 2 codes (tt sample 4), 3 at ss_cold and 2 at ff_hot, the nominal knees of side A are at codes 6, 8 and 5, and every sample's best code leaves no reverse charge. Kept.
+
+The kept cut draws 18 units in all at every code, about 1.08 uA a side by width against 0.78 uA before, which adds about 0.9 uW to the bias of both sides at 1.5 V. ``signoff run signoff/core.toml`` on its drawing passes DRC, LVS and the layout fault, gives 79.47, 79.03 and 77.70% at tt, ss_cold and ff_hot on the merged extraction (79.55, 79.19 and 77.75% before), and the core measures 637.6 um x 115.1 um (73,378 um2). On the extraction, ``sweep`` with no samples (the scratch configuration of 7.8) gives knees at codes 11 and 12, none and 6 at tt, ss_cold and ff_hot, best-code reverse charge of 0.05, 1.59 and 0% (0.23, 2.87 and 0% with the old cells), and a closing peak of 2.09 V at ff_hot. At ss_cold the reverse charge falls from 5.5% at code 9 to 1.1% at code 15 without reaching the knee's 0.5%. The DAC's reference keeps its 0.5 um fingers, so the unit-to-reference ratio also carries the narrow-width difference between 0.5 and 0.96 um fingers; the trim takes up that systematic step.
+
+
 5 Sampling latch and controller
 ===============================
 
