@@ -121,6 +121,22 @@ With ten offset units and a 0.5 um unit cell the trim current ran from 25 units 
 The kept cut draws 18 units in all at every code, about 1.08 uA a side by width against 0.78 uA before, which adds about 0.9 uW to the bias of both sides at 1.5 V. ``signoff run signoff/core.toml`` on its drawing passes DRC, LVS and the layout fault, gives 79.47, 79.03 and 77.70% at tt, ss_cold and ff_hot on the merged extraction (79.55, 79.19 and 77.75% before), and the core measures 637.6 um x 115.1 um (73,378 um2). On the extraction, ``sweep`` with no samples (the scratch configuration of 7.8) gives knees at codes 11 and 12, none and 6 at tt, ss_cold and ff_hot, best-code reverse charge of 0.05, 1.59 and 0% (0.23, 2.87 and 0% with the old cells), and a closing peak of 2.09 V at ff_hot. At ss_cold the reverse charge falls from 5.5% at code 9 to 1.1% at code 15 without reaching the knee's 0.5%. The DAC's reference keeps its 0.5 um fingers, so the unit-to-reference ratio also carries the narrow-width difference between 0.5 and 0.96 um fingers; the trim takes up that systematic step.
 
 
+4.13 Longer sense mirror, tried and not kept
+--------------------------------------------
+
+With the trim cells of 4.12 the comparator bench gives an offset sigma of 7.47 mV at code 8 over 16 fixed seeds at tt, a turn-off delay of 3.13 to 3.47 ns and a closing of 2.83 to 3.23 ns with 140 to 160 mV of overshoot on the bench's 50 mV/ns rise (``signoff sim signoff/rectifier.toml comparator --corner tt --samples 16``, commit 35be31b). The sense mirror (``xnc``, ``xnm``) was lengthened in a scratch copy with the same command:
+
+==========  ============  ============  ============  =============
+Mirror      Offset sigma  Delay         Closing       Overshoot
+==========  ============  ============  ============  =============
+l = 1       7.47 mV       3.13-3.47 ns  2.83-3.23 ns  140-160 mV
+l = 2       5.44 mV       4.09-4.43 ns  3.60-3.89 ns  178-193 mV
+l = 4       5.09 mV       6.75-7.41 ns  5.07-5.43 ns  252-270 mV
+==========  ============  ============  ============  =============
+
+The mirror explains only part of the offset, and each step costs about 1 ns at both edges and raises the closing overshoot that ``closing_peak`` already misses. Neither cut was kept. With the 4 mV target out of reach in this topology at this trip current (4.11), the wider trim range of 4.12 takes up the offset instead.
+
+
 5 Sampling latch and controller
 ===============================
 
@@ -265,6 +281,34 @@ The shorter held run accounts for 0.013 points of PCE at tt. In the held records
 A longer step limit was tried on the tt follow run and not kept. With ``xtrtol=7`` and a 0.3 ns limit side B ended on code 6, at 0.5 ns both sides did, and at 2 ns the search ran to code 15 and the switches closed more than once a cycle. ``.option bypass=1`` moved the reset release from 3.95 to 5.17 us and saved no time. The ``sweep`` deck holds no XSPICE device, so its ``trtol`` is already 7. With a 0.3 ns limit its knee moved from 6 to 5 and its turn-off delays by up to 0.25 ns, and at 0.5 ns ``ac_peak_v`` read 2.01 V against 1.67 V. KLU saved it 3.5 s of 79 s and moved its reverse charge by up to 0.07 points. The ``sweep`` and ``core`` decks and the code runs of ``search`` are therefore unchanged.
 
 
+6.13 Whole circuit under mismatch
+---------------------------------
+
+``make top-mismatch`` (``signoff sim bench/long/top_mismatch.toml top --corner tt,ss_cold,ff_hot --samples 4``) runs ``top`` at the three corners with 4 fixed-seed samples each, on the schematic core, and judges the reverse charge at the searched codes against 5% in every sample. At commit 7e81189, with the old trim cells of 4.12, every sample stayed within 3.37% (ff_hot sample 4), but the search ended on code 0 or code 15 on one side in 5 of the 12 samples (tt sample 4, ss_cold samples 1, 3 and 4, ff_hot sample 4), which is a fault of the run. With the trim cells of 4.12 (commit 35be31b) the table below gives, for each run, the searched codes of sides A and B with the old cells beside them, the knees and best codes of the same sample numbers in the ``sweep`` run of 4.12, and the reverse charge, PCE and ``ok`` of ``top``. The sweep and the whole circuit draw the comparators' mismatch alike, as the outlier side A of sample 4 shows in both.
+
+=======  =======  =========  ========  =====  ==========  =======  ======  ==
+Corner   Sample   Old cells  Searched  Knees  Best codes  Reverse  PCE     ok
+=======  =======  =========  ========  =====  ==========  =======  ======  ==
+tt       nominal  7, 7       7, 7      6, 6   7, 7        1.33%    81.16%  1
+         1        9, 4       8, 5      8, 4   9, 7        1.33%    81.28%  1
+         2        6, 5       6, 6      6, 5   8, 6        1.41%    81.13%  1
+         3        12, 9      10, 8     9, 7   10, 8       1.37%    81.16%  1
+         4        0, 12      1, 9      2, 9   9, 10       2.03%    81.03%  1
+ss_cold  nominal  12, 12     10, 10    8, 8   9, 9        1.49%    82.04%  1
+         1        15, 10     12, 9     10, 6  11, 10      1.55%    82.10%  1
+         2        11, 12     9, 9      8, 7   9, 8        1.48%    82.03%  1
+         3        15, 15     14, 12    11, 9  12, 11      1.48%    81.86%  1
+         4        3, 15      5, 12     3, 11  10, 12      1.53%    82.03%  1
+ff_hot   nominal  4, 4       5, 5      5, 5   5, 5        1.73%    77.99%  1
+         1        6, 2       6, 3      6, 3   7, 4        2.36%    77.99%  1
+         2        3, 3       4, 4      4, 4   5, 4        2.80%    77.87%  1
+         3        9, 6       7, 6      7, 5   9, 6        2.79%    77.91%  1
+         4        0, 8       0, 7      2, 7   7, 8        3.94%    77.73%  0
+=======  =======  =========  ========  =====  ==========  =======  ======  ==
+
+Every sample keeps its reverse charge within 3.94% (``reverse_searched_mismatch``, met). The searched codes lie 1 code below to 1 code above the sweep's knees at tt, 1 to 3 codes above them at ss_cold and 2 codes below to 1 code above them at ff_hot. On side A of ff_hot sample 4 the latch read "early" at every decision, so the search ended on code 0, where the knee is code 2. That sample's ``ok`` is 0, and it stays listed as a miss.
+
+
 7 Drawn core
 ============
 
@@ -316,3 +360,8 @@ The code sweeps on the extraction show odd codes opening 1.1 to 1.3 ns later tha
 ----------------------------
 
 At code 7 and tt the merged extraction opened side A's switch 5.45 ns after its current zero and closed it 3.43 ns after ``ac`` passed ``vdc``, against 0.20 and 2.42 ns on the schematic. Copies of the merged netlist with the capacitors of single nodes deleted put the delay on ``cmpn``, ``pb``, ``cmp`` and ``sense``, and 3.2 fF between ``pb`` and ``la``, whose outer-band lanes lay side by side, cost 0.9 ns alone. The load xpl is now drawn with the schematic's four 1.05 um fingers, folded into two rows under two gates, and the first inverter stands between the sense mirror and the load. ``sense`` and ``cmpn`` each join on a short met1 rail under their diffusions, ``cmp`` makes the run to the logic strip, which now starts under the load's well, and xpb and xnb2 stand beside the load. Summed over the capacitors that touch each node, side A extracts at 3.7 fF on ``cmpn`` (7.2 fF before), 5.5 fF on ``sense`` (8.9), 8.8 fF on ``cmp`` (8.2) and 14.7 fF on ``pb`` (49.6), and the core measures 717.6 um x 115.1 um (82,578 um2). The same probe then opens 2.01 ns after the current zero and closes 3.27 ns after the crossing, so both edges are still later than on the schematic. With the capacitors of ``cmpn`` deleted the opening comes at 1.05 ns, and with those of every other comparator node deleted at 0.57 ns. The finger merge now keeps each finger's junction area with the net of its own drain, which alone moved the old drawing's opening from 5.45 to 5.35 ns. The probe is the ``core`` bench at code 7 with every node saved, run by ``signoff sim CONFIG probe --corner tt`` from a scratch configuration that includes ``signoff/core.limits.toml`` and names the merged extraction. ``signoff run signoff/core.toml`` on the new drawing gives 79.5, 79.2 and 77.7% at tt, ss_cold and ff_hot, with one closing a cycle on both sides.
+
+7.10 Whole circuit on the extraction with the wider trim
+---------------------------------------------------------
+
+With the trim cells of 4.12 and ``rect_core`` on its merged extraction (the scratch configuration of 7.8, extended so that ``top`` takes the core from its extraction), ``top`` at tt read "late" at all eight decisions, so both sides ended on code 15. The held run gave 76.96% PCE, 2.74% reverse charge and 17.17 uW of bias, and ``ok`` was 0 (``signoff sim CONFIG top --corner tt --samples 0``). In the ``sweep`` on the same extraction side A opens 0.03 ns before its current zero at code 15 with 0.003% reverse charge (4.12), so the latch's null, set on the schematic core, reads a switch that opens at the current zero as late. The null must follow the extraction's opening delay over the corners (7.7) before the whole circuit can move onto the extraction.
