@@ -103,7 +103,7 @@ The table below gives each finding, its severity, the fix carried into the desig
      - reverse_charge
      - ``top`` prints the reverse charge at the searched codes at every corner, held to 5% by a row of the project's own. The latch input pair is sized for an offset sigma near 1 mV. A whole-circuit run under fixed-seed mismatch is a make target.
      - ``top.reverse_pct`` (row ``reverse_searched``), ``make top-mismatch``
-     - Open: ``reverse_searched`` is met at every corner without mismatch (1.52, 1.71 and 2.55% at tt, ss_cold and ff_hot in the CI run). The whole circuit under fixed-seed mismatch (``make top-mismatch``) was not run with the present latch, so the search under mismatch is not shown.
+     - Partly met: ``make top-mismatch`` keeps the reverse charge at the searched codes within 3.94% in all 12 samples (design note 6.13). On side A of ff_hot sample 4 the search ended on code 0, a fault of the run, so the item stays open.
 
 3 Review of the first cut
 =========================
@@ -137,13 +137,13 @@ The first cut that landed was reviewed against the specification by reading its 
      - reverse_charge, PCE under mismatch
      - Knee code and its distance from the rails printed by ``sweep``, held by the row ``knee_margin``. Reverse charge counted between the gate edges (V2).
      - ``sweep`` with 8 samples at every corner
-     - Open: ``knee_margin`` is 0 at every corner, because mismatch sample 4 of side A opens early at every code (CI run). The other samples keep 2 to 7 codes from the rails, and the nominal knees are 5, 7 and 3 at tt, ss_cold and ff_hot (``signoff sim build/work/lead_sw.toml sweep --corner C --samples 0``). The comparator offset sigma is 7.4 mV over 16 seeds at tt (comparator bench), over the 4 mV asked for. A cut with a larger input pair reached 3.0 mV in a short probe but lost 3.5 points of PCE, and was not kept (design note 4.11).
+     - Met for the knee: with the trim range widened to 18 to 3 units, every one of 8 fixed-seed samples keeps its knee at least 2 codes from the rails at every corner (``knee_margin``, design note 4.12, and the CI run). Open for the offset: the comparator's offset sigma is 7.47 mV over 16 seeds at tt (comparator bench), over the 4 mV asked for, after a larger input pair and two longer sense mirrors were tried and not kept (design notes 4.11 and 4.13).
    * - C4
      - The comparator's delay nodes carried no wire load.
      - PCE and reverse charge after extraction
      - The core is drawn and its extraction gives the loads (section 7 of the design notes).
      - ``core`` bench on the extracted core
-     - Partly met: the comparator's inner nodes were redrawn (``cmpn`` 3.7 fF, ``sense`` 5.5 fF, ``pb`` 14.7 fF on side A) and the core's PCE on the merged extraction is 79.5, 79.2 and 77.7% at tt, ss_cold and ff_hot (``signoff run signoff/core.toml``, design note 7.9). On the extraction the switch still opens 2.01 ns after the current zero at code 7 and tt, the code sweep has no code under the knee's 0.5% at ss_cold (design note 7.8), and the latch's null does not follow the extraction's spread over corners (design note 7.7), so the whole circuit still runs on the schematic core.
+     - Partly met: the comparator's inner nodes were redrawn (``cmpn`` 3.7 fF, ``sense`` 5.5 fF, ``pb`` 14.7 fF on side A) and the core's PCE on the merged extraction is 79.47, 79.03 and 77.70% at tt, ss_cold and ff_hot (``signoff run signoff/core.toml``, design note 4.12). On the extraction the code sweep has no code under the knee's 0.5% at ss_cold, and the whole circuit at tt ended its search on codes 15 and 15 because the latch's null does not follow the extraction's opening delay (design notes 4.12 and 7.10), so the whole circuit still runs on the schematic core.
    * - C5
      - The store reached 2.51 V at field-on in a strong field.
      - device stress
@@ -155,7 +155,7 @@ The first cut that landed was reviewed against the specification by reading its 
      - PCE margin, device stress
      - ``sweep`` prints the peak of ``la`` and ``lb``, held by the row ``closing_peak``.
      - ``sweep``
-     - Open: ``closing_peak`` reads 2.222 V at ff_hot. The one closing arm tried did not shorten the closing in the core (design note 4.11).
+     - Open: ``closing_peak`` reads 2.04 V at ff_hot on the schematic, at code 15, and about 2.00 V at the codes the search reaches there (design note 4.12). Four closing arms were tried and not kept (design notes 4.11 and 7.7).
    * - C7
      - The POR release sigma was 60 mV and the row was judged without mismatch.
      - startup, function

@@ -72,7 +72,7 @@ The drawn core (`signoff/core.toml`, kind analog) is judged on its own, with DRC
 Figures from signoff run signoff/core.toml on the tree of commit 05b91ad, 2026-12-23 (SIGNOFF PASS), not a fresh-clone CI run.
 <!-- end of core results -->
 
-The drawn core measures 717.6 by 115.1 um (82,578 um2, the figure ``rect_core.area_um2`` of the same run), with side A on the left, side B mirrored on the right and the nMOS pair between them. `layout/rect_core.py` draws it and writes `layout/rect_core.png`.
+The drawn core measures 637.6 by 115.1 um (73,378 um2, the figure ``rect_core.area_um2`` of the same run), with side A on the left, side B mirrored on the right and the nMOS pair between them. `layout/rect_core.py` draws it and writes `layout/rect_core.png`.
 
 Rows that are not met, and parts of the specification not built yet, are listed in `signoff/pending`, which CI prints.
 
