@@ -67,7 +67,7 @@ recovery: rtl
 CROSSINGS := ff_hot_1v5,ss_cold_low_rc,ff_hot_high_rc
 
 crossings: rtl
-	for bench in por clamp comparator latch; do \
+	for bench in por clamp comparator comparator_ac latch; do \
 	    signoff sim bench/long/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 || exit 1; \
 	done
 
