@@ -79,14 +79,16 @@ let closed = earlier gt later
 let edge_time = time[1,points-1]
 
 * ------------------------------------------------------------ edges in every cycle
+* The counts come from a mean over the cycle's points and are rounded, as
+* the mean times the length can fall just short of a whole number.
 let number = 0
 while number < 9
   let cycle_no = number + 1
   let w0 = number*cycle
   let w1 = w0 + cycle
   let inside = (edge_time gt w0)*(edge_time le w1)
-  let closings = mean(closed*inside)*length(inside)
-  let openings = mean(opened*inside)*length(inside)
+  let closings = nint(mean(closed*inside)*length(inside))
+  let openings = nint(mean(opened*inside)*length(inside))
   if closings < 1 | openings < 1
     echo "error: cycle $&cycle_no has $&closings closings and $&openings openings"
     quit 1
@@ -107,8 +109,8 @@ while number < 9
   let w0 = number*cycle
   let w1 = w0 + cycle
   let inside = (edge_time gt w0)*(edge_time le w1)
-  let closings = mean(closed*inside)*length(inside)
-  let openings = mean(opened*inside)*length(inside)
+  let closings = nint(mean(closed*inside)*length(inside))
+  let openings = nint(mean(opened*inside)*length(inside))
 
   let tac = -1
   let tgc = -1
