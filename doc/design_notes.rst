@@ -316,3 +316,58 @@ The code sweeps on the extraction show odd codes opening 1.1 to 1.3 ns later tha
 ----------------------------
 
 At code 7 and tt the merged extraction opened side A's switch 5.45 ns after its current zero and closed it 3.43 ns after ``ac`` passed ``vdc``, against 0.20 and 2.42 ns on the schematic. Copies of the merged netlist with the capacitors of single nodes deleted put the delay on ``cmpn``, ``pb``, ``cmp`` and ``sense``, and 3.2 fF between ``pb`` and ``la``, whose outer-band lanes lay side by side, cost 0.9 ns alone. The load xpl is now drawn with the schematic's four 1.05 um fingers, folded into two rows under two gates, and the first inverter stands between the sense mirror and the load. ``sense`` and ``cmpn`` each join on a short met1 rail under their diffusions, ``cmp`` makes the run to the logic strip, which now starts under the load's well, and xpb and xnb2 stand beside the load. Summed over the capacitors that touch each node, side A extracts at 3.7 fF on ``cmpn`` (7.2 fF before), 5.5 fF on ``sense`` (8.9), 8.8 fF on ``cmp`` (8.2) and 14.7 fF on ``pb`` (49.6), and the core measures 717.6 um x 115.1 um (82,578 um2). The same probe then opens 2.01 ns after the current zero and closes 3.27 ns after the crossing, so both edges are still later than on the schematic. With the capacitors of ``cmpn`` deleted the opening comes at 1.05 ns, and with those of every other comparator node deleted at 0.57 ns. The finger merge now keeps each finger's junction area with the net of its own drain, which alone moved the old drawing's opening from 5.45 to 5.35 ns. The probe is the ``core`` bench at code 7 with every node saved, run by ``signoff sim CONFIG probe --corner tt`` from a scratch configuration that includes ``signoff/core.limits.toml`` and names the merged extraction. ``signoff run signoff/core.toml`` on the new drawing gives 79.5, 79.2 and 77.7% at tt, ss_cold and ff_hot, with one closing a cycle on both sides.
+
+
+8 Corner crossings
+==================
+
+8.1 Shortest benches at the crossings
+-------------------------------------
+
+The shortest bench of each block was run once at tt and at the three crossings of ``bench/long/crossings.toml``, which are fast and hot at 1.5 V (ff_hot_1v5), slow and cold with low RC (ss_cold_low_rc) and fast and hot with high RC (ff_hot_high_rc). The ``comparator_ac`` bench replays on the comparator of the ``comparator`` bench the ``la - vdc`` that side A sees in the whole circuit. Its record holds three carrier cycles at code 8, cut by ``bench/record_ac.py`` from the ``sweep`` bench at tt on the schematic, and the bench plays it three times and measures only the last pass, because the load mirror's gate creeps over the first cycles and moves the opening by up to 0.35 ns. It takes its closing from ``ac`` rising through ``vdc`` and its opening from the recorded port current's fall through zero. That zero comes where the recorded switch's own gate edge kicks the current, so the opening time says how far the comparator at a crossing opens from where the circuit at tt opened.
+
+The table gives the main figures of each bench. Every figure is from the schematic netlists of commit 35be31b. The tt column was made by ``signoff sim signoff/rectifier.toml BENCH --corner tt --samples 0`` and the other columns by ``signoff sim bench/long/crossings.toml BENCH --corner ff_hot_1v5,ss_cold_low_rc,ff_hot_high_rc --samples 0``, where BENCH is the bench that names the row. The ``comparator_ac`` rows give the three recorded cycles in order.
+
+================================================  ===================  ======================  ===================  ======================
+Bench and figure                                  tt                   ff_hot_1v5              ss_cold_low_rc       ff_hot_high_rc
+================================================  ===================  ======================  ===================  ======================
+``por`` release, ``release_v``                    1.241 V              1.281 V                 1.225 V              1.252 V
+``por`` hysteresis, ``hysteresis_mv``             101.6 mV             71.3 mV                 92.4 mV              62.7 mV
+``por`` held, ``held_ok``                         1                    1                       1                    1
+``por`` start-up, ``startup_us``                  2.66 us              2.22 us                 2.54 us              2.66 us
+``clamp`` level at 2 mA, ``vdc_2ma_v``            1.883 V              1.884 V                 1.882 V              1.885 V
+``clamp`` field-on peak, ``fieldon_peak_v``       1.883 V              1.884 V                 1.906 V              1.885 V
+``clamp`` phase margin at 2 uA, ``pm_2ua_deg``    63.3 deg             61.9 deg                64.0 deg             66.2 deg
+``clamp`` phase margin at 2 mA, ``pm_2ma_deg``    83.6 deg             84.6 deg                85.2 deg             84.3 deg
+``clamp`` shunt at 1.8 V, ``shunt_1v8_ua``        0.00008 uA           0.0017 uA               0.000001 uA          0.13 uA
+``comparator`` code 0, ``thr0_mv``                -25.9 mV             -32.5 mV                -24.8 mV             -34.7 mV
+``comparator`` code 8, ``thr8_mv``                9.5 mV               8.0 mV                  8.3 mV               5.8 mV
+``comparator`` code 15, ``thr15_mv``              69.0 mV              76.1 mV                 63.6 mV              73.0 mV
+``comparator`` turn-off, ``delay_ns``             3.30 ns              3.13 ns                 3.47 ns              2.80 ns
+``comparator`` closing, ``closing_ns``            3.01 ns              3.04 ns                 2.84 ns              2.92 ns
+``comparator`` overshoot, ``closing_mv``          149 mV               151 mV                  141 mV               145 mV
+``comparator`` bias, ``bias_ua``                  1.66 uA              1.98 uA                 1.91 uA              2.07 uA
+``comparator_ac`` closings per cycle              1, 1, 1              1, 1, 1                 1, 1, 1              1, 1, 1
+``comparator_ac`` openings per cycle              1, 1, 1              1, 1, 1                 1, 1, 1              1, 1, 1
+``comparator_ac`` closing after ``ac`` passes     2.52, 2.52, 2.52 ns  2.58, 2.58, 2.58 ns     2.39, 2.39, 2.38 ns  2.45, 2.45, 2.45 ns
+``comparator_ac`` opening after the current zero  0.07, 0.13, 0.16 ns  -0.43, -0.37, -0.34 ns  0.30, 0.35, 0.37 ns  -0.28, -0.23, -0.19 ns
+``comparator_ac`` bias, ``bias_ua``               3.77 uA              4.46 uA                 4.14 uA              5.51 uA
+``latch`` shortest window, ``trip_short_mv``      -13.3 mV             -11.4 mV                -24.1 mV             -4.5 mV
+``latch`` best-PCE window, ``trip_mid_mv``        -15.4 mV             -12.3 mV                -28.8 mV             -5.7 mV
+``latch`` longest window, ``trip_long_mv``        -19.9 mV             -16.7 mV                -36.5 mV             -9.4 mV
+================================================  ===================  ======================  ===================  ======================
+
+The runs were made with the commands below, at most three ngspice runs at a time and one thread each. The first two make the record, and ``make crossings`` repeats the crossing runs without ``-j`` and ``--out``.
+
+::
+
+    signoff sim signoff/rectifier.toml sweep --corner tt --samples 0 --out build/work/cross/sweep
+    python3 bench/record_ac.py build/work/cross/sweep/spec/sweep/tt/sweep.dat tests/cases/ac_code8_tt.pwl
+    signoff sim bench/long/crossings.toml BENCH --corner ff_hot_1v5,ss_cold_low_rc,ff_hot_high_rc --samples 0 -j 3 --out build/work/cross/BENCH
+    signoff sim signoff/rectifier.toml BENCH --corner tt --samples 0 -j 1 --out build/work/cross/tt_BENCH
+
+No block failed at the crossings. Every row that reads these benches holds in every column, leaving aside the mismatch samples that these runs did not draw, and ``comparator_ac`` finds exactly one closing and one opening in each of its nine cycles at every corner. The first crossing run of ``comparator_ac`` stopped at slow and cold with low RC and at fast and hot with high RC on cycles that held one edge of each kind, because the edge count was a mean over the cycle's points times their number and fell just short of 1. That was a bench fault, and the count is now rounded.
+
+At tt the bench opens 0.07 to 0.16 ns after the recorded zero and closes 2.52 ns after ``ac`` passes ``vdc``, while the recorded switch itself opened 0.17 to 0.20 ns after that zero and closed 2.48 to 2.50 ns after the crossing (read from the ``sweep.dat`` of the record's run with the same edges). The bench leaves out the wire loads of ``rect_active_diode`` and the swing of the switch's drain, and the difference was not isolated. Over the crossings the opening at code 8 spreads from 0.43 ns early at fast and hot with 1.5 V to 0.37 ns late at slow and cold with low RC, about 0.8 ns, or between one and two trim codes at the 0.6 ns a code that the record's run gives near code 8, a spread that the trim is there to take up. The record is the tt circuit's at 1.5 V and is replayed unchanged, so at 1.8 V the low phase of ``ac`` sits about 0.26 V above ground, still well under the trip of the comparator's ac inverter.
+
+The ``por`` hysteresis at fast and hot with high RC, 62.7 mV, lies below the 71 to 120 mV that section 2.3 gives for the first cut. No row limits the hysteresis, and the release and the held reset hold there.
