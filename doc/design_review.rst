@@ -61,7 +61,7 @@ The table below gives each finding, its severity, the fix carried into the desig
      - por_release
      - One nfet_01v8 drop plus a res_high_po carrying a PTAT current.
      - ``por`` at three corners
-     - Met: release at 1.241, 1.206 and 1.281 V at tt, ss_cold and ff_hot, and 1.142 to 1.361 V at the temperature crossings. The release sigma is 60 mV at tt, which stays listed.
+     - Met: release at 1.241, 1.206 and 1.281 V at tt, ss_cold and ff_hot, and 1.142 to 1.361 V at the temperature crossings. The release sigma is about 60 mV at tt (design note 2.4), and every one of 8 fixed-seed samples releases inside the window at every corner (row ``por_release_mismatch``, finding C7).
    * - R7
      - An nMOS-input OTA cannot pull its output below about 0.45 V, so the shunt leaks about 30 uA at 1.8 V and ff_hot.
      - clamp rows

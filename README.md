@@ -99,7 +99,7 @@ The benches are listed in the next table. `top` and `search` are commands, becau
 | `clamp` | deck | `vdc_2ma_v`, `shunt_1v8_ua`, `phase_margin_deg`, field-on case |
 | `por` | deck | `release_v`, hysteresis, start-up |
 | `logic` | command, no corners | `unknown_outputs`, `wrong_reset_states` |
-| `comparator`, `latch`, `cal`, `truth` | decks for design, with no row | thresholds, delays, draw, trip points, search result, latch answer against the core's turn-off at each code |
+| `comparator`, `comparator_ac`, `latch`, `cal`, `truth` | decks for design, with no row | thresholds, delays, draw, edges and opening and closing times on the recorded circuit ac, trip points, search result, latch answer against the core's turn-off at each code |
 
 ## 4 Tools
 
