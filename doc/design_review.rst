@@ -14,7 +14,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
 2 Findings
 ==========
 
-The table below gives each finding, its severity, the fix carried into the design, and the run that shows the fix. The status column gives what the CI run of the sign-off configuration showed on the schematic netlists, unless it names another run.
+The table below gives each finding, its severity, the fix carried into the design, and the run that shows the fix. The status column gives what the fresh-clone CI run of commit 3edcc93 showed on the schematic netlists, unless it names another run.
 
 .. list-table::
    :header-rows: 1
@@ -37,7 +37,7 @@ The table below gives each finding, its severity, the fix carried into the desig
      - search_error
      - The controller waits 32 clocks after release. ``top`` reruns from field-on with the induced voltage held.
      - ``top`` prints ``vdc`` at each step, ``search``
-     - Met: the 32-clock wait is in the controller, and ``top`` prints ``vdc`` at each decision. It lies within 1.48 to 1.72% of its settled value over the three corners in the CI run, since the latch is enabled for one clock in five (design note 5.10).
+     - Met: the 32-clock wait is in the controller, and ``top`` prints ``vdc`` at each decision. It lies within 1.55 to 1.67% of its settled value over the three corners in the CI run, since the latch is enabled for one clock in five (design note 5.10).
    * - R3
      - With one ``vdc`` port the bias row could not separate the final drivers, and 14 uW of bias plus 11 uW of drive exceeds 24 uW.
      - bias_power
@@ -55,7 +55,7 @@ The table below gives each finding, its severity, the fix carried into the desig
      - function, startup
      - Each comparator enables itself at code 8 once its own bias is valid, from 1.0 V at ss_cold.
      - ``top`` at ss_cold, and a recorded reset-during-operation run
-     - Partly shown: ``top`` starts from an empty store and calibrates at every corner (ready in 15.7, 19.9 and 15.5 us at tt, ss_cold and ff_hot in the CI run). The bias-valid signal rises at 0.75 V on a slow ramp (scratch run). The reset-during-operation run (``make recovery``) is recorded in design note 6.11: the reset is asserted in the field dip, ``cal_done`` clears and a second calibration ends with the same codes.
+     - Partly shown: ``top`` starts from an empty store and calibrates at every corner (ready in 15.2, 19.0 and 15.1 us at tt, ss_cold and ff_hot in the CI run). The bias-valid signal rises at 0.75 V on a slow ramp (scratch run). The reset-during-operation run (``make recovery``) is recorded in design note 6.11: the reset is asserted in the field dip, ``cal_done`` clears and a second calibration ends with the same codes.
    * - R6
      - A diode-stack release level drifts about 0.4 V over the corners, wider than the 1.1 to 1.4 V window.
      - por_release
@@ -85,7 +85,7 @@ The table below gives each finding, its severity, the fix carried into the desig
      - search_error
      - Current-steering DAC with equal draw at every code. Latch null placed at the zero-current turn-off. PCE sweep codes run from one settled state, the centre code twice, with a fitted peak.
      - ``search``
-     - Met: the DAC steers its current, the ``search`` code runs start from one settled state with the searched code run twice, and ``search_error`` is 0.43 LSB at tt in the CI run.
+     - Met: the DAC steers its current, the ``search`` code runs start from one settled state with the searched code run twice, and ``search_error`` is 0.18 LSB at tt in the CI run.
    * - R11
      - Two 150 fF gates at 1.5 V and 13.56 MHz draw 9.2 uW, about 10.4 uW with the drivers' own drains.
      - margin
@@ -131,7 +131,7 @@ The first cut that landed was reviewed against the specification by reading its 
      - search_error
      - Null placed from the core's own turn-off at the best-PCE code (``truth`` bench at three corners).
      - ``search``
-     - Met at tt: the search ends on codes 7 and 7, against fitted best-PCE codes of 6.57 and 6.70 from its own code runs (CI run). At ss_cold the search ends on 12 against a least-reverse-charge code of 9 in the nominal sweep, because the null does not yet scale with the longer sampling delay (design note 5.5). That error leaves the switch opening early, which costs PCE but no reverse charge. At ff_hot the search ends on 4, with 2.55% reverse charge there in ``top``.
+     - Met at tt: the search ends on codes 7 and 7, against fitted best-PCE codes of 6.87 and 6.82 from its own code runs (CI run). At ss_cold the search ends on 10 against a least-reverse-charge code of 9 in the nominal sweep, because the null does not yet scale with the longer sampling delay (design note 5.5). That error leaves the switch opening early, which costs PCE but no reverse charge. At ff_hot the search ends on 5, with 1.73% reverse charge there in ``top``.
    * - C3
      - The trim range did not hold offset plus corners, and the reverse-charge row hid it.
      - reverse_charge, PCE under mismatch
@@ -173,13 +173,13 @@ The first cut that landed was reviewed against the specification by reading its 
      - search_error
      - ``latch_en`` high for one clock in five, latch draw cut to 16.7 uW while enabled.
      - ``top`` prints ``vdc`` at each decision, row ``decision_vdc``
-     - Met: vdc at the decisions lies within 1.66, 1.72 and 1.48% of its settled value at tt, ss_cold and ff_hot (CI run, decision_vdc_error_pct). The figure is printed, with no row of its own.
+     - Met: vdc at the decisions lies within 1.67, 1.56 and 1.55% of its settled value at tt, ss_cold and ff_hot (CI run, decision_vdc_error_pct). The figure is printed, with no row of its own.
    * - C10
      - ``top.ok`` accepted a search that ended on a rail.
      - function rows
      - A searched code of 0 or 15 is a fault of the run.
      - ``top``, pytest
-     - Met: the measurement reports it (pytest case), and the CI run's searched codes are 7, 12 and 4 at tt, ss_cold and ff_hot, none on a rail.
+     - Met: the measurement reports it (pytest case), and the CI run's searched codes are 7, 10 and 5 at tt, ss_cold and ff_hot, none on a rail. Under mismatch one sample of 12 ends on code 0 (design note 6.13), which the measurement reports as a fault.
    * - C11
      - The reset test only displayed a wrong reset state.
      - logic_reset
@@ -237,7 +237,7 @@ The changes of the plan that answer section 3 were then read against the specifi
      - CI time
      - The code runs of ``search`` start beside its held calibration, the held runs end 7 us (``top``) or 0.5 us (``search``) after ``cal_done``, and the extraction is simulated finger-merged (``layout/merge_extracted.py``), which ran a 1 us core run in 60 s against 158 s for the full extraction, with the bench's field amplitude within 0.3%.
      - the fresh-clone CI time
-     - Met for the present netlists: the fresh-clone CI run of commit 812bee0 took 17.8 minutes on 8 cores, with nothing else running on the machine, after the whole-circuit deck got back its usual ``trtol`` and KLU and the held run of ``top`` was cut to 4 us after ``cal_done`` (design note 6.12). How much of the drop from 74 minutes comes from these changes and how much from the load on the machine during the earlier run was not measured. The whole circuit still runs on the schematic core, so the slowdown of the extracted core there is not part of that figure.
+     - Met for the present netlists: the fresh-clone CI run of commit 3edcc93 took 16.9 minutes on 8 cores (812bee0 took 17.8 minutes), with nothing else running on the machine, after the whole-circuit deck got back its usual ``trtol`` and KLU and the held run of ``top`` was cut to 4 us after ``cal_done`` (design note 6.12). How much of the drop from 74 minutes comes from these changes and how much from the load on the machine during the earlier run was not measured. The whole circuit still runs on the schematic core, so the slowdown of the extracted core there is not part of that figure.
    * - V5
      - The latch's draw would sag ``vdc`` during the search.
      - search_error
