@@ -364,7 +364,7 @@ At code 7 and tt the merged extraction opened side A's switch 5.45 ns after its 
 7.10 Whole circuit on the extraction with the wider trim
 ---------------------------------------------------------
 
-With the trim cells of 4.12 and ``rect_core`` on its merged extraction (the scratch configuration of 7.8, extended so that ``top`` takes the core from its extraction), ``top`` at tt read "late" at all eight decisions, so both sides ended on code 15. The held run gave 76.96% PCE, 2.74% reverse charge and 17.17 uW of bias, and ``ok`` was 0 (``signoff sim CONFIG top --corner tt --samples 0``). In the ``sweep`` on the same extraction side A opens 0.03 ns before its current zero at code 15 with 0.003% reverse charge (4.12), so the latch's null, set on the schematic core, reads a switch that opens at the current zero as late. The ``truth`` bench on the same extraction (``signoff sim CONFIG truth --corner tt,ss_cold,ff_hot --samples 0``) puts the null that the latch needs at the best-PCE code at -35.5 mV at tt, where the latch reads late at all 16 codes, and at +18.3 mV at ff_hot, where it flips between codes 5 and 6 and the best-PCE code is 10. At ss_cold the bench stopped at code 0 with no hold edge after the gate-off edge. The null must follow the extraction's opening delay over the corners before the whole circuit can move onto the extraction.
+With the trim cells of 4.12 and ``rect_core`` on its merged extraction (the scratch configuration of 7.8, extended so that ``top`` takes the core from its extraction), ``top`` at tt read "late" at all eight decisions, so both sides ended on code 15. The held run gave 76.96% PCE, 2.74% reverse charge and 17.17 uW of bias, and ``ok`` was 0 (``signoff sim CONFIG top --corner tt --samples 0``). In the ``sweep`` on the same extraction side A opens 0.03 ns before its current zero at code 15 with 0.003% reverse charge (4.12), so the latch's null, set on the schematic core, reads a switch that opens at the current zero as late. The ``truth`` bench on the same extraction (``signoff sim CONFIG truth --corner tt,ss_cold,ff_hot --samples 0``) puts the null that the latch needs at the best-PCE code at -35.5 mV at tt, where the latch reads late at all 16 codes, and at +18.3 mV at ff_hot, where it flips between codes 5 and 6 and the best-PCE code is 10. At ss_cold the bench stopped at code 0 with no hold edge after the gate-off edge. With the latch's discharge resistor cut from 330 kOhm to 220, 170 and 130 kOhm in scratch copies, the same command puts the latch's flip at tt between codes 12 and 13, 10 and 11, and 9 and 10, and at ff_hot between codes 5 and 6, 4 and 5, and 4 and 5. The search keeps the highest code that reads late, so 170 kOhm would end near the flat best-PCE region at tt (79.70 to 79.75% from code 8 to 12 in the extraction's ``sweep``) but on code 4 at ff_hot, where that sweep leaves 6.7% reverse charge on side A, and 220 kOhm would end on code 5 at ff_hot (2.1%) but on code 12 at tt. At ss_cold every cut stopped at code 0 as above. No single resistor serves tt and ff_hot with margin, so the latch was left at 330 kOhm. The null must follow the extraction's opening delay over the corners before the whole circuit can move onto the extraction.
 
 
 8 Corner crossings
