@@ -254,6 +254,8 @@ The ``sweep`` deck now holds each code for six carrier cycles (0.45 us) after 2 
 
 ``make recovery`` (at commit ed5cb0a, schematic core, the integrating field loop) takes the field out from 20 to 23 us. ``vdc`` falls to 0.28 V, the reset is asserted at 21.1 us and clears ``cal_done``, the reset releases again at 26.8 us and the second calibration ends at 37.6 us with codes 7 and 7, as in the first one. After it ``ok`` is 1, ``vdc`` averages 1.497 V and PCE is 81.15%.
 
+The same record on commit cddd9bb (the proportional and integral field loop and the trim cells of 4.12) gives the first calibration at 15.21 us with codes 7 and 7, ``vdc`` down to 0.28 V, the reset asserted at 21.15 us, the release at 26.79 us and the second calibration ended at 37.63 us with codes 7 and 7. After it ``ok`` is 1, ``vdc`` averages 1.500 V and PCE is 81.15% (``signoff sim bench/long/recovery.toml recovery --corner tt``).
+
 6.12 Step control of the whole circuit
 --------------------------------------
 
