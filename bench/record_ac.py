@@ -13,9 +13,9 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure.cycles import cycle_edges  # noqa: E402
+from measure.sweep import CARRIER_HZ, decode  # noqa: E402
 from measure.waves import MeasureError, read_wrdata  # noqa: E402
 
-CARRIER_HZ = 13.56e6
 PERIOD = 1 / CARRIER_HZ
 CODE = 8
 CYCLES = 3
@@ -26,11 +26,6 @@ SOURCE = "signoff sim signoff/rectifier.toml sweep --corner tt --samples 0 --out
 # within these of it.
 VOLTAGE_TOLERANCE = 0.5e-3
 CURRENT_TOLERANCE = 2e-6
-
-
-def code_of_side_a(vectors):
-    bits = [vectors[f"code_a{bit}"] > 0.5 * vectors["vdc"] for bit in range(4)]
-    return sum(bit.astype(int) << number for number, bit in enumerate(bits))
 
 
 def code_window(time, codes, code):
@@ -73,7 +68,7 @@ def simplify(time, columns, tolerances):
 
 def record(vectors):
     time, vdc = vectors["time"], vectors["vdc"]
-    window = code_window(time, code_of_side_a(vectors), CODE)
+    window = code_window(time, decode(vectors, "a", vdc), CODE)
     start = cut_start(time, vectors["la"] - vectors["lb"], window)
     stop = start + CYCLES * PERIOD
 
