@@ -80,7 +80,14 @@ let edge_time = time[1,points-1]
 
 * ------------------------------------------------------------ edges in every cycle
 * The counts come from a mean over the cycle's points and are rounded, as
-* the mean times the length can fall just short of a whole number.
+* the mean times the length can fall just short of a whole number. Only the
+* last pass (cycles 7 to 9) is timed.
+*
+* Closing from ac rising through vdc to the gate's fall through vdc/2.
+* Opening from the recorded current's first fall through zero after that
+* to the gate's rise through vdc/2. That zero comes where the recorded
+* switch's own gate edge kicks the current, so at tt the opening lands
+* close to it by construction.
 let number = 0
 while number < 9
   let cycle_no = number + 1
@@ -93,49 +100,36 @@ while number < 9
     echo "error: cycle $&cycle_no has $&closings closings and $&openings openings"
     quit 1
   end
-  let number = number + 1
-end
 
-* ------------------------------------------------------------ recorded cycles, last pass
-* Closing from ac rising through vdc to the gate's fall through vdc/2.
-* Opening from the recorded current's first fall through zero after that
-* to the gate's rise through vdc/2. That zero comes where the recorded
-* switch's own gate edge kicks the current, so at tt the opening lands
-* close to it by construction.
-let number = 6
-while number < 9
-  let cycle_no = number - 5
-  set cycle_name = "$&cycle_no"
-  let w0 = number*cycle
-  let w1 = w0 + cycle
-  let inside = (edge_time gt w0)*(edge_time le w1)
-  let closings = nint(mean(closed*inside)*length(inside))
-  let openings = nint(mean(opened*inside)*length(inside))
+  if number >= 6
+    let pass_no = number - 5
+    set cycle_name = "$&pass_no"
 
-  let tac = -1
-  let tgc = -1
-  meas tran tac when acd=0 rise=1 from=$&w0 to=$&w1
-  meas tran tgc when v(gate)=$&half fall=1 from=$&w0 to=$&w1
-  if tac < 0 | tgc < 0
-    echo "error: closing edges of recorded cycle $&cycle_no not found"
-    quit 1
+    let tac = -1
+    let tgc = -1
+    meas tran tac when acd=0 rise=1 from=$&w0 to=$&w1
+    meas tran tgc when v(gate)=$&half fall=1 from=$&w0 to=$&w1
+    if tac < 0 | tgc < 0
+      echo "error: closing edges of recorded cycle $&pass_no not found"
+      quit 1
+    end
+
+    let tzero = -1
+    let tgo = -1
+    meas tran tzero when v(iport)=0 fall=1 from=$&tac to=$&w1
+    meas tran tgo when v(gate)=$&half rise=1 from=$&tgc to=$&w1
+    if tzero < 0 | tgo < 0
+      echo "error: opening edges of recorded cycle $&pass_no not found"
+      quit 1
+    end
+
+    let closing_ns = (tgc - tac)*1e9
+    let opening_ns = (tgo - tzero)*1e9
+    echo "closings{$cycle_name} = $&closings"
+    echo "openings{$cycle_name} = $&openings"
+    echo "closing{$cycle_name}_ns = $&closing_ns"
+    echo "opening{$cycle_name}_ns = $&opening_ns"
   end
-
-  let tzero = -1
-  let tgo = -1
-  meas tran tzero when v(iport)=0 fall=1 from=$&tac to=$&w1
-  meas tran tgo when v(gate)=$&half rise=1 from=$&tgc to=$&w1
-  if tzero < 0 | tgo < 0
-    echo "error: opening edges of recorded cycle $&cycle_no not found"
-    quit 1
-  end
-
-  let closing_ns = (tgc - tac)*1e9
-  let opening_ns = (tgo - tzero)*1e9
-  echo "closings{$cycle_name} = $&closings"
-  echo "openings{$cycle_name} = $&openings"
-  echo "closing{$cycle_name}_ns = $&closing_ns"
-  echo "opening{$cycle_name}_ns = $&opening_ns"
   let number = number + 1
 end
 
