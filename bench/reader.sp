@@ -22,7 +22,7 @@ rfloat tank_b 0 1g
 * field controller
 * Proportional and integral on the filtered vdc. The zero at 1.5 us is put
 * on the store's pole, and the gains aim at a crossover near 1e6 rad/s
-* (160 kHz), by hand estimate rather than a measured loop gain.
+* (160 kHz), from an estimate of the loop rather than a measured loop gain.
 .param kp = 0.2
 .param ki = 1.4e5
 rfilter vdc filtered 10k

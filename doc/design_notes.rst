@@ -32,7 +32,7 @@ A 10% step of mirror current gave 220 mV or more of hysteresis, and it varied wi
 2.4 Matching against start-up time
 ----------------------------------
 
-A 64 um2 mirror pair gave a release sigma of 31 mV but a 7.3 us start-up. A strong-inversion pMOS mirror gave 52 mV but only 17 mV of hysteresis at ff_hot. The 16 um2 pair was kept, with a sigma of 58 to 60 mV and a start-up of 2.1 to 3.5 us over the three corners (``signoff sim build/work/lead.toml por --corner C --samples 8``, a scratch configuration that only includes ``signoff/rectifier.toml``). In those runs every sample released inside the window, from 1.128 V (ss_cold) to 1.374 V (ff_hot), and the row ``por_release_mismatch`` now holds that under 8 fixed seeds at every corner. The margin is 26 to 28 mV at the two ends, so a sample beyond about 2.5 sigma would still leave the window.
+A 64 um2 mirror pair gave a release sigma of 31 mV but a 7.3 us start-up. A strong-inversion pMOS mirror gave 52 mV but only 17 mV of hysteresis at ff_hot. The 16 um2 pair was kept, with a sigma of 58 to 60 mV and a start-up of 2.1 to 3.5 us over the three corners (``signoff sim build/work/scratch.toml por --corner C --samples 8``, a scratch configuration that only includes ``signoff/rectifier.toml``). In those runs every sample released inside the window, from 1.128 V (ss_cold) to 1.374 V (ff_hot), and the row ``por_release_mismatch`` now holds that under 8 fixed seeds at every corner. The margin is 26 to 28 mV at the two ends, so a sample beyond about 2.5 sigma would still leave the window.
 
 2.5 Output undefined below 0.25 V
 ---------------------------------
@@ -50,7 +50,7 @@ The first divider put 2 mA of shunt current at 1.897 V. It was re-centred so tha
 3.2 Overshoot at field-on
 ------------------------
 
-In a strong field (about 0.6 V/us of ``vdc`` slope) the store overshot to 2.31, 2.51 and 2.19 V at tt, ss_cold and ff_hot before the clamp took hold, because the shunt gate was held low until ``por_n`` released and the OTA then slewed it at about 0.4 V/us. On that ramp ``por_n`` releases only at 1.94 to 2.0 V, because of the reset block's own delay, so any fix gated by ``por_n`` alone acts too late (an OTA tail boost left 2.09 to 2.19 V). A larger OTA tail put the input pair in strong inversion, and ``fb`` then had to pass ``vref`` by about 100 mV before the full current reached the gate, which left 1.95 to 2.04 V. Two changes were kept. The hold is now released by a small nfet on ``fb`` (at ``vdc`` 1.56, 1.69 and 1.44 V at tt, ss_cold and ff_hot), where the OTA already sinks, and an lvt pFET from ``vdc`` to the shunt gate, whose gate follows ``vdc`` through 1.0 MOhm and 2.3 pF, lifts the shunt gate while ``vdc`` rises fast and is off once it has settled. The field-on peak is now 1.883, 1.883 and 1.884 V and the other clamp rows hold (``signoff sim build/work/clamp.toml clamp --corner C --samples 0``, a scratch configuration that includes ``signoff/rectifier.toml``). A short feedforward device (l=0.35) leaked more into the gate at ff_hot than the OTA sinks and lowered the clamp level to 1.836 V, so it is l=1. With 1.6 pF the peak was the same at those corners but reached 2.016 V at the crossing of slow devices with low RC (``signoff sim bench/long/crossings.toml clamp --corner ss_cold_low_rc``), so the capacitor was raised to 2.3 pF, which gives 1.906 V there and leaves the other corners and crossings within 1 mV (``signoff sim build/work/lead_sw.toml clamp --corner C --samples 0`` and the crossings configuration). The shunt current at 1.8 V rose to 0.197 uA at ss_cold, still a tenth of its limit. A field ramping twice as fast as the bench's peaked at 2.05 V at ss_cold with 1.6 pF, and in a strong field ``por_n`` releases 0.13 to 0.41 us later than before.
+In a strong field (about 0.6 V/us of ``vdc`` slope) the store overshot to 2.31, 2.51 and 2.19 V at tt, ss_cold and ff_hot before the clamp took hold, because the shunt gate was held low until ``por_n`` released and the OTA then slewed it at about 0.4 V/us. On that ramp ``por_n`` releases only at 1.94 to 2.0 V, because of the reset block's own delay, so any fix gated by ``por_n`` alone acts too late (an OTA tail boost left 2.09 to 2.19 V). A larger OTA tail put the input pair in strong inversion, and ``fb`` then had to pass ``vref`` by about 100 mV before the full current reached the gate, which left 1.95 to 2.04 V. Two changes were kept. The hold is now released by a small nfet on ``fb`` (at ``vdc`` 1.56, 1.69 and 1.44 V at tt, ss_cold and ff_hot), where the OTA already sinks, and an lvt pFET from ``vdc`` to the shunt gate, whose gate follows ``vdc`` through 1.0 MOhm and 2.3 pF, lifts the shunt gate while ``vdc`` rises fast and is off once it has settled. The field-on peak is now 1.883, 1.883 and 1.884 V and the other clamp rows hold (``signoff sim build/work/clamp.toml clamp --corner C --samples 0``, a scratch configuration that includes ``signoff/rectifier.toml``). A short feedforward device (l=0.35) leaked more into the gate at ff_hot than the OTA sinks and lowered the clamp level to 1.836 V, so it is l=1. With 1.6 pF the peak was the same at those corners but reached 2.016 V at the crossing of slow devices with low RC (``signoff sim bench/long/crossings.toml clamp --corner ss_cold_low_rc``), so the capacitor was raised to 2.3 pF, which gives 1.906 V there and leaves the other corners and crossings within 1 mV (``signoff sim build/work/scratch_sw.toml clamp --corner C --samples 0`` and the crossings configuration). The shunt current at 1.8 V rose to 0.197 uA at ss_cold, still a tenth of its limit. A field ramping twice as fast as the bench's peaked at 2.05 V at ss_cold with 1.6 pF, and in a strong field ``por_n`` releases 0.13 to 0.41 us later than before.
 
 4 Comparator and DAC
 ====================
@@ -222,12 +222,12 @@ Trapezoidal integration rang on the sensed switch current (about 30 uA at every 
 6.5 Run time of the whole circuit
 ---------------------------------
 
-With all eight cores busy, one whole-circuit run took about 76 s per simulated microsecond at tt (160,473 time points in 24 us, about 11 ms a point, in the follow run of ``signoff sim build/work/lead.toml top --corner tt``). The cost is the model evaluation of every device at every point, so the KLU solver (``.option klu``) gave no gain on the same deck, and a 0.5 ns instead of 0.2 ns step limit only 16%. The held run of ``top`` now ends 4 us after ``cal_done`` (section 6.12) and the held calibration of ``search`` 0.5 us after it, and the 34 code runs of ``search`` start beside its held run.
+With all eight cores busy, one whole-circuit run took about 76 s per simulated microsecond at tt (160,473 time points in 24 us, about 11 ms a point, in the follow run of ``signoff sim build/work/scratch.toml top --corner tt``). The cost is the model evaluation of every device at every point, so the KLU solver (``.option klu``) gave no gain on the same deck, and a 0.5 ns instead of 0.2 ns step limit only 16%. The held run of ``top`` now ends 4 us after ``cal_done`` (section 6.12) and the held calibration of ``search`` 0.5 us after it, and the 34 code runs of ``search`` start beside its held run.
 
 6.6 Coarser step in the code sweep
 ----------------------------------
 
-The ``sweep`` deck ran with a 0.1 ns step limit. With 0.2 ns (``signoff sim build/work/lead_step.toml sweepstep --corner tt --samples 0`` against ``signoff sim build/work/lead.toml sweep --corner tt --samples 0``, the same netlists) the knee code, the best code and the reverse charge at the best code are unchanged (5, 7 and 0%), the best PCE moves from 83.756 to 83.787%, and the reverse charge at codes 0 to 5 reads 0.18 to 0.38 points lower (12.10 against 12.46% at code 0, 0.28 against 0.46% at code 5). The run took 4.8 minutes on a lightly loaded machine against 16 minutes on a loaded one. The 0.2 ns limit is kept, and the knee is judged with that bias in mind.
+The ``sweep`` deck ran with a 0.1 ns step limit. With 0.2 ns (``signoff sim build/work/scratch_step.toml sweepstep --corner tt --samples 0`` against ``signoff sim build/work/scratch.toml sweep --corner tt --samples 0``, the same netlists) the knee code, the best code and the reverse charge at the best code are unchanged (5, 7 and 0%), the best PCE moves from 83.756 to 83.787%, and the reverse charge at codes 0 to 5 reads 0.18 to 0.38 points lower (12.10 against 12.46% at code 0, 0.28 against 0.46% at code 5). The run took 4.8 minutes on a lightly loaded machine against 16 minutes on a loaded one. The 0.2 ns limit is kept, and the knee is judged with that bias in mind.
 
 6.7 Current at the gate edge
 ----------------------------
@@ -237,7 +237,7 @@ The port current at the gate's crossing of half ``vdc`` is still 180 to 700 uA f
 6.8 Whole-circuit time-out under load
 -------------------------------------
 
-With every core busy, one ``top`` corner (follow run and held run) took more than the bench's 60-minute limit, and ``search`` did too (``signoff sim build/work/lead_search.toml search --corner tt`` and ``signoff sim build/work/lead_ss.toml top --corner ss_cold`` and its ff_hot twin, started together with the latch and sweep runs). Both limits are now 120 minutes. In the fresh-clone CI run signoff started the whole-circuit benches after the 27 ``sweep`` runs, the follow runs then took 9 to 27 minutes, and the whole run took 74 minutes.
+With every core busy, one ``top`` corner (follow run and held run) took more than the bench's 60-minute limit, and ``search`` did too (``signoff sim build/work/scratch_search.toml search --corner tt`` and ``signoff sim build/work/scratch_ss.toml top --corner ss_cold`` and its ff_hot twin, started together with the latch and sweep runs). Both limits are now 120 minutes. In the fresh-clone CI run signoff started the whole-circuit benches after the 27 ``sweep`` runs, the follow runs then took 9 to 27 minutes, and the whole run took 74 minutes.
 
 6.9 Latch trip in the whole circuit
 -----------------------------------
@@ -347,7 +347,7 @@ On the merged extraction at trim code 7 and tt, the switch of side A opens 5.45 
 7.7 Switched comparator load, tried on the extraction
 -----------------------------------------------------
 
-A comparator that switches its load with the gate command was tried. While the switch is off, only a 1.25 uA keeper holds ``cmpn``, so the closing trips at about 0.6 uA in ``xp2``. While it is on, the 5 uA leg is added through a pMOS gated by ``nd``, so the opening trips at about 3.1 uA, ahead of the zero. The extra current flows only while ``xp2`` conducts. With the first inverter, the NAND pull-ups and the pre-driver's pull-down also doubled, and the new devices added by hand to the same extraction, it closed at 3.02 ns and opened at 2.77 ns at code 7. Three ways to close still earlier were tried from the 3.19 ns of the switched load alone. Twice the keeper's length gave 3.01 ns. A 0.25 uA standing current into ``sense`` gave 2.74 ns but opened 1 ns later. An 8 fF capacitor from ``ac`` to ``sense`` gave 2.83 ns. A lower first-inverter threshold (a 3x nMOS or a 0.5 um pMOS) made both edges 0.1 to 1.3 ns later. The closing is set by the charging of ``sense`` from cutoff, as in the larger-pair cut (4.11), so the closing peak stays open.
+A comparator that switches its load with the gate command was tried. While the switch is off, only a 1.25 uA keeper holds ``cmpn``, so the closing trips at about 0.6 uA in ``xp2``. While it is on, the 5 uA leg is added through a pMOS gated by ``nd``, so the opening trips at about 3.1 uA, ahead of the zero. The extra current flows only while ``xp2`` conducts. With the first inverter, the NAND pull-ups and the pre-driver's pull-down also doubled, and the new devices written into a copy of the same extraction, it closed at 3.02 ns and opened at 2.77 ns at code 7. Three ways to close still earlier were tried from the 3.19 ns of the switched load alone. Twice the keeper's length gave 3.01 ns. A 0.25 uA standing current into ``sense`` gave 2.74 ns but opened 1 ns later. An 8 fF capacitor from ``ac`` to ``sense`` gave 2.83 ns. A lower first-inverter threshold (a 3x nMOS or a 0.5 um pMOS) made both edges 0.1 to 1.3 ns later. The closing is set by the charging of ``sense`` from cutoff, as in the larger-pair cut (4.11), so the closing peak stays open.
 
 With the fixed DAC cell cut from 10 to 3 units as well, so that the trim reaches earlier, the drawn core with the new comparator gave at code 8 and the three corners, no samples, in ``sweep`` with ``rect_core`` on its extraction: reverse charge at the best code 0.96%, 4.26% and 0% at tt, ss_cold and ff_hot (best codes 14, 14 and 2), and a closing peak of 2.07 V at ff_hot. Past code 8 the reverse charge falls toward a floor of about 1% at tt and 4% at ss_cold rather than to zero, because with less than about 0.2 uA in ``xp1`` the trim node no longer settles within a carrier cycle after the kick through the gate of ``xp2``.
 

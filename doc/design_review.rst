@@ -9,7 +9,7 @@ merganser-rect design review findings
 1 Review
 ========
 
-The plan was reviewed before design work by reviewers who had no part in it and who read only the specification, the plan and the locked limits. Each finding was worked out by hand calculation, with a concrete failing case, and the plan was fixed before the first circuit was written. A second reading of the plan against the specification added case S1. No limit was eased for any of them.
+The plan was reviewed before design work by reviewers who had no part in it and who read only the specification, the plan and the locked limits. Each finding was worked out by calculation, with a concrete failing case, and the plan was fixed before the first circuit was written. A second reading of the plan against the specification added case S1. No limit was eased for any of them.
 
 2 Findings
 ==========
