@@ -86,11 +86,13 @@ def top_table(path, pce_percent=75.0, release_us=3.0, done_us=12.0, stop_us=16.0
     amplitude = 1.6
     current_peak = 2 * power_out / (pce_percent / 100) / amplitude
 
-    charge_pc = (load + bias + drive) * PERIOD / 2 * 1e12 + reverse_pc
+    # reverse_pc is one charge for both sides or a (side A, side B) pair
+    reverse = tuple(np.broadcast_to(reverse_pc, 2))
+    forward = tuple((load + bias + drive) * PERIOD / 2 * 1e12 + charge for charge in reverse)
     iout = np.zeros_like(time)
     cycles = int(time[-1] / PERIOD)
     for cycle in range(cycles):
-        iout += switch_current(time, cycle * PERIOD, (charge_pc, charge_pc), (reverse_pc, reverse_pc))
+        iout += switch_current(time, cycle * PERIOD, forward, reverse)
 
     cycle_time = np.mod(time, PERIOD)
     gate_a = np.where((cycle_time > 10e-9) & (cycle_time < 25e-9), 0.0, 1.5)

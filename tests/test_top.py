@@ -44,6 +44,14 @@ def test_top_reverse_charge_at_searched_codes(tmp_path):
     assert figures["reverse_pct"] == pytest.approx(100 * 0.2 / forward, rel=1e-2)
 
 
+@pytest.mark.parametrize("reverse_pc", [(0.1, 0.4), (0.4, 0.1)])
+def test_top_reverse_charge_takes_the_worse_side(tmp_path, reverse_pc):
+    top_table(tmp_path / "top.dat", reverse_pc=reverse_pc)
+    figures, _ = top.measure(tmp_path / "top.dat")
+    forward = (115e-6 * (1 / 13.56e6) / 2) * 1e12 + 0.4
+    assert figures["reverse_pct"] == pytest.approx(100 * 0.4 / forward, rel=1e-2)
+
+
 def test_top_refuses_a_second_closing_in_a_cycle(tmp_path):
     top_table(tmp_path / "top.dat", double_pulse_at_us=14.0)
     figures, faults = top.measure(tmp_path / "top.dat")
