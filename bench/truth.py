@@ -47,6 +47,16 @@ def zero_crossing(codes, values):
     return float("nan")
 
 
+def kept_code(answers):
+    """Code that the controller keeps from these answers, most significant
+    bit first, a bit kept where its trial code reads late."""
+    code = 0
+    for bit in (8, 4, 2, 1):
+        if answers[code | bit]:
+            code |= bit
+    return code
+
+
 def measure(folder, side):
     names = ["la", "lb", "vdc", "isense", "iin", "ilatch", "iload", "gate_a", "gate_b",
              "en", "late", "xlatch.pass_a", "xlatch.pass_b"]
@@ -65,6 +75,7 @@ def measure(folder, side):
 
     figures = {}
     answers, currents, deltas, efficiencies, delays = [], [], [], [], []
+    skipped = 0
     for code in range(CODES):
         start = SETTLE + code * STEP
         stop = start + STEP
@@ -76,14 +87,21 @@ def measure(folder, side):
         if len(window) == 0:
             raise MeasureError(f"code {code}: no gate-off edge while en is high")
 
+        # A gate-off edge too close to the end of the window gets no hold
+        # edge, because en falls first. It is skipped and counted.
         samples, values, taken = [], [], []
         for edge in window:
             after = hold_edges[(hold_edges > edge) & (hold_edges < edge + HOLD_SEARCH)]
             if len(after) == 0:
+                if edge + HOLD_SEARCH > closed[0]:
+                    skipped += 1
+                    continue
                 raise MeasureError(f"code {code}: no hold edge after the gate-off edge at {edge:.4g} s")
             samples.append(np.interp(after[0], time, ac - vdc))
             values.append(np.interp(edge, time, vectors["isense"]))
             taken.append(after[0] - edge)
+        if not samples:
+            raise MeasureError(f"code {code}: no gate-off edge in the window was followed by a hold edge")
 
         # The controller's synchroniser takes late as en falls, and the
         # answer must hold until the next step.
@@ -111,6 +129,8 @@ def measure(folder, side):
     flips = int(np.count_nonzero(np.diff(answers)))
     best = fitted_peak(codes, efficiencies)
     figures["flips"] = flips
+    figures["skipped_edges"] = skipped
+    figures["kept_code"] = kept_code(answers)
     figures["trip_code"] = zero_crossing(codes, [0.5 - answer for answer in answers])
     figures["zero_current_code"] = zero_crossing(codes, currents)
     figures["delta_zero_code"] = zero_crossing(codes, deltas)
