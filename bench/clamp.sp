@@ -60,6 +60,10 @@ set num_threads=1
 save v(vdc1) @m.xc1.xshunt.msky130_fd_pr__nfet_01v8[id]
 dc iin 0.05m 2.4m 2u
 let ish = @m.xc1.xshunt.msky130_fd_pr__nfet_01v8[id]
+* shunt current against vdc for the datasheet's plot
+set wr_singlescale
+set wr_vecnames
+wrdata clamp_dc.dat v(vdc1) ish
 let i_2ua = -1
 let i_2ma = -1
 let vdc_2ma_v = -1
