@@ -71,7 +71,7 @@ crossings: rtl
 	    signoff sim bench/long/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 || exit 1; \
 	done
 
-# ---------------------------------------------------------------- README table
+# ---------------------------------------------------------------- README and datasheet tables
 
 RUN_NAME ?= signoff run $(CONFIG)
 
@@ -82,6 +82,9 @@ results:
 	    signoff/rectifier.limits.toml signoff/rectifier.toml
 	$(PYTHON) -m measure.readme --label core README.md build/signoff/core/spec/values.csv "$(CORE_RUN_NAME)" \
 	    signoff/core.limits.toml signoff/core.toml
+	$(PYTHON) -m measure.datasheet doc/datasheet.rst \
+	    --whole build/signoff/rectifier --whole-name "$(RUN_NAME)" \
+	    --core build/signoff/core --core-name "$(CORE_RUN_NAME)"
 
 clean:
 	rm -rf build
