@@ -117,5 +117,5 @@ The folders follow the design flow, as the next table shows.
 | `layout/` | the gdstk script that draws `rect_core`, its PNG, and the finger merge of the extraction |
 | `measure/` | Python measurements from waveforms (PCE, reverse charge, edges, worst corner) |
 | `signoff/` | sign-off configuration, the locked limits copy, `pending` |
-| `doc/` | design review and design notes |
+| `doc/` | datasheet, its plots and their generator `plots.py`, design review and design notes |
 | `tests/` | pytest; `cases/` own inputs |
