@@ -7,7 +7,7 @@ CORE    := signoff/core.toml
 PYTHON  ?= python3
 CORNER  ?= tt
 
-.PHONY: all rtl layout top bench test pytest signoff signoff-core signoff-top results \
+.PHONY: all rtl flow layout top bench test pytest signoff signoff-core signoff-top results \
         top-mismatch recovery crossings clean
 
 all: rtl top
@@ -22,6 +22,10 @@ build/rtl/rect_cal.vvp: rtl/rect_cal.sv
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s rect_cal -o $@ $< \
 	    $(CELLS_V)/primitives.v $(CELLS_V)/sky130_fd_sc_hd.v
+
+# OpenROAD flow of the controller, in build/flow
+flow:
+	$(PYTHON) flow/flow.py
 
 # ---------------------------------------------------------------- layout
 
