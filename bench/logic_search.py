@@ -9,8 +9,8 @@ from dataclasses import dataclass
 
 import cocotb
 from cocotb.clock import Clock
-from cocotb.triggers import FallingEdge, RisingEdge, Timer
 from cocotb.simtime import get_sim_time
+from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
 from model.rect_model import NOMINAL, late, searched_code
 
@@ -25,7 +25,7 @@ STEP_CLKS       = 5
 STEPS           = 8
 CODE_RESET      = 0b1000
 FIRST_STEP_EDGE = SYNC_CLKS + SETTLE_CLKS + 1
-DONE_EDGE       = FIRST_STEP_EDGE + STEP_CLKS * (STEPS - 1) + STEP_CLKS - 1
+DONE_EDGE       = FIRST_STEP_EDGE + STEP_CLKS * STEPS - 1
 WATCH_CLKS      = 40
 
 SEEDS          = (1, 7, 1234)
@@ -105,7 +105,7 @@ def build_cases(checks):
 
     # extremes, one side at each rail
     cases.append(Case("rails_a0_b15", Side(bottom, None), Side(top, None), 0))
-    cases.append(Case("rails_a15_b0", Side(top, None), Side(bottom, None), 0,
+    cases.append(Case("rails_a15_b0", Side(top, None), Side(bottom, None), 1,
                       reset_in_step=5))
 
     # random spread over the span of the trim
@@ -302,7 +302,6 @@ async def run_case(dut, case, checks):
     gated_edges = []
     clock_times = []
     await release_reset(dut, generator)
-    gated_edges.clear()
     watcher = cocotb.start_soon(watch_gated_clock(dut, gated_edges))
     trace = await record(dut, DONE_EDGE + WATCH_CLKS, clock_times)
     watcher.cancel()

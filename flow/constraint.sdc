@@ -20,7 +20,7 @@ set_false_path -from [get_ports {rst_n late}]
 set_input_transition 0.5 [get_ports {rst_n late}]
 
 # ---------------------------------------------------------------- outputs
-# The codes, sel_b and latch_en feed the trim DACs and the latch, which
-# have a whole clock to follow them.
+# The DACs and the latch take the outputs without a clock of their own, so
+# the outputs get a nominal fifth of the period to keep their paths timed.
 set_output_delay [expr {0.2 * $clock_period}] -clock clk [all_outputs]
 set_load 0.02 [all_outputs]

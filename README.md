@@ -98,12 +98,13 @@ The benches are listed in the next table. `top` and `search` are commands, becau
 | `core` (`signoff/core.toml`) | deck | `pce_pct` of the drawn core alone at code 8 |
 | `clamp` | deck | `vdc_2ma_v`, `shunt_1v8_ua`, `phase_margin_deg`, field-on case |
 | `por` | deck | `release_v`, hysteresis, start-up |
-| `logic` | command, no corners | `unknown_outputs`, `wrong_reset_states` |
+| `logic` | command, no corners | `unknown_outputs`, `wrong_reset_states`, and `failures` of the cocotb search bench against the model, with `checks` and `cases` |
+| `flow` | command, no corners | `violations`, `setup_slack_ns`, `hold_slack_ns`, `area_um2`, `power_uw` of the controller's OpenROAD flow |
 | `comparator`, `comparator_ac`, `latch`, `cal`, `truth` | decks for design, with no row | thresholds, delays, draw, edges and opening and closing times on the recorded circuit ac, trip points, search result, latch answer against the core's turn-off at each code |
 
 ## 4 Tools
 
-The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Magic, Netgen and KLayout for the layout checks, Python 3.11 with numpy, gdstk and pytest, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. `signoff` judges every row of the specification at the corners of `signoff/rectifier.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Magic, Netgen and KLayout for the layout checks, Python 3.11 with the packages of `requirements.txt` (cocotb among them), the OpenROAD flow scripts under `$FLOW_HOME` with Yosys and OpenROAD for the controller's flow (`make flow`), the sky130A PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. `signoff` judges every row of the specification at the corners of `signoff/rectifier.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 ## 5 Repository
 
@@ -114,6 +115,7 @@ The folders follow the design flow, as the next table shows.
 | `circuit/` | one SPICE subcircuit a file |
 | `bench/` | ngspice testbenches and command benches |
 | `rtl/` | the calibration controller |
+| `flow/` | the controller's OpenROAD flow settings, constraints and runner |
 | `layout/` | the gdstk script that draws `rect_core`, its PNG, and the finger merge of the extraction |
 | `measure/` | Python measurements from waveforms (PCE, reverse charge, edges, worst corner) |
 | `signoff/` | sign-off configuration, the locked limits copy, `pending` |
