@@ -422,3 +422,85 @@ No block failed at the crossings. Every row that reads these benches holds in ev
 At tt the bench opens 0.07 to 0.16 ns after the recorded zero and closes 2.52 ns after ``ac`` passes ``vdc``, while the recorded switch itself opened 0.17 to 0.20 ns after that zero and closed 2.48 to 2.50 ns after the crossing (read from the ``sweep.dat`` of the record's run with the same edges). The bench leaves out the wire loads of ``rect_active_diode`` and the swing of the switch's drain, and the difference was not isolated. Over the crossings the opening at code 8 spreads from 0.43 ns early at fast and hot with 1.5 V to 0.37 ns late at slow and cold with low RC, about 0.8 ns, or between one and two trim codes at the 0.6 ns a code that the record's run gives near code 8, a spread that the trim is there to take up. The record is the tt circuit's at 1.5 V and is replayed unchanged, so at 1.8 V the low phase of ``ac`` sits about 0.26 V above ground, still well under the trip of the comparator's ac inverter.
 
 The ``por`` hysteresis is lowest at fast and hot with high RC, 62.7 mV. No row limits the hysteresis, and the release and the held reset hold there.
+
+10 Controller bench and flow
+============================
+
+10.1 Search bench around the model
+----------------------------------
+
+The search bench (``bench/logic_search.py``) is a cocotb test that ``bench/logic.py`` runs in Icarus after the reset test, on ``rtl/rect_cal.sv`` and the kit's functional cell models. It answers ``late`` as the latch does. On each gate-off edge of a carrier with a random phase and a frequency up to 3000 ppm off 13.56 MHz, and only while ``latch_en`` is high, the model's ``late`` is taken for the code that ``sel_b`` selects, and the answer is held until the next enabled edge. Each side has its own offset and delay. The cases are the two rails (code 0 on one side and code 15 on the other, both ways) and six random cases for each of the seeds 1, 7 and 1234, with offsets spread over the band in which the model's answer moves from code 0 to code 15 and delays from 2.6 to 4.0 ns or the model's own. Four cases assert ``rst_n`` in the middle of a search (steps 0, 3, 5 and 7) and then run a full search. ``rst_n`` changes at least 5 ns from a rising clock edge, because an edge at the same instant would add or drop a synchroniser clock at random in zero-delay simulation.
+
+The checks of each case are listed in the next table. Clocks are counted from the release of ``rst_n``, so the first step begins on clock 35 (two synchroniser clocks and 32 of settling).
+
+===============================  ==================================================================
+Check                            Expected
+===============================  ==================================================================
+reset state                      ``code_a`` and ``code_b`` 4'b1000, ``sel_b``, ``latch_en``, ``cal_done`` low, also at once after a reset in mid-search
+settling wait                    outputs unchanged up to clock 34, first ``latch_en`` in clock 36
+``latch_en``                     high in clock 36 + 5 n (n = 0 to 7) and in no other clock
+trial code                       the step's bit set on the side under trim, the other side held, through the first four clocks of the step
+side order                       ``sel_b`` low for steps 0 to 3 and high for steps 4 to 7
+decision                         the bit kept where the model reads late at the trial code, cleared otherwise
+final codes                      both equal to the model's ``searched_code``
+``cal_done``                     high from clock 74, with codes and ``latch_en`` held for 40 more clocks
+clock stop                       the gated clock has rising edges in clocks 1 to 74 and none after
+unknown outputs                  none in any clock
+===============================  ==================================================================
+
+A failed check is counted and its text goes to stderr, and the bench prints ``failures``, ``checks`` and ``cases``. The bench stops with an error where PDK_ROOT, a tool, cocotb, the model or the result file is missing, or where the test itself raises.
+
+10.2 Controller flow
+--------------------
+
+``flow/flow.py`` runs ``rtl/rect_cal.sv`` through the stock OpenROAD flow scripts in ``$FLOW_HOME`` on sky130hd up to ``finish``, with two threads, in ``$SIGNOFF_DIR/orfs`` or ``build/flow``. Yosys reads the RTL with its built-in slang front end, and the kit's clock-gating cell passes through as a Liberty cell. The flow repairs and times two corners, ``slow`` (ss_n40C_1v28) and ``fast`` (ff_n40C_1v95), with a hold and setup slack margin of 0.1 ns. ``flow/constraint.sdc`` sets the 147.49 ns clock with 0.1 ns of uncertainty, a 5% derate (0.95 early, 1.05 late), false paths from ``rst_n`` and ``late`` into their synchronisers, and an output delay of a fifth of the period. ``flow/corner_report.tcl`` runs after the final report and writes the worst setup and hold slack and the power of each corner to ``6_corner_slack.rpt``. The bench reads the routing DRC and antenna counts from the route metrics (checked against ``5_route_drc.rpt`` and ``drt_antennas.log``), the slacks and power from ``6_corner_slack.rpt``, and the cell and core area from the final metrics. The flow's ``make lvs`` fails as installed, so LVS is left out of the run.
+
+10.3 Figures
+------------
+
+The next table gives the figures of commit 4993a2d. The search bench figures come from RTL simulation with the cells' functional models, and the flow figures from the flow's routed layout with its own extraction (OpenRCX). Power is the flow's estimate with default switching activity and a running clock, so it overstates the average, because the clock stops after calibration.
+
+=====================================  ==================================  ========
+Figure                                 Value                               Row
+=====================================  ==================================  ========
+``logic.failures``                     0 of 689 checks in 20 cases         met
+``logic.unknown_outputs``              0                                   met
+``logic.wrong_reset_states``           0                                   met
+``flow.violations``                    0 (0 routing DRC, 0 antenna)        met
+``flow.setup_slack_ns``, slow corner   105.72 ns                           met
+``flow.hold_slack_ns``, fast corner    0.106 ns                            met
+``flow.area_um2``, cells               1483.9 um2 (core 3798.6 um2)
+``flow.power_uw``, fast corner         0.28 uW (0.10 uW at slow)
+=====================================  ==================================  ========
+
+The model's answers in the 20 cases cover 13 of the 16 codes, from code 0 to code 15, and 19 cases end on different codes for sides A and B. The cell area holds 27 flip-flops, the clock gate, 4 clock buffers and 15 hold buffers. The runs were made with the commands below, the first of them on the model of commit d33e60a as merged from its branch.
+
+::
+
+    signoff sim signoff/rectifier.toml logic --corner tt -j 1 --out build/signoff/logic_tt
+    signoff sim signoff/rectifier.toml flow --corner tt -j 1 --out build/signoff/flow_tt
+
+10.4 Settling wait one clock short
+----------------------------------
+
+``tests/faults/short_settle_wait.patch`` ends the settling wait at ``SETTLE_CLKS - 2``, so every step begins one clock early. In a copy of commit 4993a2d with the patch applied, ``python3 bench/logic.py`` gave 317 failed checks of 689, against 0 on the clean tree. The first ``latch_en``, the ``latch_en`` clocks, the rise of ``cal_done`` and the gated clock's last edge are wrong in all 20 cases, and 237 checks of trial code, side and decision fail besides. The final codes still equal the model's, because only the timing moves. The reset test still passes under this fault.
+
+10.5 Decision from the first synchroniser stage
+-----------------------------------------------
+
+A copy with the decision taken from ``late_sync[0]`` instead of ``late_sync[1]`` passed the search bench with no failed check. The latch holds its answer from the clock of ``latch_en`` to the decision, so both stages hold the same value at the end of the step, in the bench as in the circuit. The bench cannot tell the two apart, and this slip was not used as the planted fault.
+
+10.6 Model not found by the simulator
+-------------------------------------
+
+The first search run stopped before its test started, with the model's module not found. cocotb's runner sets the simulator's PYTHONPATH from the calling process's ``sys.path`` and drops the one given to it. ``bench/logic.py`` now puts the project's root and ``bench/`` on ``sys.path`` before the run.
+
+10.7 Corner report on this OpenROAD
+-----------------------------------
+
+The first corner report used ``report_worst_slack -corner``, which this OpenROAD does not know (STA-0562), so the final stage failed. It now uses ``report_checks -scenes`` with the slack-only format, one scene at a time, and ``report_power -scene``.
+
+10.8 Clock uncertainty and hold buffers
+---------------------------------------
+
+With 0.25 ns of clock uncertainty, the settings before commit b9fc3bf, the flow (``make -C $FLOW_HOME DESIGN_CONFIG=$PWD/flow/config.mk WORK_HOME=$PWD/build/flow_try NUM_CORES=2 finish``) met every row, with 105.64 ns of setup and 0.088 ns of hold slack, but hold repair at the fast corner added 33 buffers and brought the cells to 1664.1 um2. The committed settings keep 0.1 ns, which needs 15 buffers. No floorplan change was needed, and the first run of the committed settings met every row.
