@@ -8,7 +8,7 @@ PYTHON  ?= python3
 CORNER  ?= tt
 
 .PHONY: all rtl flow layout top bench test pytest signoff signoff-core signoff-top results \
-        top-mismatch recovery crossings clean
+        top-mismatch recovery crossings sizing clean
 
 all: rtl top
 
@@ -74,6 +74,12 @@ crossings: rtl
 	for bench in por clamp comparator comparator_ac latch; do \
 	    signoff sim bench/long/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 || exit 1; \
 	done
+
+# gm/ID and inverter delay tables in doc/sizing, from the kit's models
+sizing:
+	signoff sim $(CONFIG) sizing --corner tt,ss_cold,ff_hot -j 3 --out build/sizing
+	$(PYTHON) bench/sizing.py --collect build/sizing doc/sizing \
+	    "signoff sim $(CONFIG) sizing --corner tt,ss_cold,ff_hot, commit $$(git rev-parse --short HEAD)"
 
 # ---------------------------------------------------------------- README and datasheet tables
 
