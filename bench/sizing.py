@@ -140,7 +140,7 @@ def main():
             with open(folder / f"gmid_{label}.csv", "w", newline="") as stream:
                 writer = csv.DictWriter(stream, fieldnames=list(rows[0]))
                 writer.writeheader()
-                writer.writerows(rows)
+                writer.writerows({key: f"{value:.4g}" for key, value in row.items()} for row in rows)
             # gm/ID at the middle of the sweep, as a check that the run is sane
             middle = rows[len(rows) // 2]
             figures[f"{label}_gm_id_mid"] = middle["gm_id_per_v"]
