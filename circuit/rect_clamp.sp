@@ -15,16 +15,19 @@ xrb2  rb   vss  vss  sky130_fd_pr__res_high_po w=0.35 l=776
 * ---------------------------------------------------------------- OTA
 * tail resistor, 0.94 uA at 1.86 V and nothing below about 1.1 V
 xrtl  vdc  tail vss  sky130_fd_pr__res_high_po w=0.35 l=570
-* lvt pair, gm/ID 17 at 0.47 uA each, wells on the tail for headroom
+* lvt pair, gm/ID 17 at 0.47 uA each (16.4 in the tt gm/ID table of
+* pfet_01v8_lvt at l=1), wells on the tail for headroom
 xpa   da   fb   tail tail sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xpb   g    vref tail tail sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-* long mirror (gm/ID 20) for an OTA gain of about 40, pulls g near vss
+* long mirror (gm/ID 20, 19.1 in the tt table of nfet_01v8 at l=2) for an
+* OTA gain of about 40, pulls g near vss
 xna   da   da   vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnb   g    da   vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---------------------------------------------------------------- shunt
 * 2 mA at 0.9 V gate at ss_cold, 0.34 uA at 0.3 V gate at ff_hot, and
-* gm/ID 25 at 2 uA, where the loop crosses over near 100 kHz
+* gm/ID 25 at 2 uA (23.5 in the tt table of nfet_01v8 at l=0.5), where
+* the loop crosses over near 100 kHz
 xshunt vdc g   vss  vss  sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
 * 2 pF Miller capacitor, for 61 deg of phase margin at 2 uA (84 at 2 mA)
 xcc   vdc  g    sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
