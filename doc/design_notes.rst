@@ -504,3 +504,11 @@ The first corner report used ``report_worst_slack -corner``, which this OpenROAD
 ---------------------------------------
 
 With 0.25 ns of clock uncertainty, the settings before commit b9fc3bf, the flow (``make -C $FLOW_HOME DESIGN_CONFIG=$PWD/flow/config.mk WORK_HOME=$PWD/build/flow_try NUM_CORES=2 finish``) met every row, with 105.64 ns of setup and 0.088 ns of hold slack, but hold repair at the fast corner added 33 buffers and brought the cells to 1664.1 um2. The committed settings keep 0.1 ns, which needs 15 buffers. No floorplan change was needed, and the first run of the committed settings met every row.
+
+
+12 Sizing tables
+================
+
+``bench/sizing.py`` writes the tables that the circuits are sized from, and ``make sizing`` runs it at tt, ss_cold and ff_hot (``signoff sim signoff/rectifier.toml sizing --corner tt,ss_cold,ff_hot -j 3 --out build/sizing``) and copies the tables into ``doc/sizing``, each under a line that names its generator, corner and commit. For every device type and length in ``circuit/`` (nfet_01v8 at 0.15, 0.5, 1, 2 and 4 um, nfet_01v8_lvt at 0.15 um, pfet_01v8 at 0.15, 0.5, 1 and 20 um, pfet_01v8_lvt at 1, 2, 4 and 8 um) a 1 um wide device at half the corner supply across it is swept in VGS, and the table gives ID, gm/ID, ID/W, gm/gds and fT (gm over 2 pi Cgg, the model's own capacitance). The delay table gives the kit's inv_1, driven by an inv_1, against a fanout of 1, 2, 4 and 8 inv_1 loads, as the mean of its rising and falling delays.
+
+The tables of commit 1e3e6bb give, at tt, 16.4 for the clamp's input pair (pfet_01v8_lvt, l = 1 um, 0.47 uA in 8 um), 19.1 for its mirror (nfet_01v8, l = 2 um), 23.5 for the shunt at 2 uA and 21.5 for the reset's level device at 0.2 uA, against the 17, 20, 25 and 22 that their sizing comments were written for. The inverter's delay at a fanout of 4 is 107.9 ps at tt. The tables are simulated figures of the kit's models, with no wire load.
