@@ -91,6 +91,10 @@ def table(values_path, limits_paths, run_name):
         value, where, unit, netlist = worst(found, row.get("min"), row.get("max"))[:4]
         inside = (row.get("min", -math.inf) <= value <= row.get("max", math.inf))
         status = "met" if inside else "unmet"
+        # A row held to the extracted layout stays open while its figure
+        # comes from the schematic.
+        if "extracted" in row.get("about", "") and netlist != "layout":
+            status = f"{status} on the {netlist}, extracted open"
         if row.get("stretch"):
             status += " (stretch)"
         lines.append(f"| {name} | {limit_text(row)} | {value:.4g} {unit} | {where} | {netlist} | {status} |")

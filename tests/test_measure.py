@@ -265,3 +265,16 @@ def test_readme_tables_are_kept_apart(tmp_path):
     text = page.read_text()
     assert "old\n" in text and "old core" not in text
     assert "| pce | >= 60 % | 70.5 % | tt | extracted | met |" in text
+
+
+def test_values_table_keeps_an_extracted_row_open_on_the_schematic(tmp_path):
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value,unit,netlist\n"
+                      "pce,tt,81.2,%,schematic\npce,ff_hot,78.0,%,schematic\n"
+                      "bias,tt,14.2,uW,schematic\n")
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[spec]]\nname = "pce"\nmin = 60\nunit = "%"\nabout = "PCE, extracted core"\n'
+                      '[[spec]]\nname = "bias"\nmax = 24\nunit = "uW"\nabout = "bias, transistors"\n')
+    lines = results.table(values, [limits], "a run").splitlines()
+    assert lines[2] == "| pce | >= 60 % | 78 % | ff_hot | schematic | met on the schematic, extracted open |"
+    assert lines[3] == "| bias | <= 24 uW | 14.2 uW | tt | schematic | met |"
