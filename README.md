@@ -86,7 +86,7 @@ and the tests and the sign-off run by
 
     make test
 
-which runs pytest on the measurements, `signoff run signoff/core.toml` on the drawn core and `signoff run signoff/rectifier.toml` on the whole circuit, side by side. `.ci/run` installs what these need and calls `make test`. One bench runs at one corner with `make bench BENCH=sweep CORNER=ss_cold`. Three records are too long for CI and are made outside it: the whole circuit under fixed-seed mismatch (`make top-mismatch`), a field dip during operation that asserts the reset and is followed by a fresh calibration (`make recovery`), and the block benches at the crossings of the corners (`make crossings`).
+which runs pytest on the measurements, `signoff run signoff/core.toml` on the drawn core and `signoff run signoff/rectifier.toml` on the whole circuit, side by side. `.ci/run` installs what these need and calls `make test`. One bench runs at one corner with `make bench BENCH=sweep CORNER=ss_cold`. Three records are too long for CI and are made outside it: the whole circuit under fixed-seed mismatch (`make top-mismatch`), a field dip during operation that asserts the reset and is followed by a fresh calibration (`make recovery`), and the block benches at the crossings of the corners (`make crossings`). `make sizing` writes the gm/ID and inverter delay tables of `doc/sizing` from the kit's models.
 
 The benches are listed in the next table. `top` and `search` are commands, because ngspice cannot load the controller's Icarus image twice in one process and each of their runs needs a process of its own.
 
@@ -104,7 +104,16 @@ The benches are listed in the next table. `top` and `search` are commands, becau
 
 ## 4 Tools
 
-The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Magic, Netgen and KLayout for the layout checks, Python 3.11 with the packages of `requirements.txt` (cocotb among them), the OpenROAD flow scripts under `$FLOW_HOME` with Yosys and OpenROAD for the controller's flow (`make flow`), the sky130A PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. `signoff` judges every row of the specification at the corners of `signoff/rectifier.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+The tools come from three places, as the next table shows. `.ci/run` installs the packages and checks the machine's tools and kit before anything runs, and stops with a message where one is missing.
+
+| what | where it comes from |
+|---|---|
+| ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Magic, Netgen, KLayout, Yosys, OpenROAD, the OpenROAD flow scripts under `$FLOW_HOME`, the sky130A PDK under `$PDK_ROOT`, and `signoff` | the machine |
+| `make` | Debian's packages, installed by `.ci/run` |
+| numpy, scipy, pytest, gdstk and cocotb (`requirements.txt`, pinned) | PyPI, into `build/venv` by `.ci/run` |
+| matplotlib for the datasheet's plots (`requirements-doc.txt`, pinned) | PyPI, installed by hand, not by CI |
+
+`signoff` is the project's sign-off command. It judges every row of the specification at the corners of `signoff/rectifier.limits.toml` and `signoff/core.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 ## 5 Repository
 
