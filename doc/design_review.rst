@@ -49,7 +49,7 @@ The table below gives each finding, its severity, the fix carried into the desig
      - honest figure
      - The controller gates its own clock after ``cal_done``. The flow's power estimate is printed beside PCE.
      - ``flow`` power figure
-     - Open: the controller's flow is not built, so there is no power estimate yet.
+     - Met: the flow's estimate is 0.28 uW at the fast corner with default switching activity and a running clock (``flow`` bench at commit 4993a2d, design notes 10.3). ``top`` prints it beside PCE as ``controller_estimate_uw`` and does not count it in PCE. The estimate is far below the 5.5 uW of the finding, and the flow's default activity was not checked against the controller's own toggling.
    * - R5
      - A MOS-diode bridge settles near 1.18 V at ss_cold in the field that holds 1.5 V actively, below the POR release, so the tag never starts.
      - function, startup
