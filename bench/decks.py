@@ -37,7 +37,7 @@ def defined(path):
             if line.lower().startswith(".subckt")}
 
 
-def includes(folder):
+def includes(folder, levels=LEVELS):
     """Include lines for the corner, the cells and the levels above them.
 
     The levels are copied into the run folder with $ROOT filled in, as
@@ -49,7 +49,7 @@ def includes(folder):
     netlist = os.environ["SIGNOFF_NETLIST"]
     cells = defined(netlist)
     lines = [f".include {os.environ['SIGNOFF_HEADER']}", f".include {netlist}", f".include {KIT_CELLS}"]
-    for name in LEVELS:
+    for name in levels:
         text = (ROOT / name).read_text().replace("$ROOT", str(ROOT))
         copy = folder / pathlib.Path(name).name
         copy.write_text(text)
@@ -59,11 +59,11 @@ def includes(folder):
     return "\n".join(lines)
 
 
-def from_deck(folder, deck, params):
+def from_deck(folder, deck, params, levels=LEVELS):
     """A project deck with the run's includes in place of its own, and the
     given params set ahead of it."""
     text = (ROOT / deck).read_text().splitlines()
-    lines = [text[0], includes(folder)]
+    lines = [text[0], includes(folder, levels)]
     for line in text[1:]:
         words = line.split()
         if len(words) == 2 and words[0].lower() == ".include" and words[1] in LEVELS + [KIT_CELLS]:

@@ -124,6 +124,7 @@ class HalfCycle:
     delivered_c: float = 0.0
     input_j: float = 0.0
     sense_j: float = 0.0
+    square_a2s: float = 0.0
     closed_s: float = math.nan
     opened_s: float = math.nan
     zero_s: float = math.nan
@@ -278,6 +279,8 @@ class Bridge:
         result.delivered_c += 0.5 * (first + last) * span
         result.input_j += 0.5 * (old * (first + sense) + new * (last + sense)) * span
         result.sense_j += 0.5 * (old + new) * sense * span
+        if state == "switch":
+            result.square_a2s += 0.5 * (first ** 2 + last ** 2) * span
         if first * last < 0:
             share = first / (first - last)
             positive = 0.5 * abs(first if first > 0 else last) * span * (share if first > 0 else 1 - share)
@@ -330,6 +333,7 @@ class OperatingPoint:
     input_uw: float
     output_uw: float
     conduction_uw: float
+    switch_square_uw: float
     sense_uw: float
     bias_uw: float
     drive_uw: float
@@ -398,6 +402,7 @@ def operating_point(code, params, offset_mv=0.0, delay_ns=None, guess=None):
         input_uw=1e6 * input_w,
         output_uw=1e6 * output_w,
         conduction_uw=1e6 * (input_w - delivered_w - sense_w),
+        switch_square_uw=1e6 * 2 * frequency * (params.ron_p_ohm + params.ron_n_ohm) * result.square_a2s,
         sense_uw=1e6 * sense_w,
         bias_uw=1e6 * bias * params.vdc_v,
         drive_uw=1e6 * drive * params.vdc_v,
