@@ -48,22 +48,25 @@ class Parameters:
             raise ModelError(f"{len(self.threshold_mv)} thresholds, {CODES} needed")
 
 
-# Provisional set at tt, to be replaced by a named run of the model bench.
+# Typed in from the tt run of the model bench on the schematic core,
+# signoff sim signoff/rectifier.toml model --corner tt --samples 0 -j 1
+# --out build/signoff/model_tt, at commit b7d3e6e. The logic bench runs with
+# no corner and shares no results with the analog benches.
 NOMINAL = Parameters(
-    ron_p_ohm       = 41.0,
-    ron_n_ohm       = 9.5,
-    input_pf        = 0.35,
-    diode_v         = 0.65,
-    diode_ohm       = 20.0,
-    sense_ua        = 2.5,
-    threshold_mv    = (-25.9, -21.5, -17.0, -12.6, -8.1, -3.7, 0.8, 5.2,
-                       9.5, 18.0, 26.5, 35.0, 43.5, 52.0, 60.5, 69.0),
-    delay_ns        = 3.3,
-    closing_ns      = 2.5,
-    bias_idle_ua    = 8.0,
-    bias_charge_pc  = 0.05,
-    drive_idle_ua   = 0.0,
-    drive_charge_pc = 0.15,
+    ron_p_ohm       = 41.511,
+    ron_n_ohm       = 9.6947,
+    input_pf        = 0.24905,
+    diode_v         = 0.58052,
+    diode_ohm       = 112.51,
+    sense_ua        = 4.0588,
+    threshold_mv    = (-26.403, -22.539, -18.496, -14.234, -9.7866, -5.0012, 0.076704, 5.5484,
+                       11.273, 17.671, 24.708, 32.592, 41.621, 51.864, 64.396, 80.331),
+    delay_ns        = 1.0381,
+    closing_ns      = 2.8911,
+    bias_idle_ua    = 3.3094,
+    bias_charge_pc  = 0.20125,
+    drive_idle_ua   = 5.9257e-06,
+    drive_charge_pc = 0.16972,
 )
 
 
