@@ -174,8 +174,10 @@ RISE_V_PER_NS = 0.05
 ESTIMATE_RON_OHM = 41.0
 FAST_V_PER_NS = 1e-9 * ESTIMATE_RON_OHM * TARGET_V / 8.2e-6 * (SOURCE_OHM + ESTIMATE_RON_OHM) / ESTIMATE_RON_OHM
 SLOW_V_PER_NS = FAST_V_PER_NS / 10
-FAST_TOP, FAST_BOTTOM = 0.25, -0.3
-SLOW_TOP, SLOW_BOTTOM = 0.35, -0.2
+# With the switch closed the tops put la - vdc at about 130 and 170 mV, above
+# the highest code's threshold at ff_hot.
+FAST_TOP, FAST_BOTTOM = 0.45, -0.3
+SLOW_TOP, SLOW_BOTTOM = 0.6, -0.2
 DIODE_TOP = 1.0
 
 
@@ -190,12 +192,17 @@ def fast_pulse(start):
 
 
 def slow_pulse(start):
+    """Breakpoints of the slow pulse. It steps over vdc and holds, so that the
+    switch closes on the plateau with la - vdc above every threshold, and
+    the fall starts at top."""
     rise = start + 8
-    top = rise + (SLOW_TOP + 0.3) / RISE_V_PER_NS
+    plateau = rise + 3
+    top = plateau + 12
     bottom = top + (SLOW_TOP - SLOW_BOTTOM) / SLOW_V_PER_NS
     knee = bottom + 10
     high = knee + 30
-    points = [(start, 0), (rise, TARGET_V - 0.3), (top, TARGET_V + SLOW_TOP), (bottom, TARGET_V + SLOW_BOTTOM),
+    points = [(start, 0), (rise, TARGET_V - 0.3), (plateau, TARGET_V + SLOW_TOP), (top, TARGET_V + SLOW_TOP),
+              (bottom, TARGET_V + SLOW_BOTTOM),
               (knee, TARGET_V + 0.6), (high, TARGET_V + DIODE_TOP), (high + 5, TARGET_V + DIODE_TOP),
               (high + 10, 0), (high + 50, 0)]
     return points, {"start": start, "top": top, "bottom": bottom, "knee": knee, "high": high, "end": high + 50}
