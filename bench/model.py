@@ -15,7 +15,7 @@ import numpy as np
 from decks import ROOT, from_deck, includes, printed, run
 
 from measure import core
-from measure.cycles import crossings, mean
+from measure.cycles import crossings, cycle_edges, mean
 from measure.waves import MeasureError, read_wrdata, report
 from model import rect_model
 
@@ -155,6 +155,62 @@ def input_capacitance_pf(output):
 def ac_deck(folder):
     return AC.format(includes=includes(folder, LEVELS), core=CORE.format(target=TARGET_V), codes=code_lines(8),
                      carrier=CARRIER_HZ)
+
+
+# ---------------------------------------------------------------- transient: loss with the switches open
+# A floating drive across la and lb at the carrier, just under vdc, so that
+# neither switch closes. The bridge sets the common mode as the tank lets it.
+# What it takes over whole cycles is lost in the nMOS pair's channels and
+# the comparators' inputs while the switches are open.
+
+OPEN_AMPLITUDE_V = 1.4
+OPEN_STOP_NS = 1500.0
+OPEN_FROM_NS = 500.0
+
+OPEN = """model open: loss of the core with the switches open
+{includes}
+.option method=gear
+{core}
+{codes}
+vdrv   vdc vdrv 0
+vdiff  sa sb sin(0 {amplitude} {carrier})
+vla    sa sa2 0
+rsa    sa2 la 1
+rsb    sb lb 1
+rfloat sb 0 1g
+
+.control
+set num_threads=1
+save v(la) v(lb) v(vdc) v(gate_a) v(gate_b) i(vla)
+tran 0.05n {stop}n 0 0.1n
+set wr_singlescale
+set wr_vecnames
+wrdata open.dat v(la) v(lb) v(vdc) v(gate_a) v(gate_b) i(vla)
+.endc
+.end
+"""
+
+
+def open_deck(folder):
+    return OPEN.format(includes=includes(folder, LEVELS), core=CORE.format(target=TARGET_V), codes=code_lines(8),
+                       amplitude=OPEN_AMPLITUDE_V, carrier=CARRIER_HZ, stop=OPEN_STOP_NS)
+
+
+def open_conductance_us(folder):
+    """Mean power over whole cycles as a conductance across the tank."""
+    vectors = read_wrdata(folder / "open.dat", required=["la", "lb", "vdc", "gate_a", "gate_b", "i(vla)"])
+    time, vdc = vectors["time"], vectors["vdc"]
+    for side in ("a", "b"):
+        if np.any(vectors[f"gate_{side}"][time > 1e-9 * OPEN_FROM_NS] < 0.5 * vdc[time > 1e-9 * OPEN_FROM_NS]):
+            raise MeasureError(f"switch {side} closed under the open-switch drive")
+    differential = vectors["la"] - vectors["lb"]
+    edges = cycle_edges(time, differential, CARRIER_HZ)
+    edges = edges[edges >= 1e-9 * OPEN_FROM_NS]
+    if len(edges) < 5:
+        raise MeasureError(f"{len(edges)} cycles of the open-switch drive")
+    power = mean(time, differential * vectors["i(vla)"], edges[0], edges[-1])
+    amplitude = 0.5 * (differential.max() - differential.min())
+    return 1e6 * 2 * power / amplitude ** 2
 
 
 # ---------------------------------------------------------------- transient: pulses on la
@@ -332,7 +388,7 @@ def one_pulse(vectors, marks, fall_v_per_ns, divider):
     share, offset = divider
     value = share * (np.interp(opening, time, source) - np.interp(opening, time, vdc)) + offset
     return {"closing_ns": 1e9 * (closing - rise), "opening_mv": 1e3 * value,
-            "slope_mv_per_ns": 1e3 * share * fall_v_per_ns}
+            "slope_mv_per_ns": 1e3 * share * fall_v_per_ns, "closed_s": closing, "opened_s": opening}
 
 
 def diode(vectors, marks):
@@ -347,9 +403,45 @@ def diode(vectors, marks):
     return knee, resistance
 
 
+INPUT_LEVELS_MV = [rect_model.OPEN_INPUT_FROM_MV + rect_model.OPEN_INPUT_STEP_MV * index for index in range(11)]
+
+
+def open_input(vectors, marks):
+    """la's current and slope against la - vdc on the slow pulse's last
+    rise, with the switch held open by the one-pulse logic: the comparator
+    input current once the capacitive part is taken off."""
+    time, la, vdc, gate = (vectors[name] for name in ("time", "la", "vdc", "gate_a"))
+    window = (time > 1e-9 * marks["bottom"]) & (time < 1e-9 * marks["high"])
+    if np.any(gate[window] < 0.9 * vdc[window]):
+        raise MeasureError(f"the switch closed on the rise after {1e-9 * marks['bottom']:.4g} s")
+    across = la[window] - vdc[window]
+    current = vectors["i(vla)"][window]
+    slope = np.gradient(la, time)[window]
+    levels = 1e-3 * np.array(INPUT_LEVELS_MV)
+    if across.min() > levels[0] or across.max() < levels[-1] or np.any(np.diff(across) <= 0):
+        raise MeasureError("la did not rise steadily over the input current's range")
+    return np.interp(levels, across, current), np.interp(levels, across, slope)
+
+
 def draw(vectors, start, stop):
     time = vectors["time"]
     return (mean(time, vectors["i(vbias)"], start, stop), mean(time, vectors["i(vdrv)"], start, stop))
+
+
+def conduction_draw(vectors, idle, pulses):
+    """vbias charge over idle from each pulse's start to just after its
+    opening, against its conduction time: the current while the switch
+    conducts is the slope, and the rest comes with the edges."""
+    time, bias = vectors["time"], vectors["i(vbias)"] - idle
+    spans, charges = [], []
+    for marks, pulse in pulses:
+        stop = pulse["opened_s"] + 5e-9
+        charges.append(mean(time, bias, 1e-9 * marks["start"], stop) * (stop - 1e-9 * marks["start"]))
+        spans.append(pulse["opened_s"] - pulse["closed_s"])
+    if max(spans) - min(spans) < 20e-9:
+        raise MeasureError("the pulses' conduction times are too close to separate the bias")
+    slope, _ = np.polyfit(spans, charges, 1)
+    return slope
 
 
 def pulses_figures(folder, blocks):
@@ -364,13 +456,17 @@ def pulses_figures(folder, blocks):
         gates_b = crossings(vectors["time"], vectors["gate_b"] - 0.5 * vectors["vdc"], 0.0, "falling")
         if len(gates_b):
             raise MeasureError("side B closed with lb held low")
+        pairs = [(marks, pulse) for marks, pulse in zip(block["fast"], fast)] + [(block["slow"], slow)]
         figures["codes"][block["code"]] = {
+            "bias_on": conduction_draw(vectors, figures["idle"][0], pairs),
+            "conduction_s": float(np.mean([pulse["opened_s"] - pulse["closed_s"] for pulse in fast])),
             "threshold_mv": slow["opening_mv"],
             "opening_mv": float(np.mean([pulse["opening_mv"] for pulse in fast])),
             "slope_mv_per_ns": float(np.mean([pulse["slope_mv_per_ns"] for pulse in fast])),
             "closing_ns": float(np.mean([pulse["closing_ns"] for pulse in fast])),
             "draw": draw(vectors, first, last),
             "diode": diode(vectors, block["slow"]),
+            "input": open_input(vectors, block["slow"]),
         }
     return figures
 
@@ -467,7 +563,7 @@ def zero_crossing(values):
     return None
 
 
-def parameters(dc, input_pf, pulses):
+def parameters(dc, input_pf, open_us, pulses):
     by_code = {}
     for group in pulses:
         by_code.update(group["codes"])
@@ -483,6 +579,7 @@ def parameters(dc, input_pf, pulses):
 
     idle = next(group["idle"] for group in pulses if 8 in group["codes"])
     pulsed = by_code[8]["draw"]
+    bias_on = by_code[8]["bias_on"]
     knees = [by_code[code]["diode"][0] for code in range(CODES)]
     slopes_d = [by_code[code]["diode"][1] for code in range(CODES)]
     period = 1 / CARRIER_HZ
@@ -497,7 +594,11 @@ def parameters(dc, input_pf, pulses):
         delay_ns=delay,
         closing_ns=float(np.mean([by_code[code]["closing_ns"] for code in range(CODES)])),
         bias_idle_ua=1e6 * idle[0],
-        bias_charge_pc=1e12 * (pulsed[0] - idle[0]) * period,
+        bias_charge_pc=1e12 * ((pulsed[0] - idle[0]) * period - bias_on * by_code[8]["conduction_s"]),
+        bias_on_ua=1e6 * bias_on,
+        open_us=open_us,
+        open_input_ua=tuple(float(1e6 * (current - 1e-12 * input_pf * slope))
+                            for current, slope in zip(*by_code[8]["input"])),
         drive_idle_ua=1e6 * idle[1],
         drive_charge_pc=1e12 * (pulsed[1] - idle[1]) * period,
         vdc_v=TARGET_V,
@@ -524,6 +625,7 @@ def main():
         dc_job = pool.submit(run, folder / "dc", dc_deck(folder / "dc"))
         ac_job = pool.submit(run, folder / "ac", ac_deck(folder / "ac"))
         noise_job = pool.submit(run, folder / "noise", noise_deck(folder / "noise"))
+        open_job = pool.submit(run, folder / "open", open_deck(folder / "open"))
         transistor = pool.submit(transistor_pce, folder / "core")
         pulse_jobs = []
         for group in GROUPS:
@@ -534,6 +636,8 @@ def main():
         dc_job.result()
         dc = on_resistances(folder / "dc")
         input_pf = input_capacitance_pf(ac_job.result())
+        open_job.result()
+        open_us = open_conductance_us(folder / "open")
         pulses = []
         for part, blocks, job in pulse_jobs:
             job.result()
@@ -541,7 +645,7 @@ def main():
         noise_uv = input_noise_uv(folder / "noise", noise_job.result())
         transistor = transistor.result()
 
-    params, details = parameters(dc, input_pf, pulses)
+    params, details = parameters(dc, input_pf, open_us, pulses)
     figures = {}
     for field in dataclasses.fields(params):
         value = getattr(params, field.name)
@@ -569,6 +673,7 @@ def main():
     figures["model_induced_v"] = at_8.induced_v
     figures["model_conduction_uw"] = at_8.conduction_uw
     figures["model_sense_uw"] = at_8.sense_uw
+    figures["model_open_uw"] = at_8.open_uw
     figures["model_bias_uw"] = at_8.bias_uw
     figures["model_drive_uw"] = at_8.drive_uw
     figures["searched_code"] = rect_model.searched_code(params)

@@ -10,6 +10,8 @@ from scipy.linalg import expm
 from scipy.optimize import brentq, root
 
 CODES = 16
+OPEN_INPUT_FROM_MV = -100.0
+OPEN_INPUT_STEP_MV = 50.0
 
 
 class ModelError(Exception):
@@ -34,6 +36,14 @@ class Parameters:
     bias_charge_pc: float     # vbias, one side, each pulse
     drive_idle_ua: float      # vdrv, both sides, switches idle
     drive_charge_pc: float    # vdrv, one side, each pulse
+
+    # vbias, one side, while its switch conducts
+    bias_on_ua: float = 0.0
+    # loss across the tank with the switches open, as a conductance
+    open_us: float = 0.0
+    # comparator input current from la with the switch open, at la - vdc
+    # from -100 mV in steps of 50 mV
+    open_input_ua: tuple = ()
 
     # tank, store and load as the transistor benches have them
     vdc_v: float = 1.5
@@ -128,6 +138,7 @@ class HalfCycle:
     input_j: float = 0.0
     sense_j: float = 0.0
     square_a2s: float = 0.0
+    open_j: float = 0.0
     closed_s: float = math.nan
     opened_s: float = math.nan
     zero_s: float = math.nan
@@ -138,7 +149,7 @@ class Bridge:
 
     The coil current i and the tank voltage v = la - lb obey
         L di/dt = e(t) - Rcoil i - v
-        C dv/dt = i - ir
+        C dv/dt = i - ir - Gopen v
     with ir = 0 while the switch is open, (v - vdc) / (Rp + Rn) while it
     conducts and (v - vdc - Vd) / (Rd + Rn) while the drain-well diode does.
     Each state is linear, so every step is exact: the forced response plus
@@ -163,6 +174,10 @@ class Bridge:
         if self.delay < 0 or self.closing < 0:
             raise ModelError("negative delay")
         self.sense = params.sense_ua * 1e-6
+        self.open = params.open_us * 1e-6
+        table = params.open_input_ua
+        self.input_levels = [1e-3 * (OPEN_INPUT_FROM_MV + OPEN_INPUT_STEP_MV * index) for index in range(len(table))]
+        self.input_currents = [1e-6 * value for value in table]
         self.amplitude = amplitude_v
         self.step = self.STEP_NS * 1e-9
         self.branches = {
@@ -174,7 +189,7 @@ class Bridge:
 
     def _system(self, conductance, source, sense):
         matrix = np.array([[-self.rcoil / self.coil, -1 / self.coil],
-                           [1 / self.capacitance, -conductance / self.capacitance]])
+                           [1 / self.capacitance, -(conductance + self.open) / self.capacitance]])
         constant = -np.linalg.solve(matrix, [0.0, (conductance * source - sense) / self.capacitance])
         phasor = self.amplitude * np.linalg.solve(1j * self.omega * np.eye(2) - matrix, [1 / self.coil, 0.0])
         return matrix, constant, phasor, expm(matrix * self.step)
@@ -193,6 +208,13 @@ class Bridge:
         di, dv = current - start[0], voltage - start[1]
         return (end[0] + decay[0, 0] * di + decay[0, 1] * dv,
                 end[1] + decay[1, 0] * di + decay[1, 1] * dv)
+
+    def open_input(self, voltage):
+        """Comparator input current while the switch is open. la sits at
+        about v, because xn2 holds lb low while la is high."""
+        if not self.input_levels or voltage - self.vdc < self.input_levels[0]:
+            return 0.0
+        return float(np.interp(voltage - self.vdc, self.input_levels, self.input_currents))
 
     def rectifier(self, state, voltage):
         """Current into vdc, and the current the comparator input draws."""
@@ -282,6 +304,14 @@ class Bridge:
         result.delivered_c += 0.5 * (first + last) * span
         result.input_j += 0.5 * (old * (first + sense) + new * (last + sense)) * span
         result.sense_j += 0.5 * (old + new) * sense * span
+        result.open_j += 0.5 * self.open * (old ** 2 + new ** 2) * span
+        if state == "open":
+            # small beside the tank current, so its energy is counted but
+            # its effect on the waveform is left out
+            drawn = 0.5 * (old * self.open_input(old) + new * self.open_input(new)) * span
+            result.sense_j += drawn
+            result.input_j += drawn
+        result.input_j += 0.5 * self.open * (old ** 2 + new ** 2) * span
         if state == "switch":
             result.square_a2s += 0.5 * (first ** 2 + last ** 2) * span
         if first * last < 0:
@@ -338,6 +368,7 @@ class OperatingPoint:
     conduction_uw: float
     switch_square_uw: float
     sense_uw: float
+    open_uw: float
     bias_uw: float
     drive_uw: float
     forward_pc: float
@@ -350,11 +381,13 @@ AMPLITUDE_RANGE_V = (0.05, 0.6)
 AMPLITUDE_START_V = 0.22
 
 
-def supply_current_a(params):
+def supply_current_a(params, conduction_s=0.0):
     """What the rectifier must deliver into vdc: the load, and bias and gate
-    drive, which come back out of vdc."""
+    drive, which come back out of vdc. Part of the bias flows only while a
+    switch conducts."""
     frequency = params.carrier_mhz * 1e6
-    bias = params.bias_idle_ua * 1e-6 + 2 * frequency * params.bias_charge_pc * 1e-12
+    per_pulse = params.bias_charge_pc * 1e-12 + params.bias_on_ua * 1e-6 * conduction_s
+    bias = params.bias_idle_ua * 1e-6 + 2 * frequency * per_pulse
     drive = params.drive_idle_ua * 1e-6 + 2 * frequency * params.drive_charge_pc * 1e-12
     return params.vdc_v / params.load_ohm, bias, drive
 
@@ -363,8 +396,6 @@ def operating_point(code, params, offset_mv=0.0, delay_ns=None, guess=None):
     """Induced amplitude that holds vdc at its target, and the figures there.
     Both sides run at the same code and offset."""
     frequency = params.carrier_mhz * 1e6
-    load, bias, drive = supply_current_a(params)
-    needed = load + bias + drive
     guesses = dict([guess]) if guess else {}
 
     def shortfall(amplitude):
@@ -375,7 +406,10 @@ def operating_point(code, params, offset_mv=0.0, delay_ns=None, guess=None):
         bridge = Bridge(params, code, offset_mv, delay_ns, amplitude)
         result, guesses[amplitude] = bridge.periodic(start)
         shortfall.result = result
-        return 2 * frequency * result.delivered_c - needed
+        conduction = result.opened_s - result.closed_s if not math.isnan(result.opened_s) else 0.0
+        load, bias, drive = supply_current_a(params, conduction)
+        shortfall.currents = load, bias, drive
+        return 2 * frequency * result.delivered_c - (load + bias + drive)
 
     # Bracket the amplitude in steps of 5% from the last known one.
     low = high = guess[0] if guess else AMPLITUDE_START_V
@@ -392,9 +426,11 @@ def operating_point(code, params, offset_mv=0.0, delay_ns=None, guess=None):
     amplitude = brentq(shortfall, low, high, xtol=1e-7)
     shortfall(amplitude)
     result = shortfall.result
+    load, bias, drive = shortfall.currents
 
     input_w = 2 * frequency * result.input_j
     sense_w = 2 * frequency * result.sense_j
+    open_w = 2 * frequency * result.open_j
     delivered_w = 2 * frequency * result.delivered_c * params.vdc_v
     output_w = load * params.vdc_v
     return OperatingPoint(
@@ -404,9 +440,10 @@ def operating_point(code, params, offset_mv=0.0, delay_ns=None, guess=None):
         reverse_pct=100 * result.reverse_c / result.forward_c,
         input_uw=1e6 * input_w,
         output_uw=1e6 * output_w,
-        conduction_uw=1e6 * (input_w - delivered_w - sense_w),
+        conduction_uw=1e6 * (input_w - delivered_w - sense_w - open_w),
         switch_square_uw=1e6 * 2 * frequency * (params.ron_p_ohm + params.ron_n_ohm) * result.square_a2s,
         sense_uw=1e6 * sense_w,
+        open_uw=1e6 * open_w,
         bias_uw=1e6 * bias * params.vdc_v,
         drive_uw=1e6 * drive * params.vdc_v,
         forward_pc=1e12 * result.forward_c,
