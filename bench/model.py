@@ -649,8 +649,8 @@ def main():
     figures = {}
     for field in dataclasses.fields(params):
         value = getattr(params, field.name)
-        if field.name == "threshold_mv":
-            figures.update({f"threshold_mv_{code}": value[code] for code in range(CODES)})
+        if isinstance(value, tuple):
+            figures.update({f"{field.name}_{index}": item for index, item in enumerate(value)})
         else:
             figures[field.name] = value
     for code in range(CODES):
