@@ -230,16 +230,18 @@ RISE_V_PER_NS = 0.05
 ESTIMATE_RON_OHM = 41.0
 FAST_V_PER_NS = 1e-9 * ESTIMATE_RON_OHM * TARGET_V / 8.2e-6 * (SOURCE_OHM + ESTIMATE_RON_OHM) / ESTIMATE_RON_OHM
 SLOW_V_PER_NS = FAST_V_PER_NS / 10
-# With the switch closed the tops put la - vdc at about 130 and 170 mV, above
-# the highest code's threshold at ff_hot.
-FAST_TOP, FAST_BOTTOM = 0.45, -0.3
-SLOW_TOP, SLOW_BOTTOM = 0.6, -0.2
+# With the switch closed the tops put la - vdc at about +130 and +170 mV,
+# above the highest code's threshold at ff_hot, and the bottoms at about
+# -115 mV, below the lowest threshold of a DAC that draws several times its
+# trim current.
+FAST_TOP, FAST_BOTTOM = 0.45, -0.4
+SLOW_TOP, SLOW_BOTTOM = 0.6, -0.4
 DIODE_TOP = 1.0
 
 
 def fast_pulse(start):
     """Breakpoints of one fast pulse, and the end of its fall."""
-    rise = start + 8
+    rise = start + 5
     top = rise + (FAST_TOP + 0.3) / RISE_V_PER_NS
     bottom = top + (FAST_TOP - FAST_BOTTOM) / FAST_V_PER_NS
     points = [(start, 0), (rise, TARGET_V - 0.3), (top, TARGET_V + FAST_TOP), (bottom, TARGET_V + FAST_BOTTOM),
