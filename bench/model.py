@@ -350,15 +350,17 @@ def pulses_deck(folder, codes):
 
 
 def closing_and_opening(vectors, marks):
-    """Times at which la rose through vdc, the switch closed and it opened."""
-    time, la, vdc, gate = (vectors[name] for name in ("time", "la", "vdc", "gate_a"))
+    """Times at which the source rose through vdc, the switch closed and it
+    opened. Until the closing la follows the source within a few mV, and a
+    comparator with a low threshold closes before la reaches vdc."""
+    time, vdc, gate, source = (vectors[name] for name in ("time", "vdc", "gate_a", "sa"))
     start, top, bottom = (1e-9 * marks[key] for key in ("start", "top", "bottom"))
-    rise = crossings(time, la - vdc, 0.0, "rising")
+    rise = crossings(time, source - vdc, 0.0, "rising")
     rise = rise[(rise > start) & (rise < top + 2e-9)]
     if len(rise) == 0:
-        raise MeasureError(f"la did not rise through vdc in the pulse at {start:.4g} s")
+        raise MeasureError(f"the source did not rise through vdc in the pulse at {start:.4g} s")
     closing = crossings(time, gate - 0.5 * vdc, 0.0, "falling")
-    closing = closing[(closing > rise[0]) & (closing < bottom)]
+    closing = closing[(closing > start) & (closing < bottom)]
     if len(closing) == 0:
         raise MeasureError(f"the switch did not close in the pulse at {start:.4g} s")
     opening = crossings(time, gate - 0.5 * vdc, 0.0, "rising")
@@ -594,7 +596,9 @@ def parameters(dc, input_pf, open_us, pulses):
         sense_ua=dc["sense_ua"],
         threshold_mv=tuple(float(value) for value in thresholds),
         delay_ns=delay,
-        closing_ns=float(np.mean([by_code[code]["closing_ns"] for code in range(CODES)])),
+        # A closing ahead of the crossing has no place in the model's tank, so
+        # it starts at the crossing. The per-code figures are printed as measured.
+        closing_ns=max(float(np.mean([by_code[code]["closing_ns"] for code in range(CODES)])), 0.0),
         bias_idle_ua=1e6 * idle[0],
         bias_charge_pc=1e12 * ((pulsed[0] - idle[0]) * period - bias_on * by_code[8]["conduction_s"]),
         bias_on_ua=1e6 * bias_on,

@@ -98,6 +98,7 @@ The benches are listed in the next table. `top` and `search` are commands, becau
 | `core` (`signoff/core.toml`) | deck | `pce_pct` of the drawn core alone at code 8 |
 | `clamp` | deck | `vdc_2ma_v`, `shunt_1v8_ua`, `phase_margin_deg`, field-on case |
 | `por` | deck | `release_v`, hysteresis, start-up |
+| `model` | command, block decks at the core's ports and `bench/core.sp` | `pce_error_pts`, `knee_margin_codes`, `jitter_estimate_ps`, the model's parameters, and its PCE and reverse charge at each code (also `model_sweep.csv`) |
 | `logic` | command, no corners | `unknown_outputs`, `wrong_reset_states` |
 | `comparator`, `comparator_ac`, `latch`, `cal`, `truth` | decks for design, with no row | thresholds, delays, draw, edges and opening and closing times on the recorded circuit ac, trip points, search result, latch answer against the core's turn-off at each code |
 
@@ -116,6 +117,7 @@ The folders follow the design flow, as the next table shows.
 | `rtl/` | the calibration controller |
 | `layout/` | the gdstk script that draws `rect_core`, its PNG, and the finger merge of the extraction |
 | `measure/` | Python measurements from waveforms (PCE, reverse charge, edges, worst corner) |
+| `model/` | behavioural model of PCE and reverse charge against trim code, and the search of an ideal latch |
 | `signoff/` | sign-off configuration, the locked limits copy, `pending` |
 | `doc/` | design review and design notes |
 | `tests/` | pytest; `cases/` own inputs |
