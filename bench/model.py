@@ -670,25 +670,38 @@ def main():
     figures["input_noise_uv"] = noise_uv
     figures["jitter_estimate_ps"] = 1e3 * 1e-3 * noise_uv / figures["fall_mv_per_ns"]
 
-    points = rect_model.sweep_points(params)
+    # A code at which the model finds no steady state is counted and left
+    # out. Without code 8 there is no agreement figure, so its row fails.
+    points, unsolved = [], []
+    for code in range(CODES):
+        try:
+            point, _ = rect_model.operating_point(code, params)
+        except rect_model.ModelError as error:
+            print(f"model: code {code}: {error}", file=sys.stderr)
+            unsolved.append(code)
+            continue
+        points.append(point)
+    figures["model_unsolved_codes"] = len(unsolved)
     write_csv(folder / "model_sweep.csv", points)
     for point in points:
         figures[f"model_pce_{point.code}_pct"] = point.pce_pct
         figures[f"model_reverse_{point.code}_pct"] = point.reverse_pct
-    at_8 = points[8]
+    figures["searched_code"] = rect_model.searched_code(params)
+    figures["knee_margin_codes"] = rect_model.knee_margin_codes(params)
+    figures["transistor_pce_pct"] = transistor["pce_pct"]
+    figures["transistor_bias_uw"] = transistor["bias_uw"]
+    figures["transistor_drive_uw"] = transistor["drive_uw"]
+    figures["transistor_vdc_v"] = transistor["vdc_v"]
+    if 8 in unsolved:
+        report(figures)
+        return
+    at_8 = next(point for point in points if point.code == 8)
     figures["model_induced_v"] = at_8.induced_v
     figures["model_conduction_uw"] = at_8.conduction_uw
     figures["model_sense_uw"] = at_8.sense_uw
     figures["model_open_uw"] = at_8.open_uw
     figures["model_bias_uw"] = at_8.bias_uw
     figures["model_drive_uw"] = at_8.drive_uw
-    figures["searched_code"] = rect_model.searched_code(params)
-    figures["knee_margin_codes"] = rect_model.knee_margin_codes(params)
-
-    figures["transistor_pce_pct"] = transistor["pce_pct"]
-    figures["transistor_bias_uw"] = transistor["bias_uw"]
-    figures["transistor_drive_uw"] = transistor["drive_uw"]
-    figures["transistor_vdc_v"] = transistor["vdc_v"]
     figures["model_pce_pct"] = at_8.pce_pct
     figures["pce_error_pts"] = abs(at_8.pce_pct - transistor["pce_pct"])
     report(figures)
