@@ -531,7 +531,7 @@ NOISE_BAND_HZ = (1e6, 1e10)
 
 def noise_deck(folder):
     return NOISE.format(includes=includes(folder, LEVELS), core=CORE.format(target=TARGET_V), codes=code_lines(8),
-                        target=TARGET_V, source_ohm=SOURCE_OHM, probe=PROBE, coarse_from=TARGET_V - 0.2,
+                        target=TARGET_V, source_ohm=SOURCE_OHM, probe=PROBE, coarse_from=TARGET_V - 0.6,
                         coarse_to=TARGET_V + 0.5, low=NOISE_BAND_HZ[0], high=NOISE_BAND_HZ[1])
 
 
