@@ -60,23 +60,27 @@ class Parameters:
 
 # Typed in from the tt run of the model bench on the schematic core,
 # signoff sim signoff/rectifier.toml model --corner tt --samples 0 -j 1
-# --out build/signoff/model_tt, at commit b7d3e6e. The logic bench runs with
+# --out build/signoff/model_tt, at commit fadb912. The logic bench runs with
 # no corner and shares no results with the analog benches.
 NOMINAL = Parameters(
-    ron_p_ohm       = 41.511,
-    ron_n_ohm       = 9.6947,
-    input_pf        = 0.24905,
-    diode_v         = 0.58052,
-    diode_ohm       = 112.51,
-    sense_ua        = 4.0588,
-    threshold_mv    = (-26.403, -22.539, -18.496, -14.234, -9.7866, -5.0012, 0.076704, 5.5484,
-                       11.273, 17.671, 24.708, 32.592, 41.621, 51.864, 64.396, 80.331),
-    delay_ns        = 1.0381,
-    closing_ns      = 2.8911,
-    bias_idle_ua    = 3.3094,
-    bias_charge_pc  = 0.20125,
-    drive_idle_ua   = 5.9257e-06,
-    drive_charge_pc = 0.16972,
+    ron_p_ohm       = 41.5109,
+    ron_n_ohm       = 9.69472,
+    input_pf        = 0.249053,
+    diode_v         = 0.580471,
+    diode_ohm       = 112.564,
+    sense_ua        = 4.05884,
+    threshold_mv    = (-27.4539, -23.7837, -19.9646, -15.9299, -11.7406, -7.23209, -2.45875, 2.66934,
+                       8.00776, 13.9841, 20.5076, 27.769, 35.9489, 45.1983, 56.1634, 69.5849),
+    delay_ns        = 1.27933,
+    closing_ns      = 2.86777,
+    bias_idle_ua    = 3.30936,
+    bias_charge_pc  = 0.130887,
+    drive_idle_ua   = 5.92569e-06,
+    drive_charge_pc = 0.170138,
+    bias_on_ua      = 6.0097,
+    open_us         = 0.1033,
+    open_input_ua   = (3.70321, 4.80554, 6.94711, 10.2892, 15.1726, 21.613, 29.6829, 38.5312, 47.2435,
+                       55.5346, 64.8902),
 )
 
 
