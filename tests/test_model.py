@@ -33,7 +33,8 @@ def linear(params, first_mv=-20.0, step_mv=5.0, **changes):
 
 def test_ideal_switch_loses_only_its_conduction():
     ideal = dataclasses.replace(NOMINAL, threshold_mv=(0.0,) * 16, delay_ns=0.0, closing_ns=0.0, sense_ua=0.0,
-                                bias_idle_ua=0.0, bias_charge_pc=0.0, drive_idle_ua=0.0, drive_charge_pc=0.0)
+                                bias_idle_ua=0.0, bias_charge_pc=0.0, drive_idle_ua=0.0, drive_charge_pc=0.0,
+                                bias_on_ua=0.0, open_us=0.0, open_input_ua=())
     point, _ = operating_point(8, ideal)
     assert point.reverse_pct == pytest.approx(0.0, abs=0.02)
     assert point.conduction_uw == pytest.approx(point.switch_square_uw, rel=5e-3)
