@@ -422,3 +422,96 @@ No block failed at the crossings. Every row that reads these benches holds in ev
 At tt the bench opens 0.07 to 0.16 ns after the recorded zero and closes 2.52 ns after ``ac`` passes ``vdc``, while the recorded switch itself opened 0.17 to 0.20 ns after that zero and closed 2.48 to 2.50 ns after the crossing (read from the ``sweep.dat`` of the record's run with the same edges). The bench leaves out the wire loads of ``rect_active_diode`` and the swing of the switch's drain, and the difference was not isolated. Over the crossings the opening at code 8 spreads from 0.43 ns early at fast and hot with 1.5 V to 0.37 ns late at slow and cold with low RC, about 0.8 ns, or between one and two trim codes at the 0.6 ns a code that the record's run gives near code 8, a spread that the trim is there to take up. The record is the tt circuit's at 1.5 V and is replayed unchanged, so at 1.8 V the low phase of ``ac`` sits about 0.26 V above ground, still well under the trip of the comparator's ac inverter.
 
 The ``por`` hysteresis is lowest at fast and hot with high RC, 62.7 mV. No row limits the hysteresis, and the release and the held reset hold there.
+
+
+9 Model
+=======
+
+``model/rect_model.py`` computes PCE and reverse charge of the bridge at any trim code, offset and turn-off delay. The coil (8.2 uH, Q 30), its induced source and the tank capacitance (16.5 pF tuning plus the core's input capacitance) work against one side at a time. The switch is a resistor (pMOS plus nMOS on-resistance) from the closing to the opening, and the drain-well diode and the comparator's input draw are added. The switch closes a fixed time after ``la`` rises through ``vdc``. Its opening starts when ``la - vdc`` falls through the code's threshold plus the offset, and follows after the delay. Each conduction state is linear, so the half cycle is stepped exactly, and the mirrored half cycle that repeats is found by a root search. The induced amplitude is then searched until the net charge per cycle carries the 100 uA load at 1.5 V plus the bias and gate drive, which come back out of ``vdc``, as in ``bench/core.sp``. PCE is the load power over the power at ``la`` and ``lb``. For the controller, ``turnoff_error_ns`` takes the fall of ``la - vdc`` as ``vdc`` over the coil times the pMOS on-resistance, ``late`` is the ideal latch's answer, and ``searched_code`` is the successive approximation that keeps a bit when the latch says late.
+
+Every figure in this section is from the schematic core, because the whole circuit still runs on it (7.10).
+
+9.1 Parameters at the core's ports
+----------------------------------
+
+The ``model`` bench (``bench/model.py``) takes every parameter from ``rect_core`` at its ports, so that the same decks will run on the extraction. The next table lists how each is found.
+
+========================  ===================================================================================================
+Parameter                 Deck and method
+========================  ===================================================================================================
+pMOS on-resistance        DC, ``vdrv`` at 0 V so that both gates are held low, ``la`` swept 20 mV under to 60 mV over ``vdc``
+nMOS on-resistance        DC, ``la`` at ``vdc`` and ``lb`` swept from 0 to 60 mV
+comparator input, closed  DC, the current into ``la`` at ``vdc`` with the switch closed
+input capacitance         AC at 13.56 MHz on ``la``, ``lb`` held low, mean of 14 bias points from 0.1 to 1.4 V
+loss with switches open   transient, a floating 1.4 V drive across ``la`` and ``lb``, as a conductance
+thresholds                transient, a 0.72 mV/ns fall of ``la - vdc`` across the closed switch, one per code
+delay and closing         transient, the tank's own fall (7.2 mV/ns at tt) and a 50 mV/ns rise, three pulses per code
+drain-well diode          the same slow pulse, ``la`` pulled over ``vdc`` after the opening
+comparator input, open    the same rise, capacitive current taken off, from -100 to +400 mV
+bias and gate drive       idle draw before the pulses, and the draw of the code-8 pulses against their conduction time
+========================  ===================================================================================================
+
+``la`` is driven through 100 Ohm, and side B sits at code 8 with ``lb`` held low. Each code gets 12 fast pulses at the carrier period for the trim node to settle under the kicks it sees in the circuit, then the three measured fast pulses, then the slow pulse. The delay is the difference between the slow threshold and the ``la - vdc`` reached at the opening of a fast pulse, over the fast fall. The model uses the delay of the code where the opening meets the current zero. It is 1.28 ns at tt against the 3.3 ns of the ``comparator`` bench, because the slow threshold already holds the comparator's delay on the slow fall, and because here the switch is on ``la``. The jitter is an estimate: the comparator's output noise at its DC trip from ``.noise`` (1 MHz to 10 GHz, default solver), referred to ``la - vdc`` through the DC gain and divided by the fast fall. ngspice's devices are silent in transient and it has no periodic noise analysis.
+
+The figures of the three corners are given below. They were made at commit fadb912 by ``signoff sim signoff/rectifier.toml model --corner C --samples 0 -j 1 --out build/signoff/model_C`` for C = tt, ss_cold and ff_hot.
+
+======================================  =========================  =========================  =========================
+Figure                                  tt                         ss_cold                    ff_hot
+======================================  =========================  =========================  =========================
+pMOS, nMOS on-resistance                41.5, 9.7 Ohm              47.0, 9.4 Ohm              36.9, 11.9 Ohm
+input capacitance                       0.249 pF                   0.249 pF                   0.248 pF
+loss with switches open                 0.10 uS                    0.07 uS                    0.01 uS
+threshold at codes 0, 8, 15             -27.5, 8.0, 69.6 mV        -24.1, 6.4, 58.9 mV        -34.2, 6.7, 78.1 mV
+opening ``la - vdc`` at codes 0, 8, 15  -38.3, -1.2, 59.8 mV       -39.2, -7.4, 44.9 mV       -40.8, 2.4, 89.1 mV
+delay                                   1.28 ns                    1.80 ns                    0.65 ns
+closing at codes 0, 15, mean            2.09, 4.02, 2.87 ns        2.15, 3.84, 2.82 ns        1.99, 4.20, 2.89 ns
+drain-well diode knee, slope            0.58 V, 113 Ohm            0.66 V, 133 Ohm            0.49 V, 97 Ohm
+bias idle, per pulse, while conducting  3.31 uA, 0.131 pC, 6.0 uA  2.91 uA, 0.118 pC, 5.5 uA  3.95 uA, 0.160 pC, 6.7 uA
+gate charge per pulse                   0.170 pC                   0.158 pC                   0.189 pC
+jitter estimate                         32 ps                      22 ps                      40 ps
+model PCE at code 8                     82.51%                     82.96%                     81.02%
+transistor PCE at code 8                83.64%                     84.45%                     80.96%
+``pce_error_pts``                       1.13                       1.50                       0.06
+bias, model and transistor              11.53, 11.96 uW            10.55, 10.92 uW            13.64, 14.28 uW
+gate drive, model and transistor        6.92, 7.47 uW              6.45, 6.94 uW              7.68, 8.07 uW
+model conduction, comparator input      9.54, 3.68 uW              9.99, 3.73 uW              9.70, 4.10 uW
+searched code, ``knee_margin_codes``    8, 7                       9, 6                       7, 7
+======================================  =========================  =========================  =========================
+
+``model_agreement`` (at most 3 points at tt) and ``model_knee_margin`` (at least 2 codes) hold at all three corners. The transistor bench's field loop holds the cycle mean of ``vdc`` at 1.52 to 1.53 V, while the model holds 1.5 V. At the transistor's ``vdc`` the model gives 82.72, 83.16 and 81.20%, which leaves 0.93, 1.29 and 0.24 points, so most of what remains is loss that the model counts a little high. The bias and gate drive are 0.3 to 0.6 uW under the transistor bench's. The model's fall of ``la - vdc`` (``vdc`` over the coil times the pMOS on-resistance) is 7.6, 8.6 and 6.8 mV/ns against the 7.2, 7.7 and 6.7 mV/ns of the bench's fast pulses, whose source was set for 41 Ohm. At ss_cold the model's turn-off error per code is therefore about 10% smaller than measured.
+
+The model's searched codes lie near the knees of the ``sweep`` bench and the codes that ``top`` searched (6.13), as the next table shows. The ``sweep`` bench holds ``vdc`` at 1.8 V at ff_hot, and ``top`` and the model hold it at 1.5 V.
+
+===========  ===========================  ============  ================
+Corner       Model searched (zero code)   Sweep knee    ``top`` searched
+===========  ===========================  ============  ================
+tt           8 (8.29)                     6             7
+ss_cold      9                            8             10
+ff_hot       7                            5             5
+===========  ===========================  ============  ================
+
+At tt the model bench opens code 8 0.16 ns after the current zero, as the ``comparator_ac`` bench does on the circuit's own ``la - vdc`` (0.07 to 0.16 ns, 8.1). The model's ideal latch therefore reads code 8 late and keeps it, while the circuit's latch, whose null was set on the best-PCE code, reads early at code 8 (6.9). The model's reverse charge is 5.5, 2.1 and 0.3% at codes 6, 7 and 8 at tt, so its knee by the sweep's 0.5% rule is code 8, two codes above the sweep's. That difference was not isolated.
+
+9.2 Trim node disturbed by the diode pulse
+------------------------------------------
+
+In the first cut of the pulse deck the slow pulse, with ``la`` pulled 0.7 V over ``vdc``, came before the measured fast pulses. In a scratch run of that deck alone at tt for codes 6 to 9 the fast openings were at -13.1, -7.7, -2.0 and +4.2 mV of ``la - vdc``. With the measured pulses ahead of the slow one they were -7.5, -2.1, +3.5 and +9.8 mV, so the pulse had left the trim node about 5.6 mV later for at least three carrier cycles. The slow pulse now ends each code, and the next code's 12 settling pulses follow it.
+
+9.3 Highest codes opening at the closing step
+---------------------------------------------
+
+The first run at ff_hot (commit b7d3e6e) stopped because codes 14 and 15 opened 2.9 and 2.3 ns after closing on the slow pulse. After a closing ``la - vdc`` falls from the overshoot to the divider's level, about 70 mV with the first pulse's top, which is under those codes' thresholds at ff_hot, so the comparator trips at once. The slow pulse now steps over ``vdc`` to 0.6 V above it and holds, so the switch closes with ``la - vdc`` at about 170 mV, and the fast pulse's top is 0.45 V (commit 91a7c03).
+
+9.4 Bias counted over long pulses
+---------------------------------
+
+The first cut counted all of the pulses' extra bias as a charge per pulse, and at commit b7d3e6e it met the row at 0.55 points at tt (83.09% against 83.64%) and 0.83 at ss_cold. With the taller pulses of 9.3 (commit 91a7c03) the error at tt grew to 2.03 points, and at ff_hot the model counted 18.8 uW of bias against the transistor bench's 14.3 uW. The comparator's load only draws while its switch conducts, and the bench's pulses conduct for about 23 ns, against about 10 ns in the tank. The bias is now an idle current, a charge per pulse and a current while conducting, fitted on the fast and slow pulses of code 8.
+
+With the bias split, the model read 82.55% at ff_hot against 80.96%, 1.6 points high, on the records of 91a7c03. The first agreement had rested on the over-counted bias. Over the transistor record of that run at ff_hot the core loses 14.41 uW. Of this, 7.74 uW is lost while a switch is fully closed (8.26 uW of I²R), 1.76 uW during the gate edges and 4.92 uW while both switches are open. The open-switch drive showed only 0.01 to 0.1 uS across the tank. While the switch is open, however, the comparator's input draws from ``la`` once ``la`` passes ``vdc`` (about 7 uA at ``vdc`` and 30 uA at 200 mV over it), ahead of each closing and after an early opening. Both are in the model now (commit e13ada0), and on the same records the model read 81.23% at ff_hot and 82.69% at tt. The first run of that commit stopped while printing the new tuple parameters, which 37618df fixed.
+
+9.5 Bench faults found with the planted DAC fault
+-------------------------------------------------
+
+``tests/faults/dac_offset_width.patch`` widens the DAC's offset cell from w=2.88 to w=28.8, so the cell carries about 30 units instead of 3. Four faults of the bench came out on it, and each was fixed before the runs of 9.1. The ramps ended at -58 and -87 mV of ``la - vdc``, above the faulty thresholds, so they now reach about -115 mV (commit 30c8b2b). The comparator closed before ``la`` reached ``vdc``, and the closing search started at that crossing, so the closing is now timed from the source's crossing, which ``la`` follows within a few mV until the switch closes (commit 69064bb). The model finds no steady state when the reverse charge outgrows the forward charge, so such codes are now counted in ``model_unsolved_codes`` and left out. Without code 8 the bench prints no ``pce_error_pts``, so the agreement row fails (commit 2aab614). The noise probe's coarse sweep started at -58 mV, and it now starts at -170 mV (commit fadb912).
+
+A patched copy of commit fadb912 in a scratch folder, run by ``signoff sim signoff/rectifier.toml model --corner tt --samples 0 -j 1 --out build/signoff/fault_tt``, gives thresholds from -115.3 mV at code 0 to -89.6 mV at code 15, so every code reads late. The searched code is 15 and ``model_knee_margin`` is missed at 0 codes. The model finds no steady state at any code, so ``model_agreement`` is not measured, and the transistor PCE at code 8 falls to 54.70%. The fast openings of codes 0 to 7 came after the end of the fast fall, so their figures in that run are bounds. The clean tree meets the row at all three corners (9.1).
