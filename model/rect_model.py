@@ -10,6 +10,8 @@ from scipy.linalg import expm
 from scipy.optimize import brentq, root
 
 CODES = 16
+OPEN_INPUT_FROM_MV = -100.0
+OPEN_INPUT_STEP_MV = 50.0
 
 
 class ModelError(Exception):
@@ -35,6 +37,14 @@ class Parameters:
     drive_idle_ua: float      # vdrv, both sides, switches idle
     drive_charge_pc: float    # vdrv, one side, each pulse
 
+    # vbias, one side, while its switch conducts
+    bias_on_ua: float = 0.0
+    # loss across the tank with the switches open, as a conductance
+    open_us: float = 0.0
+    # comparator input current from la with the switch open, at la - vdc
+    # from -100 mV in steps of 50 mV
+    open_input_ua: tuple = ()
+
     # tank, store and load as the transistor benches have them
     vdc_v: float = 1.5
     load_ohm: float = 15e3
@@ -48,22 +58,29 @@ class Parameters:
             raise ModelError(f"{len(self.threshold_mv)} thresholds, {CODES} needed")
 
 
-# Provisional set at tt, to be replaced by a named run of the model bench.
+# Typed in from the tt run of the model bench on the schematic core,
+# signoff sim signoff/rectifier.toml model --corner tt --samples 0 -j 1
+# --out build/signoff/model_tt, at commit fadb912. The logic bench runs with
+# no corner and shares no results with the analog benches.
 NOMINAL = Parameters(
-    ron_p_ohm       = 41.0,
-    ron_n_ohm       = 9.5,
-    input_pf        = 0.35,
-    diode_v         = 0.65,
-    diode_ohm       = 20.0,
-    sense_ua        = 2.5,
-    threshold_mv    = (-25.9, -21.5, -17.0, -12.6, -8.1, -3.7, 0.8, 5.2,
-                       9.5, 18.0, 26.5, 35.0, 43.5, 52.0, 60.5, 69.0),
-    delay_ns        = 3.3,
-    closing_ns      = 2.5,
-    bias_idle_ua    = 8.0,
-    bias_charge_pc  = 0.05,
-    drive_idle_ua   = 0.0,
-    drive_charge_pc = 0.15,
+    ron_p_ohm       = 41.5109,
+    ron_n_ohm       = 9.69472,
+    input_pf        = 0.249053,
+    diode_v         = 0.580471,
+    diode_ohm       = 112.564,
+    sense_ua        = 4.05884,
+    threshold_mv    = (-27.4539, -23.7837, -19.9646, -15.9299, -11.7406, -7.23209, -2.45875, 2.66934,
+                       8.00776, 13.9841, 20.5076, 27.769, 35.9489, 45.1983, 56.1634, 69.5849),
+    delay_ns        = 1.27933,
+    closing_ns      = 2.86777,
+    bias_idle_ua    = 3.30936,
+    bias_charge_pc  = 0.130887,
+    drive_idle_ua   = 5.92569e-06,
+    drive_charge_pc = 0.170138,
+    bias_on_ua      = 6.0097,
+    open_us         = 0.1033,
+    open_input_ua   = (3.70321, 4.80554, 6.94711, 10.2892, 15.1726, 21.613, 29.6829, 38.5312, 47.2435,
+                       55.5346, 64.8902),
 )
 
 
@@ -124,6 +141,8 @@ class HalfCycle:
     delivered_c: float = 0.0
     input_j: float = 0.0
     sense_j: float = 0.0
+    square_a2s: float = 0.0
+    open_j: float = 0.0
     closed_s: float = math.nan
     opened_s: float = math.nan
     zero_s: float = math.nan
@@ -134,7 +153,7 @@ class Bridge:
 
     The coil current i and the tank voltage v = la - lb obey
         L di/dt = e(t) - Rcoil i - v
-        C dv/dt = i - ir
+        C dv/dt = i - ir - Gopen v
     with ir = 0 while the switch is open, (v - vdc) / (Rp + Rn) while it
     conducts and (v - vdc - Vd) / (Rd + Rn) while the drain-well diode does.
     Each state is linear, so every step is exact: the forced response plus
@@ -159,6 +178,10 @@ class Bridge:
         if self.delay < 0 or self.closing < 0:
             raise ModelError("negative delay")
         self.sense = params.sense_ua * 1e-6
+        self.open = params.open_us * 1e-6
+        table = params.open_input_ua
+        self.input_levels = [1e-3 * (OPEN_INPUT_FROM_MV + OPEN_INPUT_STEP_MV * index) for index in range(len(table))]
+        self.input_currents = [1e-6 * value for value in table]
         self.amplitude = amplitude_v
         self.step = self.STEP_NS * 1e-9
         self.branches = {
@@ -170,7 +193,7 @@ class Bridge:
 
     def _system(self, conductance, source, sense):
         matrix = np.array([[-self.rcoil / self.coil, -1 / self.coil],
-                           [1 / self.capacitance, -conductance / self.capacitance]])
+                           [1 / self.capacitance, -(conductance + self.open) / self.capacitance]])
         constant = -np.linalg.solve(matrix, [0.0, (conductance * source - sense) / self.capacitance])
         phasor = self.amplitude * np.linalg.solve(1j * self.omega * np.eye(2) - matrix, [1 / self.coil, 0.0])
         return matrix, constant, phasor, expm(matrix * self.step)
@@ -189,6 +212,13 @@ class Bridge:
         di, dv = current - start[0], voltage - start[1]
         return (end[0] + decay[0, 0] * di + decay[0, 1] * dv,
                 end[1] + decay[1, 0] * di + decay[1, 1] * dv)
+
+    def open_input(self, voltage):
+        """Comparator input current while the switch is open. la sits at
+        about v, because xn2 holds lb low while la is high."""
+        if not self.input_levels or voltage - self.vdc < self.input_levels[0]:
+            return 0.0
+        return float(np.interp(voltage - self.vdc, self.input_levels, self.input_currents))
 
     def rectifier(self, state, voltage):
         """Current into vdc, and the current the comparator input draws."""
@@ -278,6 +308,16 @@ class Bridge:
         result.delivered_c += 0.5 * (first + last) * span
         result.input_j += 0.5 * (old * (first + sense) + new * (last + sense)) * span
         result.sense_j += 0.5 * (old + new) * sense * span
+        result.open_j += 0.5 * self.open * (old ** 2 + new ** 2) * span
+        if state == "open":
+            # small beside the tank current, so its energy is counted but
+            # its effect on the waveform is left out
+            drawn = 0.5 * (old * self.open_input(old) + new * self.open_input(new)) * span
+            result.sense_j += drawn
+            result.input_j += drawn
+        result.input_j += 0.5 * self.open * (old ** 2 + new ** 2) * span
+        if state == "switch":
+            result.square_a2s += 0.5 * (first ** 2 + last ** 2) * span
         if first * last < 0:
             share = first / (first - last)
             positive = 0.5 * abs(first if first > 0 else last) * span * (share if first > 0 else 1 - share)
@@ -330,7 +370,9 @@ class OperatingPoint:
     input_uw: float
     output_uw: float
     conduction_uw: float
+    switch_square_uw: float
     sense_uw: float
+    open_uw: float
     bias_uw: float
     drive_uw: float
     forward_pc: float
@@ -343,11 +385,13 @@ AMPLITUDE_RANGE_V = (0.05, 0.6)
 AMPLITUDE_START_V = 0.22
 
 
-def supply_current_a(params):
+def supply_current_a(params, conduction_s=0.0):
     """What the rectifier must deliver into vdc: the load, and bias and gate
-    drive, which come back out of vdc."""
+    drive, which come back out of vdc. Part of the bias flows only while a
+    switch conducts."""
     frequency = params.carrier_mhz * 1e6
-    bias = params.bias_idle_ua * 1e-6 + 2 * frequency * params.bias_charge_pc * 1e-12
+    per_pulse = params.bias_charge_pc * 1e-12 + params.bias_on_ua * 1e-6 * conduction_s
+    bias = params.bias_idle_ua * 1e-6 + 2 * frequency * per_pulse
     drive = params.drive_idle_ua * 1e-6 + 2 * frequency * params.drive_charge_pc * 1e-12
     return params.vdc_v / params.load_ohm, bias, drive
 
@@ -356,8 +400,6 @@ def operating_point(code, params, offset_mv=0.0, delay_ns=None, guess=None):
     """Induced amplitude that holds vdc at its target, and the figures there.
     Both sides run at the same code and offset."""
     frequency = params.carrier_mhz * 1e6
-    load, bias, drive = supply_current_a(params)
-    needed = load + bias + drive
     guesses = dict([guess]) if guess else {}
 
     def shortfall(amplitude):
@@ -368,7 +410,10 @@ def operating_point(code, params, offset_mv=0.0, delay_ns=None, guess=None):
         bridge = Bridge(params, code, offset_mv, delay_ns, amplitude)
         result, guesses[amplitude] = bridge.periodic(start)
         shortfall.result = result
-        return 2 * frequency * result.delivered_c - needed
+        conduction = result.opened_s - result.closed_s if not math.isnan(result.opened_s) else 0.0
+        load, bias, drive = supply_current_a(params, conduction)
+        shortfall.currents = load, bias, drive
+        return 2 * frequency * result.delivered_c - (load + bias + drive)
 
     # Bracket the amplitude in steps of 5% from the last known one.
     low = high = guess[0] if guess else AMPLITUDE_START_V
@@ -385,9 +430,11 @@ def operating_point(code, params, offset_mv=0.0, delay_ns=None, guess=None):
     amplitude = brentq(shortfall, low, high, xtol=1e-7)
     shortfall(amplitude)
     result = shortfall.result
+    load, bias, drive = shortfall.currents
 
     input_w = 2 * frequency * result.input_j
     sense_w = 2 * frequency * result.sense_j
+    open_w = 2 * frequency * result.open_j
     delivered_w = 2 * frequency * result.delivered_c * params.vdc_v
     output_w = load * params.vdc_v
     return OperatingPoint(
@@ -397,8 +444,10 @@ def operating_point(code, params, offset_mv=0.0, delay_ns=None, guess=None):
         reverse_pct=100 * result.reverse_c / result.forward_c,
         input_uw=1e6 * input_w,
         output_uw=1e6 * output_w,
-        conduction_uw=1e6 * (input_w - delivered_w - sense_w),
+        conduction_uw=1e6 * (input_w - delivered_w - sense_w - open_w),
+        switch_square_uw=1e6 * 2 * frequency * (params.ron_p_ohm + params.ron_n_ohm) * result.square_a2s,
         sense_uw=1e6 * sense_w,
+        open_uw=1e6 * open_w,
         bias_uw=1e6 * bias * params.vdc_v,
         drive_uw=1e6 * drive * params.vdc_v,
         forward_pc=1e12 * result.forward_c,
