@@ -195,6 +195,11 @@ With ``latch_en`` high in the clock in which the trial code changes, the first s
 
 The latch bench walked ``ac - vdc`` over 40 mV around the tt trip, so at fast and hot with 1.5 V the trip fell outside the walk and the bench stopped. The walk now spans 100 mV in 50 cycles, still 2 mV a step. The trips of the shortest, best-PCE and longest windows are -13.3, -15.4 and -19.9 mV at tt, -11.4, -12.3 and -16.7 mV at fast and hot with 1.5 V, -24.1, -28.8 and -36.5 mV at slow and cold with low RC, and -4.5, -5.7 and -9.4 mV at fast and hot with high RC (``signoff sim build/work/latch_x.toml latch --corner C --samples 0``, a copy of ``bench/long/crossings.toml``).
 
+5.12 Gate-off edge at the end of the window
+-------------------------------------------
+
+On the extraction at ss_cold the ``truth`` bench stopped at code 0 with no hold edge after a gate-off edge, because the last gate-off edge of the enable window came about 1.4 ns before ``en`` fell, less than the 1.8 ns from gate-off to the latch's hold edge there. The latch never samples that edge, in the bench as in the whole circuit, so the bench now skips a gate-off edge that the window ends before its hold edge could come, counts it in ``skipped_edges``, and stops only when no edge of a window was sampled. It also prints ``kept_code``, the code that the controller would keep from the sixteen answers, bit by bit. On the merged extraction of the core at commit cde9298 (``signoff sim build/work/ext.toml truth --corner ss_cold --samples 0 -j 1``, where the scratch configuration gives ``rect_core`` its layout and extraction as ``signoff/core.toml`` does) the run ends with one edge skipped, every code read late, ``kept_code`` 15, the best-PCE code at 12.5 and the null there at -71.9 mV, with the hold edge 1.82 ns after gate-off.
+
 
 6 Whole circuit
 ===============
