@@ -48,7 +48,7 @@ At ff_hot and below about 0.25 V of ``vdc``, ``por_n`` follows ``vdc`` at about 
 The first divider put 2 mA of shunt current at 1.897 V. It was re-centred so that 2 uA flows at 1.86 V and 2 mA at 1.883 V, which leaves margin to both clamp rows.
 
 3.2 Overshoot at field-on
-------------------------
+-------------------------
 
 In a strong field (about 0.6 V/us of ``vdc`` slope) the store overshot to 2.31, 2.51 and 2.19 V at tt, ss_cold and ff_hot before the clamp took hold, because the shunt gate was held low until ``por_n`` released and the OTA then slewed it at about 0.4 V/us. On that ramp ``por_n`` releases only at 1.94 to 2.0 V, because of the reset block's own delay, so any fix gated by ``por_n`` alone acts too late (an OTA tail boost left 2.09 to 2.19 V). A larger OTA tail put the input pair in strong inversion, and ``fb`` then had to pass ``vref`` by about 100 mV before the full current reached the gate, which left 1.95 to 2.04 V. Two changes were kept. The hold is now released by a small nfet on ``fb`` (at ``vdc`` 1.56, 1.69 and 1.44 V at tt, ss_cold and ff_hot), where the OTA already sinks, and an lvt pFET from ``vdc`` to the shunt gate, whose gate follows ``vdc`` through 1.0 MOhm and 2.3 pF, lifts the shunt gate while ``vdc`` rises fast and is off once it has settled. The field-on peak is now 1.883, 1.883 and 1.884 V and the other clamp rows hold (``signoff sim build/work/clamp.toml clamp --corner C --samples 0``, a scratch configuration that includes ``signoff/rectifier.toml``). A short feedforward device (l=0.35) leaked more into the gate at ff_hot than the OTA sinks and lowered the clamp level to 1.836 V, so it is l=1. With 1.6 pF the peak was the same at those corners but reached 2.016 V at the crossing of slow devices with low RC (``signoff sim bench/long/crossings.toml clamp --corner ss_cold_low_rc``), so the capacitor was raised to 2.3 pF, which gives 1.906 V there and leaves the other corners and crossings within 1 mV (``signoff sim build/work/scratch_sw.toml clamp --corner C --samples 0`` and the crossings configuration). The shunt current at 1.8 V rose to 0.197 uA at ss_cold, still a tenth of its limit. A field ramping twice as fast as the bench's peaked at 2.05 V at ss_cold with 1.6 pF, and in a strong field ``por_n`` releases 0.13 to 0.41 us later than before.
 

@@ -245,3 +245,156 @@ The changes of the plan that answer section 3 were then read against the specifi
      - ``top`` decisions, row ``decision_vdc``
      - Met: see C9. latch_en is high for the second clock of each five-clock step.
 
+
+5 Review after the second landing
+=================================
+
+The landed design was then reviewed against the specification by reading its netlists, benches, notes and pending list, by a fresh-clone CI run, and by ``truth`` runs on the merged extraction and on the schematic at three corners. The table below gives each finding and its status, from the run that the status names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 15 15
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - D1
+     - On the merged extraction the trim is off centre and its step is halved, so the ss_cold knee lies past code 15.
+     - binding PCE row on the extracted core, reverse charge under mismatch
+     - Re-centre the trim for the drawn comparator and find why a code moves the turn-off half as far.
+     - ``sweep`` on the extraction, row ``knee_margin``
+     - Open. The no-sample sweep on the extraction (design notes 11) still puts the knees at 11 and 12 at tt, past 15 at ss_cold and at 6 and 8 at ff_hot with 1.8 and 1.5 V.
+   * - D2
+     - The latch's hold edge follows the corner (0.74 to 1.83 ns after gate-off), so the null that the best-PCE code needs spreads over 17 LSB on the extraction.
+     - search_error, reverse charge at the searched code
+     - A trip that follows the sampling delay, or a delay that holds over the corners.
+     - ``truth`` on the extraction at three corners
+     - Open. The latch is unchanged. ``truth`` at ss_cold on the extraction now runs and gives a 1.82 ns hold delay and a -71.9 mV null at the best-PCE code (design notes 5.12).
+   * - D3
+     - PCE is flat over 6 to 7 codes on the extraction and no single null lands within 1 LSB of the best-PCE code at all three corners.
+     - search_error on the extraction
+     - Aim the latch at the reverse-charge knee, with a trip of about -45 mV/ns through +20 mV.
+     - ``truth``, ``search`` and ``top`` on the extraction
+     - Open.
+   * - D4
+     - The whole circuit on the extraction reads late at every code at tt and ss_cold and ends on codes 15 and 15.
+     - binding PCE row
+     - D1 to D3, then every whole-circuit row on the extraction.
+     - ``top`` and ``search`` on the extraction
+     - Open. Every whole-circuit row still runs on the schematic core (pending ``extracted-top``), and the README's ``pce`` status says that the extracted figure is open.
+   * - D5
+     - The ``truth`` bench stops at ss_cold on the extraction because the last gate-off edge of a window gets no hold edge.
+     - a design bench that cannot run
+     - Skip such an edge and count it.
+     - ``truth`` at ss_cold
+     - Met: one edge skipped, and the run completes (design notes 5.12, commit cde9298).
+   * - D6
+     - The drawing script holds a placer and a router.
+     - layout practice
+     - Write the present placement into the script as tables.
+     - DRC, LVS, ``core``
+     - Open. The script is unchanged.
+   * - A1
+     - Review statuses did not match the run that the table names.
+     - honest record
+     - Every status from the run that the table names.
+     - the review table
+     - Met: the statuses of sections 2 to 4 are restated from the CI run that section 2 names.
+   * - A2
+     - Pending reasons quoted figures that no note records.
+     - honest record
+     - Each figure from a run recorded in the notes, or dropped.
+     - ``signoff/pending``
+     - Met: the reasons of ``closing_peak`` and ``comparator-offset`` now hold only figures that the notes or the named CI run record (commit 8667e1a).
+   * - A3
+     - The README marked ``pce`` met with a schematic figure, while the row is on the extracted core.
+     - honest figure
+     - Say that the extracted figure is open.
+     - README table
+     - Met: the results table writes a row held to the extracted layout as met or unmet on the schematic with the extracted figure open, with a pytest case.
+   * - A4
+     - Wording that said work was done by hand, scratch configurations named after a person, and a kit path of this machine in ``bench/logic.py``.
+     - wording, a machine path
+     - Reword, rename, and fail when ``PDK_ROOT`` is unset.
+     - the repository
+     - Met: reworded in the notes, the review and ``bench/reader.sp``, and ``bench/logic.py`` stops when ``PDK_ROOT`` is unset.
+   * - A5
+     - The worst-side pick of reverse charge in ``measure/top.py`` was tested only with equal sides.
+     - measurement tests
+     - Unequal sides in both orders.
+     - pytest
+     - Met (commit 33a70ce).
+   * - A6
+     - No gm/ID or delay table was in the repository.
+     - a part of the specification not built
+     - A bench that writes them, committed with its tables.
+     - the tables and their bench
+     - Met: ``bench/sizing.py`` and ``doc/sizing`` at three corners (design notes 12). The clamp's and the reset's sizing comments cite them.
+   * - A7
+     - ``.ci/run`` checked none of the machine's tools before starting.
+     - a check that cannot run must fail at once
+     - Check each tool and the kit up front, and say in the README what comes from where.
+     - ``.ci/run``
+     - Met (commit 8667e1a, README section 4).
+   * - A8
+     - Figures in the notes named no commit, and note 8.1's ``comparator_ac`` figures predate the bench's last change.
+     - honest record
+     - Name the commit of each figure, and rerun ``comparator_ac`` at the crossings.
+     - design notes
+     - Partly met: the sections added since name their commits. The older notes were not reworked, and ``comparator_ac`` was not rerun at the crossings.
+   * - D7
+     - The same commit drew two different cores under two Python and numpy versions.
+     - a figure that a fresh clone cannot reproduce
+     - The placement as tables (D6) and pinned versions.
+     - polygons compared between two interpreters
+     - Partly met: ``requirements.txt`` pins the versions that CI installs (commit 8667e1a). The placer's random numbers remain until D6 is done, and the drawings were not compared.
+
+
+6 Review of the changes after the second landing
+================================================
+
+The plan's answer to section 5 was read once more against the specification, the landed netlists and the kit's corner files, by calculation. The table below gives each finding and its status.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 15 15
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - W1
+     - The controller keeps the highest code that reads late, so a flip at the knee keeps a code below it.
+     - search_error, reverse_searched margin
+     - Place the flip about half a code above the tt best-PCE code, and judge the kept code.
+     - ``truth`` prints the kept code; ``search``, ``top``
+     - Open. ``truth`` now prints ``kept_code`` (design notes 5.12). The latch is unchanged.
+   * - W2
+     - No resistor-and-capacitor discharge holds a fixed slope over these corners.
+     - function_corners, reverse_searched
+     - Take the trip's slope from capacitor ratios and the carrier or controller clock.
+     - ``truth`` on the extraction at three corners
+     - Open.
+   * - W3
+     - Centring alone cannot hold every sample while the corner knees span 10 codes or more.
+     - knee_margin, reverse charge at the best code
+     - Narrow the corner span first.
+     - ``sweep`` on the extraction
+     - Open (design notes 11).
+   * - W4
+     - A knee margin of 1 does not keep the search off code 0.
+     - function_corners
+     - Raise the margin's bound once the span allows, and allow no rail code in any sample.
+     - ``knee_margin``, ``make top-mismatch``
+     - Open. The pending row ``top-mismatch`` lists the sample that ended on code 0.
+   * - W5
+     - ``truth`` and ``sweep`` run ff_hot at 1.8 V, while the whole circuit calibrates at 1.5 V.
+     - reverse_searched at ff_hot
+     - Fit the trip at 1.5 V and show that it holds at 1.8 V.
+     - ``truth`` at ff_hot at both supplies
+     - Open. The extraction's no-sample sweep was run at ff_hot at both supplies (design notes 11).
