@@ -9,7 +9,7 @@ merganser-rect design notes
 1 Scope
 =======
 
-Each note below records a failure met while the blocks were designed, its cause and the fix that was kept. Figures come from ``signoff sim signoff/rectifier.toml BENCH --corner CORNER`` on the schematic netlists, or from a scratch configuration that only includes ``signoff/rectifier.toml`` and renames its run folder, unless a note says otherwise. Section 7 gives the figures of the drawn core, which come from its extracted netlist where it says so.
+Each note below records a failure met while the blocks were designed, its cause and the fix that was kept. Figures come from ``signoff sim signoff/rectifier.toml BENCH --corner CORNER`` on the schematic netlists, or from a scratch configuration that only includes ``signoff/rectifier.toml`` and renames its run folder, unless a note says otherwise. Sections 7 and 11 give the figures of the drawn core, which come from its extracted netlist where they say so.
 
 2 Power-on reset
 ================
@@ -504,3 +504,153 @@ The first corner report used ``report_worst_slack -corner``, which this OpenROAD
 ---------------------------------------
 
 With 0.25 ns of clock uncertainty, the settings before commit b9fc3bf, the flow (``make -C $FLOW_HOME DESIGN_CONFIG=$PWD/flow/config.mk WORK_HOME=$PWD/build/flow_try NUM_CORES=2 finish``) met every row, with 105.64 ns of setup and 0.088 ns of hold slack, but hold repair at the fast corner added 33 buffers and brought the cells to 1664.1 um2. The committed settings keep 0.1 ns, which needs 15 buffers. No floorplan change was needed, and the first run of the committed settings met every row.
+
+
+11 Knee span on the extraction
+==============================
+
+On the schematic the nominal knees of side A in ``sweep`` sit at codes 6, 8 and 5 at tt, ss_cold and ff_hot (4.12). On the merged extraction of the drawn core they sit at codes 11 (12 on side B), none and 6, and at code 8 at ff_hot with 1.5 V. At ss_cold the reverse charge falls only to 1.09% at code 15. This section locates the cause. Every figure in it comes from runs on commit bc2d4b4, whose circuits and drawing equal those of commit 14acdf4, or on the copies that 11.4 to 11.7 describe.
+
+11.1 Turn-off at the core's ports
+---------------------------------
+
+``bench/turnoff.sp`` drives the drawn core at its own ports. ``vdc`` is held by a source, ``lb`` is grounded, and ``la`` is forced, so that the closed switch carries whatever ``la - vdc`` drives through it and side A's comparator sees exactly the stimulus. At each of the codes 0, 8 and 15 a fall of 0.23 mV/ns gives the static threshold (``la - vdc`` where ``gate_a`` crosses half ``vdc``), and then twelve carrier cycles follow, each rising through ``vdc`` at 50 mV/ns and falling through it at 7 mV/ns, which is the slope across the closed switch near the current zero in ``sweep`` at tt. The last cycle gives the opening (``gate_a`` rising through half ``vdc``, from ``la`` falling through ``vdc``) and the closing (``gate_a`` falling through half ``vdc``, from ``la`` rising through ``vdc``). The trim node and the bias references take about ten cycles to settle. In a scratch copy of the bench that runs 24 cycles at code 8, the opening moved by 1.4 to 1.8 ns from the first cycle to the twelfth and by less than 0.01 ns after it.
+
+The next table compares the schematic core with the merged extraction. A negative opening comes before the zero.
+
+=========  ===========  =========  =======  ========  ========  =========  ==========  ========
+Corner     Netlist      Thr. 0     Thr. 8   Thr. 15   Open 0    Open 8     Open 15     Close 8
+=========  ===========  =========  =======  ========  ========  =========  ==========  ========
+tt         schematic    -27.4 mV   8.7 mV   71.9 mV   5.81 ns   0.32 ns    -9.25 ns    2.81 ns
+tt         extraction   -29.4 mV   6.8 mV   72.4 mV   7.62 ns   2.07 ns    -7.56 ns    3.82 ns
+ss_cold    schematic    -24.5 mV   7.0 mV   62.2 mV   5.83 ns   1.09 ns    -7.16 ns    2.75 ns
+ss_cold    extraction   -26.8 mV   4.8 mV   62.2 mV   7.89 ns   3.10 ns    -5.22 ns    3.96 ns
+ff_hot     schematic    -38.8 mV   6.1 mV   82.3 mV   6.50 ns   -0.47 ns   -12.45 ns   2.62 ns
+ff_hot     extraction   -40.3 mV   4.6 mV   83.4 mV   7.83 ns   0.79 ns    -11.25 ns   3.41 ns
+ff 1.5 V   schematic    -34.0 mV   7.2 mV   79.1 mV   6.26 ns   -0.09 ns   -11.12 ns   2.86 ns
+ff 1.5 V   extraction   -35.7 mV   5.6 mV   80.2 mV   7.87 ns   1.47 ns    -9.63 ns    3.74 ns
+=========  ===========  =========  =======  ========  ========  =========  ==========  ========
+
+The extraction leaves the static thresholds within 2.5 mV of the schematic's at every corner and code. It adds 1.2 to 2.1 ns to the opening, about the same at all three codes, and 0.8 to 1.2 ns to the closing. The added opening delay is largest at ss_cold (2.0 ns at code 8) and smallest at ff_hot (1.3 ns), with tt (1.75 ns) and ff_hot at 1.5 V (1.6 ns) between them. The threshold step of a code is proportional to absolute temperature, because the trim works on the log of the current: (thr. 15 - thr. 0)/15 is 5.8 to 5.9 mV at ss_cold, 6.6 to 6.8 mV at tt and 8.1 to 8.2 mV at ff_hot on the two netlists.
+
+11.2 Nodes
+----------
+
+``layout/drop_caps.py`` writes a copy of the merged extraction without every capacitor that touches the named nets, on both sides. The ``turnoff`` bench on such copies gives the opening and the closing at code 8 in the next table (``fF`` is side A's capacitance removed).
+
+========================================================  =====  ===============  ==============  ===============
+Copy of the extraction                                    fF     tt open, close   ss_cold         ff_hot
+========================================================  =====  ===============  ==============  ===============
+as extracted                                              0      2.07, 3.82 ns    3.10, 3.96 ns   0.79, 3.41 ns
+without ``cmpn``                                          3.7    0.98, 3.50 ns    1.89, 3.62 ns   -0.10, 3.09 ns
+without ``cmp``, ``nd``, ``pre`` and the one-pulse nets   43     1.37, 3.37 ns    2.31, 3.31 ns   0.28, 3.14 ns
+without ``sense``                                         5.7    1.72, 3.64 ns    2.74, 3.78 ns   0.50, 3.21 ns
+without ``pb``                                            14.2   1.80, 3.77 ns    2.85, 3.90 ns   0.51, 3.37 ns
+without ``trim``                                          102    2.28, 3.75 ns    3.27, 3.89 ns   1.09, 3.33 ns
+without ``nb``, ``vn`` and the DAC's ``nd``               279    2.05, 3.81 ns    3.08, 3.94 ns   0.76, 3.40 ns
+without every comparator net                              175    0.09, 2.90 ns    0.98, 2.85 ns   -0.77, 2.69 ns
+schematic                                                 \-     0.32, 2.81 ns    1.09, 2.75 ns   -0.47, 2.62 ns
+========================================================  =====  ===============  ==============  ===============
+
+The 3.7 fF on ``cmpn`` carries the largest share, 1.1 ns of the opening at tt, 1.2 ns at ss_cold and 0.9 ns at ff_hot, because near the trip ``cmpn`` is slewed only by the small difference between the load current and the mirrored ``xp2`` current (7.6). The gate-path logic follows with 0.5 to 0.8 ns, then ``sense`` and ``pb`` with about 0.3 ns each. Without every comparator net the opening and the closing come within 0.3 ns of the schematic's. The trim node couples 4.9 fF to ``la`` and 9.6 fF to the LSB cell's source, which doubles its ripple (12.3 mV against 5.5 mV peak to peak at tt, code 8) but moves the opening 0.2 to 0.3 ns earlier, not later. The bias references move it by less than 0.03 ns. Every node costs most at ss_cold and least at ff_hot.
+
+11.3 Knees in the sweep
+-----------------------
+
+``sweep`` was run with ``rect_core`` on its merged extraction and on the copy without every comparator net, no samples. The knees of sides A and B are given in the next table.
+
+====================================  ===============  ================================  ========  ===========
+Netlist of ``rect_core``              tt               ss_cold                           ff_hot    ff 1.5 V
+====================================  ===============  ================================  ========  ===========
+schematic                             6, 6             8 (4.12)                          5 (4.12)  not run
+merged extraction                     11, 12           none (1.09% at code 15)           6, 6      8, 8
+extraction without comparator nets    6, 6             8, 8                              4, 4      not run
+====================================  ===============  ================================  ========  ===========
+
+The comparator's wiring capacitance alone therefore moves the knees and spreads them over the corners. At 7 mV/ns the added opening delay of 11.1 would cost only one to two and a half codes (1.1 at ff_hot, 1.8 at tt, 2.4 at ss_cold), but in ``sweep`` a code buys less and less time near the knee. The switch closes late on the extraction, so ``la`` overshoots ``vdc`` by 195 to 250 mV at tt (145 to 170 mV on the schematic), and the conduction becomes a spike of 3.6 to 4.1 mA (2.8 to 3.1 mA). With every code step the spike ends sooner after the closing, so the current zero moves earlier with the opening, as the next table shows for side A at tt, averaged over the four measured cycles of each code.
+
+==========  ======  =========  =========  ===========  ===========
+Netlist     Code    Closing    Overshoot  Closing to   Opening
+                                          zero         after zero
+==========  ======  =========  =========  ===========  ===========
+schematic   0       1.97 ns    151 mV     7.08 ns      4.32 ns
+schematic   4       2.18 ns    145 mV     5.97 ns      1.91 ns
+schematic   8       2.49 ns    153 mV     5.97 ns      -1.06 ns
+extraction  0       3.02 ns    247 mV     7.20 ns      6.24 ns
+extraction  4       2.93 ns    214 mV     6.05 ns      3.62 ns
+extraction  8       3.25 ns    195 mV     4.77 ns      1.33 ns
+extraction  11      3.59 ns    204 mV     4.38 ns      0.73 ns
+extraction  12      3.72 ns    209 mV     4.26 ns      0.61 ns
+==========  ======  =========  =========  ===========  ===========
+
+From code 0 to 8 the opening gains about 0.6 ns a code on both netlists, but above code 8 on the extraction it gains only 0.12 to 0.2 ns a code, which is the shrinking step seen in the delays of ``sweep``, and the reverse charge creeps down to its 0.5% knee at code 11. At ss_cold the same run closes 4.18 ns after ``la`` passes ``vdc`` at code 15, with 231 mV of overshoot, the current zero comes 3.94 ns after the closing, and the opening follows it by 1.03 ns, so the reverse charge stays at 1.1 to 1.7% from code 13 on. At ff_hot the comparator is fastest and the LSB widest (8.2 mV), so the knee is reached at code 6 before the opening meets the short spikes. The spike shape and its corner dependence were not isolated further.
+
+The span is thus set by the comparator's wiring capacitance, ``cmpn`` first and the gate-path logic second. It adds delay to both edges, most at ss_cold, and the later closing turns the conduction into a short spike whose current zero moves with the code, so that near the knee each code buys only 0.1 to 0.2 ns. A trim that only moves the threshold cannot close that gap at ss_cold.
+
+The runs were made with the commands below, where ``CONFIG`` is a scratch configuration that includes ``signoff/rectifier.limits.toml`` and gives ``rect_core`` its layout, its LVS schematic and either ``build/merged/rect_core.spice`` or a copy made by ``python3 layout/drop_caps.py build/merged/rect_core.spice COPY NETS``. At most three runs went at a time, one thread each.
+
+::
+
+    signoff sim CONFIG turnoff --corner CORNER --samples 0 -j 1 --out build/work/probe/VARIANT_CORNER
+    signoff sim CONFIG turnoff --corner ff_hot --at vdd=1.5 --samples 0 -j 1 --out build/work/probe/base_ff_hot_1v5
+    signoff sim CONFIG turnoff --corner CORNER --schematic --samples 0 -j 1 --out build/work/probe/sch_CORNER
+    signoff sim CONFIG sweep --corner CORNER --samples 0 -j 1 --out build/work/sw/VARIANT_CORNER
+    signoff sim signoff/rectifier.toml sweep --corner tt --samples 0 -j 1 --out build/work/sw/sch_tt
+
+11.4 Stacked DAC reference, tried and not kept
+----------------------------------------------
+
+The DAC's reference resistor was made to see ``vdc`` less two gate-source drops instead of one, with a diode ``xndt`` of four 0.5 um units (w=2, l=4) stacked on ``xnd`` and the resistor cut from l=3520 to l=976, so that the DAC current falls against the comparator's load at a slow, cold corner and rises at a fast, hot one, where 11.1 finds the longest and the shortest delay. A scratch DC bench of the two references, scaled to the same current at tt, gives the stacked one 0.73, 1.00, 1.63 and 1.25 times the present current at ss_cold, tt, ff_hot and ff_hot with 1.5 V. ``xndt`` was drawn with the DAC's switches, and the copy passed Magic's extraction and the match. ``sweep`` on its merged extraction gives the knees in the next table.
+
+============  ===============  ================================  ========  ===========
+Drawing       tt               ss_cold                           ff_hot    ff 1.5 V
+============  ===============  ================================  ========  ===========
+present       11, 12           none (1.09% at code 15)           6, 6      8, 8
+stacked       11, 12           none (1.06% at code 15)           12, 12    10, 10
+============  ===============  ================================  ========  ===========
+
+The fast corner moved up, at 1.8 V past tt, but ss_cold did not move, because its floor (11.3) comes from the spike and not from the threshold. Code 8 also left more reverse charge than code 7 at every corner (9.05 against 5.22% at tt), because the new placement runs the DAC's ``nd`` beside the MSB line (21.1 fF to ``code_a3`` against 2.3 fF before), the fault of 7.8 on the DAC's own reference. At ff_hot the best PCE fell from 76.69 to 74.10%, and in the last window of the sweep ``vdc`` ended at 1.95 V against 1.82 V and the core's bias at 39.4 against 27.3 uW. The span did not narrow, so the change was not kept.
+
+11.5 Load and sense mirror doubled, tried and not kept
+------------------------------------------------------
+
+The load ``xpl`` (w=8.4, eight fingers, 10 uA) and the mirror leg ``xnm`` (w=1.68, four fingers) were doubled together, so that the trip stays at 2.5 uA in ``xp2`` while ``cmpn`` is slewed by twice the current near the trip. The new sizes were written into a copy of the merged extraction, with the same change in a copy of the LVS schematic, and ``sweep`` gave the knees in the next table. A drawing with the new sizes passed Magic's extraction and the match, but its ``cmpn`` extracted at 5.8 fF against 3.7 fF and its ``pb`` at 20.4 fF against 14.7 fF, so the copy is the better case of the two. The drawing was not swept.
+
+============  ===============  ================================  ========  ===========
+Core          tt               ss_cold                           ff_hot    ff 1.5 V
+============  ===============  ================================  ========  ===========
+present       11, 12           none (1.09% at code 15)           6, 6      8, 8
+doubled       10, 11           none (1.03% at code 15)           5, 5      7, 7
+============  ===============  ================================  ========  ===========
+
+Every knee moved down by about one code, ss_cold kept its floor, and the best PCE fell from 79.47 to 78.23% at tt and from 76.69 to 75.47% at ff_hot, with 2.7 uW more core bias at tt (17.5 against 14.8 uW in the last window). The span did not narrow, so the change was not kept.
+
+11.6 Shorter load, tried and not kept
+-------------------------------------
+
+The load ``xpl`` was cut from four 1.05 um fingers at l=4 to two at l=2, with the same W/L and current, to take junction and overlap capacitance off ``cmpn`` and gate area off ``pb``. Written into a copy of the merged extraction, it gave knees of 10 and 11 at tt, none at ss_cold (0.82% at code 15), 6 at ff_hot and 7 at ff_hot with 1.5 V, and raised the best PCE by about half a point at every corner. The drawn version passed Magic's extraction and the match, with ``cmpn`` at 3.4 fF and ``pb`` at 10.7 fF against 3.7 and 14.7 fF, and its own merged extraction gave the figures in the next table.
+
+=================  ===============  ================================  ========  ===========
+Drawing            tt               ss_cold                           ff_hot    ff 1.5 V
+=================  ===============  ================================  ========  ===========
+present            11, 12           none (1.09% at code 15)           6, 6      8, 8
+shorter load       11, 11           none (0.94% at code 15)           6, 6      8, 8
+=================  ===============  ================================  ========  ===========
+
+The best PCE rose from 79.47 to 79.97% at tt, from 79.61 to 80.08% at ss_cold and from 76.69 to 77.17% at ff_hot. The knee of side A did not move at tt (0.53% at code 10), and ss_cold kept its floor, so the span did not narrow. The change was not kept. Because the load's area falls to a quarter, it would also need the schematic's mismatch run before it could be kept, and that run was not made.
+
+11.7 Wiring to be removed by a redraw
+-------------------------------------
+
+A copy of the merged extraction with the capacitance of ``cmpn`` and of the gate-path logic nets (``cmp``, ``nd``, ``pre``, the NAND stack and the one-pulse nets) halved on both sides, 255 capacitors, gives the knees in the next table. It is a target for a redraw, not a drawing.
+
+======================================  ===============  ========  ========  ===========
+Netlist of ``rect_core``                tt               ss_cold   ff_hot    ff 1.5 V
+======================================  ===============  ========  ========  ===========
+merged extraction                       11, 12           none      6, 6      8, 8
+``cmpn`` and logic wiring halved        9, 8             12, 12    6, 5      6, 7
+======================================  ===============  ========  ========  ===========
+
+Side A's knees then span codes 6 to 12, and both sides codes 5 to 12, about the six codes that the extraction must reach. The best PCE at tt rises to 81.42% (79.47% as extracted). Section 7.9 brought ``cmpn`` from 7.2 to 3.7 fF, and a further halving, with the logic strip's ``cmp``, ``nd`` and ``pre`` runs, is what the drawing needs. Neither a trim that follows the corner (11.4) nor the sizings tried (11.5, 11.6) narrowed the span, and no change to the circuits or the drawing was committed.
+
+The attempts were run as in 11.3. The stacked reference and the shorter load were drawn in scratch copies of the project (``make layout``), and the sweeps on their extractions used a copy of the same scratch configuration inside each copy. The doubled and shortened loads were also written into copies of the merged extraction, with the same sizes in a copy of the LVS schematic named by the configuration. Neither ``signoff run signoff/core.toml`` nor the schematic sweep with samples was run on any of them.
