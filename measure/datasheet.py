@@ -10,7 +10,7 @@ import re
 import sys
 import tomllib
 
-from .results import limit_text, read_values
+from .results import limit_text, number, read_values
 from .waves import MeasureError
 
 NOT_MEASURED = "not measured"
@@ -102,16 +102,6 @@ class Run:
                 if found:
                     return number(found[-1], log)
         return None
-
-
-def number(text, where):
-    try:
-        value = float(text)
-    except ValueError:
-        raise MeasureError(f"{where}: {text!r} is not a number") from None
-    if not math.isfinite(value):
-        raise MeasureError(f"{where}: {text!r} is not finite")
-    return value
 
 
 def configuration(path):

@@ -31,6 +31,17 @@ def worst(values, minimum=None, maximum=None):
     return min(values, key=margin)
 
 
+def number(text, where):
+    """A finite number, or a MeasureError that names where the text came from."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise MeasureError(f"{where}: {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise MeasureError(f"{where}: {text!r} is not finite")
+    return value
+
+
 def read_values(path):
     """Rows of a signoff values.csv, grouped by row name."""
     try:
@@ -41,17 +52,11 @@ def read_values(path):
     if not table or table[0] != COLUMNS:
         raise MeasureError(f"{path}: header is not {','.join(COLUMNS)}")
     rows = {}
-    for number, fields in enumerate(table[1:], start=2):
+    for line, fields in enumerate(table[1:], start=2):
         if len(fields) != len(COLUMNS):
-            raise MeasureError(f"{path}:{number}: {len(fields)} fields")
+            raise MeasureError(f"{path}:{line}: {len(fields)} fields")
         name, where, value, unit, netlist = fields
-        try:
-            number_value = float(value)
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: value {value!r} is not a number") from None
-        if not math.isfinite(number_value):
-            raise MeasureError(f"{path}:{number}: value is not finite")
-        rows.setdefault(name, []).append((number_value, where, unit, netlist))
+        rows.setdefault(name, []).append((number(value, f"{path}:{line}"), where, unit, netlist))
     return rows
 
 
