@@ -4,7 +4,6 @@
 
 import math
 import pathlib
-import random
 import struct
 import sys
 import zlib
@@ -234,6 +233,168 @@ def interleave(pools):
     return order
 
 
+# ---------------------------------------------------------------- placement tables
+# The placement and tracks that the drawing uses. The drawing checks them
+# against the netlist and its own geometry and stops where they no longer
+# fit, so a netlist change can call for a new table.
+
+# logic strip slices, left to right before side B is mirrored:
+# pMOS, nMOS, their (left, right) strips
+
+STRIP_SLICES = {
+    "xa": (
+        ("xa.xcmp.xpa",   "xa.xcmp.xna",   ("xa.xcmp.acl", "vbias"),                 ("xa.xcmp.acl", "vss")),
+        ("xa.xcmp.xpva",  "xa.xcmp.xnva",  ("vbias", "xa.xcmp.valid"),               ("vss", "xa.xcmp.valid")),
+        ("xa.xcmp.xpf1b", "xa.xcmp.xnf1b", ("xa.xcmp.fired_n", "xa.xcmp.fired_n_m"), ("xa.xcmp.fired_n", "vss")),
+        ("xa.xcmp.xpf1a", "xa.xcmp.xnf1a", ("xa.xcmp.fired_n_m", "vbias"),           ("vss", "xa.xcmp.fired_n")),
+        ("xa.xcmp.xpf2a", "xa.xcmp.xnf2a", ("vbias", "xa.xcmp.fired_m"),             ("xa.xcmp.fired", "vss")),
+        ("xa.xcmp.xpf2b", "xa.xcmp.xnf2b", ("xa.xcmp.fired_m", "xa.xcmp.fired"),     ("vss", "xa.xcmp.fired")),
+        ("xa.xcmp.xps1a", "xa.xcmp.xns1a", ("vbias", "xa.xcmp.setd_m"),              ("xa.xcmp.setd", "vss")),
+        ("xa.xcmp.xps1b", "xa.xcmp.xns1b", ("xa.xcmp.setd_m", "xa.xcmp.setd"),       ("vss", "xa.xcmp.setd")),
+        ("xa.xcmp.xpg1",  "xa.xcmp.xng1",  ("vbias", "xa.xcmp.nd"),                  ("xa.xcmp.ng_1", "xa.xcmp.nd")),
+        ("xa.xcmp.xpg3",  "xa.xcmp.xng3",  ("xa.xcmp.nd", "vbias"),                  ("vss", "xa.xcmp.ng_2")),
+        (None,            "xa.xcmp.xng2",  None,                                     ("xa.xcmp.ng_1", "xa.xcmp.ng_2")),
+        ("xa.xcmp.xpd2b", "xa.xcmp.xnd2b", ("xa.xcmp.done", "xa.xcmp.done_m"),       ("xa.xcmp.done", "vss")),
+        ("xa.xcmp.xpd2a", "xa.xcmp.xnd2a", ("xa.xcmp.done_m", "vbias"),              ("vss", "xa.xcmp.done")),
+        ("xa.xcmp.xpd1a", "xa.xcmp.xnd1a", ("vbias", "xa.xcmp.done_n_m"),            ("xa.xcmp.done_n", "vss")),
+        ("xa.xcmp.xpd1b", "xa.xcmp.xnd1b", ("xa.xcmp.done_n_m", "xa.xcmp.done_n"),   ("vss", "xa.xcmp.done_n")),
+        ("xa.xcmp.xpg2",  None,            ("vbias", "xa.xcmp.nd"),                  None),
+        ("xa.xcmp.xpp",   None,            ("vbias", "xa.xcmp.pre"),                 None),
+        ("xa.xcmp.xpp",   "xa.xcmp.xnp",   ("vbias", "xa.xcmp.pre"),                 ("vss", "xa.xcmp.pre")),
+        (None,            "xa.xcmp.xno",   None,                                     ("vss", "gate_a")),
+        (None,            "xa.xcmp.xno",   None,                                     ("gate_a", "vss")),
+    ),
+    "xb": (
+        ("xb.xcmp.xpa",   "xb.xcmp.xna",   ("xb.xcmp.acl", "vbias"),                 ("xb.xcmp.acl", "vss")),
+        ("xb.xcmp.xpva",  "xb.xcmp.xnva",  ("vbias", "xb.xcmp.valid"),               ("vss", "xb.xcmp.valid")),
+        ("xb.xcmp.xpf1b", "xb.xcmp.xnf1b", ("xb.xcmp.fired_n", "xb.xcmp.fired_n_m"), ("xb.xcmp.fired_n", "vss")),
+        ("xb.xcmp.xpf1a", "xb.xcmp.xnf1a", ("xb.xcmp.fired_n_m", "vbias"),           ("vss", "xb.xcmp.fired_n")),
+        ("xb.xcmp.xpf2a", "xb.xcmp.xnf2a", ("vbias", "xb.xcmp.fired_m"),             ("xb.xcmp.fired", "vss")),
+        ("xb.xcmp.xpf2b", "xb.xcmp.xnf2b", ("xb.xcmp.fired_m", "xb.xcmp.fired"),     ("vss", "xb.xcmp.fired")),
+        ("xb.xcmp.xps1a", "xb.xcmp.xns1a", ("vbias", "xb.xcmp.setd_m"),              ("xb.xcmp.setd", "vss")),
+        ("xb.xcmp.xps1b", "xb.xcmp.xns1b", ("xb.xcmp.setd_m", "xb.xcmp.setd"),       ("vss", "xb.xcmp.setd")),
+        ("xb.xcmp.xpg1",  "xb.xcmp.xng1",  ("vbias", "xb.xcmp.nd"),                  ("xb.xcmp.ng_1", "xb.xcmp.nd")),
+        ("xb.xcmp.xpg3",  "xb.xcmp.xng3",  ("xb.xcmp.nd", "vbias"),                  ("vss", "xb.xcmp.ng_2")),
+        (None,            "xb.xcmp.xng2",  None,                                     ("xb.xcmp.ng_1", "xb.xcmp.ng_2")),
+        ("xb.xcmp.xpd2b", "xb.xcmp.xnd2b", ("xb.xcmp.done", "xb.xcmp.done_m"),       ("xb.xcmp.done", "vss")),
+        ("xb.xcmp.xpd2a", "xb.xcmp.xnd2a", ("xb.xcmp.done_m", "vbias"),              ("vss", "xb.xcmp.done")),
+        ("xb.xcmp.xpd1a", "xb.xcmp.xnd1a", ("vbias", "xb.xcmp.done_n_m"),            ("xb.xcmp.done_n", "vss")),
+        ("xb.xcmp.xpd1b", "xb.xcmp.xnd1b", ("xb.xcmp.done_n_m", "xb.xcmp.done_n"),   ("vss", "xb.xcmp.done_n")),
+        ("xb.xcmp.xpg2",  None,            ("vbias", "xb.xcmp.nd"),                  None),
+        ("xb.xcmp.xpp",   None,            ("vbias", "xb.xcmp.pre"),                 None),
+        ("xb.xcmp.xpp",   "xb.xcmp.xnp",   ("vbias", "xb.xcmp.pre"),                 ("vss", "xb.xcmp.pre")),
+        (None,            "xb.xcmp.xno",   None,                                     ("vss", "gate_b")),
+        (None,            "xb.xcmp.xno",   None,                                     ("gate_b", "vss")),
+    ),
+}
+
+# channel tracks of each logic strip, top track first
+
+STRIP_TRACKS = {
+    "xa": (
+        ("la", "xa.xcmp.valid", "xa.xcmp.done_n", "xa.xcmp.pre"),
+        ("xa.xcmp.cmp", "xa.xcmp.ng_2", "xa.xcmp.done", "gate_a"),
+        ("xa.xcmp.vn", "xa.xcmp.fired_n", "xa.xcmp.ng_1", "xa.xcmp.done_m", "xa.xcmp.done_n_m"),
+        ("xa.xcmp.acl",),
+        ("xa.xcmp.fired", "xa.xcmp.setd"),
+        ("xa.xcmp.fired_n_m", "xa.xcmp.fired_m", "xa.xcmp.setd_m", "xa.xcmp.nd"),
+    ),
+    "xb": (
+        ("lb", "xb.xcmp.valid", "xb.xcmp.done_n", "xb.xcmp.pre"),
+        ("xb.xcmp.cmp", "xb.xcmp.ng_2", "xb.xcmp.done", "gate_b"),
+        ("xb.xcmp.vn", "xb.xcmp.fired_n", "xb.xcmp.ng_1", "xb.xcmp.done_m", "xb.xcmp.done_n_m"),
+        ("xb.xcmp.acl",),
+        ("xb.xcmp.fired", "xb.xcmp.setd"),
+        ("xb.xcmp.fired_n_m", "xb.xcmp.fired_m", "xb.xcmp.setd_m", "xb.xcmp.nd"),
+    ),
+}
+
+# Met3 lanes of each band, outward from its row edge: the row's own supply,
+# then the signals, then the other power nets. In an outer band the longest
+# signals lie nearest the supply, so that only short runs lie beside la and
+# lb. With the comparator's load bias in the lane beside la, its 3 fF of
+# coupling delayed the opening by about 1 ns. In an inner band the shortest
+# signals lie nearest the row.
+
+BAND_LANES = {
+    "il": (
+        ("xa.xdac.code3_n", "xa.xcmp.cmp", "xa.xcmp.pre", "xb.xcmp.pre", "xb.xcmp.cmp", "xb.xdac.code3_n"),
+        ("xa.xdac.code2_n", "gate_a", "gate_b", "xb.xdac.code2_n"),
+        ("xa.xdac.code1_n", "xb.xdac.code1_n"),
+        ("xa.xdac.code0_n", "xb.xdac.code0_n"),
+    ),
+    "ih": (
+        ("xa.xdac.code3_n", "xa.xcmp.cmp", "xb.xcmp.cmp", "xb.xdac.code3_n"),
+        ("xa.xdac.code2_n", "xb.xdac.code2_n"),
+        ("xa.xdac.code1_n", "xb.xdac.code1_n"),
+        ("xa.xdac.code0_n", "xb.xdac.code0_n"),
+    ),
+    "ol": (
+        ("vss",),
+        ("vbias",),
+        ("vdrv",),
+        ("code_a0", "xa.xcmp.vn", "xb.xcmp.vn", "code_b0"),
+        ("code_a1", "code_b1"),
+        ("code_a2", "code_b2"),
+        ("code_a3", "code_b3"),
+        ("xa.xdac.s3", "xb.xdac.s3"),
+        ("xa.xdac.s2", "xb.xdac.s2"),
+        ("xa.xdac.sf", "xb.xdac.sf"),
+        ("xa.xdac.nd", "xb.xdac.nd"),
+        ("xa.xdac.s1", "xb.xdac.s1"),
+        ("xa.xdac.s0", "xb.xdac.s0"),
+        ("xa.xcmp.nb", "xa.trim", "xb.trim", "xb.xcmp.nb"),
+        ("vdc",),
+        ("lb",),
+        ("la",),
+    ),
+    "oh": (
+        ("vbias",),
+        ("xa.xcmp.nb", "xb.xcmp.nb"),
+        ("xa.xcmp.vn", "xa.trim", "xa.xcmp.pb", "xb.xcmp.pb", "xb.trim", "xb.xcmp.vn"),
+        ("code_a0", "code_b1"),
+        ("code_a1", "code_b2"),
+        ("code_a2", "code_b3"),
+        ("code_a3", "code_b0"),
+        ("vss",),
+        ("la", "lb"),
+    ),
+}
+
+# met4 jumpers between the low and high bands: net, x (um), bands
+
+JUMPERS = (
+    ("xa.xcmp.cmp",     234.030, "il", "ih"),
+    ("xa.xdac.code0_n", 166.475, "il", "ih"),
+    ("xa.xdac.code1_n", 163.685, "il", "ih"),
+    ("xa.xdac.code2_n", 160.895, "il", "ih"),
+    ("xa.xdac.code3_n", 158.100, "il", "ih"),
+    ("xb.xcmp.cmp",     402.900, "il", "ih"),
+    ("xb.xdac.code0_n", 470.305, "il", "ih"),
+    ("xb.xdac.code1_n", 473.095, "il", "ih"),
+    ("xb.xdac.code2_n", 475.885, "il", "ih"),
+    ("xb.xdac.code3_n", 478.675, "il", "ih"),
+    ("code_a0",         129.185, "ol", "oh"),
+    ("code_a1",         127.325, "ol", "oh"),
+    ("code_a2",         123.965, "ol", "oh"),
+    ("code_a3",         122.605, "ol", "oh"),
+    ("code_b0",         506.825, "ol", "oh"),
+    ("code_b1",         508.185, "ol", "oh"),
+    ("code_b2",         511.545, "ol", "oh"),
+    ("code_b3",         512.905, "ol", "oh"),
+    ("la",              204.090, "ol", "oh"),
+    ("lb",              432.515, "ol", "oh"),
+    ("vbias",           317.940, "ol", "oh"),
+    ("vss",             277.600, "ol", "oh"),
+    ("xa.trim",         202.510, "ol", "oh"),
+    ("xa.xcmp.nb",       98.795, "ol", "oh"),
+    ("xa.xcmp.vn",      200.890, "ol", "oh"),
+    ("xb.trim",         433.965, "ol", "oh"),
+    ("xb.xcmp.nb",      545.010, "ol", "oh"),
+    ("xb.xcmp.vn",      435.305, "ol", "oh"),
+)
+
+
 # ---------------------------------------------------------------- logic strip
 # The comparator's logic and driver stand in one strip: a pMOS row over an
 # nMOS row, each in its own ring, with a met2 channel between them. A slice
@@ -251,7 +412,6 @@ WELL_GAP     = 0.60     # substrate ring to n-well edge
 PORT_PITCH   = 0.60
 LVT_GAP      = 0.40
 MAX_FINGER   = 1.50
-CHAIN_WEIGHT = 4.0
 
 
 class Unit:
@@ -271,10 +431,6 @@ class Slice:
         self.gate = (p or n).gate
         self.length = (p or n).length
         self.lvt = any(unit and unit.model.endswith("_lvt") for unit in (p, n))
-
-    def mirrored(self):
-        flip = (lambda pair: (pair[1], pair[0]) if pair else None)
-        return Slice(self.p, self.n, flip(self.p_strips), flip(self.n_strips))
 
     def span(self):
         return 2 * SLICE_SD + self.length
@@ -306,56 +462,46 @@ def slice_origins(slices, start):
 
 
 class Strip:
-    def __init__(self, slices, supply_p, supply_n, left, right, down, flipped=False):
+    def __init__(self, slices, supply_p, supply_n, left, right, down, tracks, flipped=False):
         self.slices, self.supply_p, self.supply_n = slices, supply_p, supply_n
         self.left, self.right, self.down = left, right, down    # external nets by end
+        self.tracks = tracks
         self.flipped = flipped
         self.owner = [unit.name for piece in slices for unit in (piece.p, piece.n) if unit]
 
     def mirrored(self):
         strip = Strip(self.slices, self.supply_p, self.supply_n, self.left, self.right, self.down,
-                      not self.flipped)
+                      self.tracks, not self.flipped)
         strip.owner = self.owner
         return strip
 
 
-def plan_strip(devices, names, supply_p, supply_n, ports, far):
+def plan_strip(devices, names, supply_p, supply_n, ports, far, side):
     # Wide fingers are split, so that the strip stays no taller than the switch.
-    units = []
+    units, needed = {}, []
     for name in names:
         unit = Unit(name, devices[name])
         parts = math.ceil(unit.width / MAX_FINGER - 1e-9)
         while abs(unit.width * 200 / parts - round(unit.width * 200 / parts)) > 1e-6:
             parts += 1
         unit.width = round(unit.width / parts, 3)
-        units += [unit] * (size(devices[name])[2] * parts)
-    p_units = [unit for unit in units if "pfet" in unit.model]
-    n_units = [unit for unit in units if "nfet" in unit.model]
+        units[name] = unit
+        needed += [name] * (size(devices[name])[2] * parts)
 
-    def fits(top, bottom):
-        return top == bottom or top == supply_p or bottom == supply_n
-
-    # pair a pMOS with the first free nMOS on its gate net
+    # slices from the table, checked against the netlist
+    table = STRIP_SLICES[side]
+    if sorted(name for row in table for name in row[:2] if name) != sorted(needed):
+        raise SystemExit(f"rect_core: strip table of {side} differs from the netlist")
     slices = []
-    free = list(n_units)
-    for p in p_units:
-        best = None
-        for n in free:
-            if n.gate != p.gate or n.length != p.length:
-                continue
-            for p_strips in ((p.source, p.drain), (p.drain, p.source)):
-                for n_strips in ((n.source, n.drain), (n.drain, n.source)):
-                    if not all(fits(a, b) for a, b in zip(p_strips, n_strips)):
-                        continue
-                    shared = sum(a == b for a, b in zip(p_strips, n_strips))
-                    if best is None or shared > best[0]:
-                        best = (shared, n, p_strips, n_strips)
-        if best:
-            free.remove(best[1])
-            slices.append(Slice(p, best[1], best[2], best[3]))
-        else:
-            slices.append(Slice(p, None, (p.source, p.drain), None))
-    slices += [Slice(None, n, None, (n.source, n.drain)) for n in free]
+    for p_name, n_name, p_strips, n_strips in table:
+        p, n = units.get(p_name), units.get(n_name)
+        for unit, strips in ((p, p_strips), (n, n_strips)):
+            if unit and sorted(strips) != sorted((unit.source, unit.drain)):
+                raise SystemExit(f"rect_core: strip table puts {unit.name} on {' '.join(strips)}")
+        if p and n and ((p.gate, p.length) != (n.gate, n.length) or not all(
+                top == bottom or top == supply_p or bottom == supply_n for top, bottom in zip(p_strips, n_strips))):
+            raise SystemExit(f"rect_core: strip table pairs {p.name} with {n.name}")
+        slices.append(Slice(p, n, p_strips, n_strips))
 
     # external nets: driven in the strip leave at the far end, inputs at the near end
     inside = set(names)
@@ -370,66 +516,7 @@ def plan_strip(devices, names, supply_p, supply_n, ports, far):
     left = [net for net in external if net not in driven]
     down = {net for net in external if net in far or net in POWER_NETS or (net in ports and not net.startswith("gate"))}
 
-    # The shortest gate-to-drain chain from an input to an output carries
-    # the opening edge. Its inner nets weigh more in the span sum, so that
-    # the stiff output makes the long run.
-    reach, frontier = {net: [net] for net in left}, list(left)
-    while frontier:
-        following = []
-        for net in frontier:
-            for name in names:
-                drain, gate, source, _ = devices[name]["nets"]
-                for out in (drain, source):
-                    if gate == net and out not in reach and out not in (supply_p, supply_n):
-                        reach[out] = reach[net] + [out]
-                        following.append(out)
-        frontier = following
-    ends = [reach[net] for net in right if net in reach]
-    chain = set(min(ends, key=len)[:-1]) if ends else set()
-    weight = {net: CHAIN_WEIGHT if net in chain else 1.0 for net in nets | set(left) | set(right)}
-
-    # order: netlist order, then moves and flips while the weighted sum of
-    # net spans (um) falls
-    def terminals(order):
-        origins, end = slice_origins(order, 0.0)
-        where = {}
-        for piece, x0 in zip(order, origins):
-            for offset, nets_here in ((SLICE_SD / 2, [pair[0] for pair in (piece.p_strips, piece.n_strips) if pair]),
-                                      (SLICE_SD + piece.length / 2, [piece.gate]),
-                                      (1.5 * SLICE_SD + piece.length,
-                                       [pair[1] for pair in (piece.p_strips, piece.n_strips) if pair])):
-                for net in nets_here:
-                    if net not in (supply_p, supply_n):
-                        where.setdefault(net, []).append(x0 + offset)
-        for net in left:
-            where.setdefault(net, []).append(-2.0)
-        for net in right:
-            where.setdefault(net, []).append(end + 2.0)
-        return sum(weight[net] * (max(xs) - min(xs)) for net, xs in where.items()) + end
-
-    # annealing with a fixed seed and step count, so the drawing repeats
-    chance = random.Random(1)
-    order = list(slices)
-    cost = terminals(order)
-    best, best_cost = order, cost
-    steps = 30000
-    for step in range(steps):
-        temperature = 4.0 * (0.005 ** (step / steps))
-        trial = list(order)
-        i, j = chance.randrange(len(trial)), chance.randrange(len(trial))
-        move = chance.random()
-        if move < 0.2:
-            trial[i] = trial[i].mirrored()
-        elif move < 0.6:
-            trial.insert(j, trial.pop(i))
-        else:
-            trial[i], trial[j] = trial[j], trial[i]
-        trial_cost = terminals(trial)
-        if trial_cost < cost or chance.random() < math.exp((cost - trial_cost) / temperature):
-            order, cost = trial, trial_cost
-            if cost < best_cost:
-                best, best_cost = order, cost
-    strip = Strip(best, supply_p, supply_n, left, right, down)
+    strip = Strip(slices, supply_p, supply_n, left, right, down, STRIP_TRACKS[side])
     strip.owner = [name for name in names for _ in range(size(devices[name])[2])]
     return strip
 
@@ -447,29 +534,26 @@ def wire(c, x, y0, y1):
     c.rect(MET1, x - width / 2, min(y0, y1), x + width / 2, max(y0, y1))
 
 
-def route_channel(columns, tracks_above):
-    """Left-edge track assignment, top track first. columns: (x, net);
-    tracks_above: (upper, lower) pairs from columns holding two nets."""
+def channel_tracks(columns, pairs, tracks):
+    """Track of each channel net from the table, top track first, and its x
+    span. columns: (x, net); pairs: (upper, lower) nets of columns holding two."""
     spans = {}
     for x, net in columns:
         x0, x1 = spans.get(net, (x, x))
         spans[net] = (min(x0, x), max(x1, x))
-    above = {net: set() for net in spans}
-    for upper, lower in tracks_above:
-        above[lower].add(upper)
-    rows, remaining = [], set(spans)
-    while remaining:
-        row = []
-        for net in sorted(remaining, key=lambda net: (spans[net][0], net)):
-            if above[net] & remaining:
-                continue
-            if all(spans[net][0] > spans[other][1] + 0.8 or spans[other][0] > spans[net][1] + 0.8 for other in row):
-                row.append(net)
-        if not row:
-            raise SystemExit("rect_core: channel constraints form a cycle: " + " ".join(sorted(remaining)))
-        remaining -= set(row)
-        rows.append(row)
-    return {net: index for index, row in enumerate(rows) for net in row}, spans, len(rows)
+    track_of = {net: index for index, row in enumerate(tracks) for net in row}
+    if set(track_of) != set(spans):
+        raise SystemExit("rect_core: channel table differs from the strip: "
+                         + " ".join(sorted(set(track_of) ^ set(spans))))
+    for row in tracks:
+        ordered = sorted(row, key=lambda net: spans[net][0])
+        for left, right in zip(ordered, ordered[1:]):
+            if spans[right][0] <= spans[left][1] + 0.8:
+                raise SystemExit(f"rect_core: channel nets {left} and {right} overlap on one track")
+    for upper, lower in pairs:
+        if track_of[upper] >= track_of[lower]:
+            raise SystemExit(f"rect_core: channel track of {upper} must lie above {lower}")
+    return track_of, spans, len(tracks)
 
 
 # ---------------------------------------------------------------- side plan
@@ -587,7 +671,7 @@ def side_columns(devices, side, ports):
     # nets shared with the DAC and bias column run in the outer band
     far = {net for island in valid_p + decode_p + decode_n + mirror + array + steering for net in island.strips}
     far |= {island.gate for island in valid_p + decode_p + decode_n + mirror + array + steering}
-    strip = plan_strip(devices, logic, vdc_local, vss, ports, far)
+    strip = plan_strip(devices, logic, vdc_local, vss, ports, far, side)
     final = whole(devices, cmp + "xpo")
     others = [("p" if "pfet" in devices[name]["model"] else "n", devices[name]["nets"][3], whole(devices, name))
               for name in apart]
@@ -761,7 +845,7 @@ class Drawing:
         for _, net in columns:
             if net in (plan.supply_p, plan.supply_n):
                 raise SystemExit("rect_core: supply on a strip gate or wrong-side strip: " + net)
-        track_of, spans, count = route_channel(columns, pairs)
+        track_of, spans, count = channel_tracks(columns, pairs, plan.tracks)
 
         # y: n row on the bottom rail, channel, p row under the top rail
         extra = max(0.0, (count - 1) * CHANNEL_PITCH - 1.96)
@@ -959,38 +1043,28 @@ def stack_up(c, x, y):
 POWER_NETS = {"la", "lb", "vdc", "vss"}
 
 
-def assign_lanes(spans, supply, space):
-    """Met3 lanes counted outward from a row edge: the row's own supply, then
-    the signals, then the other power nets. In an outer band the longest
-    signals lie nearest the supply, so that only short runs lie beside la
-    and lb. With the comparator's load bias in the lane beside la, its 3 fF
-    of coupling delayed the opening by about 1 ns. In an inner band the
-    shortest signals lie nearest the row.
-
+def band_lanes(band, spans, space):
+    """Met3 lanes of a band from the table, counted outward from the row edge.
     Returns the track of each net as (offset of its centre, width, x0, x1)
     and the height of the half band."""
-    def rank(net):
-        length = spans[net][1] - spans[net][0]
-        return (0 if net == supply else 2 if net in POWER_NETS else 1, -length if supply else length, net)
-    order = sorted(spans, key=rank)
-    lanes = []           # [width, [(x0, x1), ...]]
-    placed = {}
-    for net in order:
-        width = POWER_TRACK if net in POWER_NETS else TRACK
-        x0, x1 = spans[net]
-        for index, (lane_width, taken) in enumerate(lanes):
-            if lane_width == width and all(x1 + 1.0 < a or b + 1.0 < x0 for a, b in taken):
-                break
-        else:
-            index = len(lanes)
-            lanes.append((width, []))
-        lanes[index][1].append((x0, x1))
-        placed[net] = index
-    centres, offset = [], 0.0
-    for width, _ in lanes:
-        centres.append(offset + width / 2)
-        offset += width + space
-    tracks = {net: (centres[index], lanes[index][0]) + spans[net] for net, index in placed.items()}
+    lanes = BAND_LANES[band]
+    placed = {net: index for index, lane in enumerate(lanes) for net in lane}
+    if set(placed) != set(spans):
+        raise SystemExit(f"rect_core: lane table of band {band} differs from the drawing: "
+                         + " ".join(sorted(set(placed) ^ set(spans))))
+    centres, widths, offset = [], [], 0.0
+    for lane in lanes:
+        width = {POWER_TRACK if net in POWER_NETS else TRACK for net in lane}
+        if len(width) != 1:
+            raise SystemExit(f"rect_core: lane of {' '.join(lane)} mixes power and signal tracks")
+        ordered = sorted(lane, key=lambda net: spans[net][0])
+        for left, right in zip(ordered, ordered[1:]):
+            if spans[right][0] <= spans[left][1] + 1.0:
+                raise SystemExit(f"rect_core: band nets {left} and {right} overlap in one lane")
+        widths.append(width.pop())
+        centres.append(offset + widths[-1] / 2)
+        offset += widths[-1] + space
+    tracks = {net: (centres[index], widths[index]) + spans[net] for net, index in placed.items()}
     return tracks, max(0.0, offset - space)
 
 
@@ -1193,37 +1267,32 @@ def main():
             reach(band, port, 0.0)
             reach(band, port, core_right)
 
-    # met4 jumpers join a net's tracks in the low and high bands, clear of
-    # the passive risers and of one another. Outer-band jumpers, la's among
-    # them, also keep clear of the groups that hold a rail and the gaps
-    # between them.
-    taken = [xc for _, xc, _, _ in stubs]
+    # met4 jumpers from the table join a net's tracks in the low and high
+    # bands, clear of the passive risers and of one another. Outer-band
+    # jumpers, la's among them, also keep clear of the groups that hold a
+    # rail and the gaps between them.
     quiet = []
     for a, b in sorted(lower.quiet + upper.quiet):
         if quiet and a < quiet[-1][1] + GROUP_GAP + 0.5:
             quiet[-1] = (quiet[-1][0], max(quiet[-1][1], b))
         else:
             quiet.append((a, b))
-    jumpers = []
-    for low, high in (("il", "ih"), ("ol", "oh")):
-        for net in sorted(set(spans[low]) & set(spans[high])):
-            (a0, a1), (b0, b1) = spans[low][net], spans[high][net]
-            lo, hi = sorted((max(a0, b0), min(a1, b1)))
-            centre = (lo + hi) / 2
-            for step in range(4000):
-                xj = snap(centre + (step // 2) * 0.5 * (1 if step % 2 else -1))
-                if all(abs(xj - other) > 1.3 for other in taken) and (
-                        low == "il" or not any(a - 0.5 < xj < b + 0.5 for a, b in quiet)):
-                    break
-            taken.append(xj)
-            jumpers.append((net, xj, low, high))
-            reach(low, net, xj)
-            reach(high, net, xj)
+    needed = {(net, low, high) for low, high in (("il", "ih"), ("ol", "oh"))
+              for net in set(spans[low]) & set(spans[high])}
+    if {(net, low, high) for net, _, low, high in JUMPERS} != needed:
+        raise SystemExit("rect_core: jumper table differs from the bands")
+    jumpers = [(net, snap(xj), low, high) for net, xj, low, high in JUMPERS]
+    taken = [xc for _, xc, _, _ in stubs] + [xj for _, xj, _, _ in jumpers]
+    for net, xj, low, high in jumpers:
+        if sum(abs(xj - other) <= 1.3 for other in taken) > 1 or (
+                low != "il" and any(a - 0.5 < xj < b + 0.5 for a, b in quiet)):
+            raise SystemExit(f"rect_core: jumper of {net} at {xj:.3f} um is not clear")
+        reach(low, net, xj)
+        reach(high, net, xj)
 
     # band heights and the fold of the upper row
-    lanes = {band: assign_lanes(spans[band], supply, space)
-             for band, supply, space in (("il", None, SIGNAL_SPACE), ("ih", None, SIGNAL_SPACE),
-                                         ("ol", "vss", TRACK_SPACE), ("oh", "vbias", TRACK_SPACE))}
+    lanes = {band: band_lanes(band, spans[band], space)
+             for band, space in (("il", SIGNAL_SPACE), ("ih", SIGNAL_SPACE), ("ol", TRACK_SPACE), ("oh", TRACK_SPACE))}
     low_base = lower_top + BAND_GAP
     high_base = low_base + lanes["il"][1] + BAND_GAP + lanes["ih"][1]
     fold = snap(high_base + BAND_GAP + upper_top)
