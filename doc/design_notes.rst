@@ -761,3 +761,71 @@ The attempts were run as in 11.3. The stacked reference and the shorter load wer
 ``bench/sizing.py`` writes the tables that the circuits are sized from, and ``make sizing`` runs it at tt, ss_cold and ff_hot (``signoff sim signoff/rectifier.toml sizing --corner tt,ss_cold,ff_hot -j 3 --out build/sizing``) and copies the tables into ``doc/sizing``, each under a line that names its generator, corner and commit. For every device type and length in ``circuit/`` (nfet_01v8 at 0.15, 0.5, 1, 2 and 4 um, nfet_01v8_lvt at 0.15 um, pfet_01v8 at 0.15, 0.5, 1 and 20 um, pfet_01v8_lvt at 1, 2, 4 and 8 um) a 1 um wide device at half the corner supply across it is swept in VGS, and the table gives ID, gm/ID, ID/W, gm/gds and fT (gm over 2 pi Cgg, the model's own capacitance). The delay table gives the kit's inv_1, driven by an inv_1, against a fanout of 1, 2, 4 and 8 inv_1 loads, as the mean of its rising and falling delays.
 
 The tables of commit 1e3e6bb give, at tt, 16.4 for the clamp's input pair (pfet_01v8_lvt, l = 1 um, 0.47 uA in 8 um), 19.1 for its mirror (nfet_01v8, l = 2 um), 23.5 for the shunt at 2 uA and 21.5 for the reset's level device at 0.2 uA, against the 17, 20, 25 and 22 that their sizing comments were written for. The inverter's delay at a fanout of 4 is 107.9 ps at tt. The tables are simulated figures of the kit's models, with no wire load.
+
+
+13 Placement as tables
+======================
+
+The logic strip of each comparator, the channel tracks between its rows, the met3 lanes of the four bands and the met4 jumpers between the bands are drawn from tables in ``layout/rect_core.py`` (``STRIP_SLICES``, ``STRIP_TRACKS``, ``BAND_LANES`` and ``JUMPERS``). Before commit af36d4a the pMOS and nMOS of each strip were paired by a best-match search and the slice order was found by simulated annealing with a fixed seed and step count, the channel tracks and band lanes by a left-edge assignment, and each jumper by a scan outward from the overlap of its net's spans. The pairing search, the annealer, both track assigners, the scan and ``import random`` were removed, and the tables hold what the script of commit 5ea26e5 chose under Python 3.11.7 with numpy 2.4.6. The drawing checks every table against the netlist and its own geometry (each logic finger used exactly once, each strip on its own device's nets, no two nets closer than the track or lane spacing on one track or lane, each jumper clear of the risers and of the groups that hold a rail) and stops with a message where a table no longer fits. A netlist change that moves a strip net can therefore need a new table.
+
+13.1 Comparison with the searched drawing
+-----------------------------------------
+
+Each drawing was read back with gdstk, and its polygons (layer, datatype and points rounded to 0.1 nm) and labels were sorted and compared with those of commit 5ea26e5 drawn under Python 3.11.7 and numpy 2.4.6, which is the reference. The script of commit 5ea26e5 already drew a different core under Python 3.13.5 with the same pinned numpy 2.4.6, because the annealer chose another slice order and the channel tracks followed it. The results are given in the next table.
+
+=========  ===============================  ========  ======  ===========================
+Commit     Interpreter                      Polygons  Labels  Equal to the reference
+=========  ===============================  ========  ======  ===========================
+5ea26e5    Python 3.11.7, numpy 2.4.6       35,655    16      reference
+5ea26e5    Python 3.13.5, numpy 2.4.6       35,655    16      no, 856 polygons differ
+af36d4a    Python 3.11.7, numpy 2.4.6       35,655    16      yes
+af36d4a    Python 3.13.5, numpy 2.4.6       35,655    16      yes
+=========  ===============================  ========  ======  ===========================
+
+Every net of the merged extraction (88 nets) has the same capacitance, summed over the capacitors that touch it, on both commits under Python 3.11.7. The next table gives the comparator nets of side A, from ``build/merged/rect_core.spice`` (extracted layout).
+
+============  ==============  ==============
+Net           5ea26e5 (fF)    af36d4a (fF)
+============  ==============  ==============
+``cmpn``      3.688           3.688
+``sense``     5.542           5.542
+``cmp``       8.861           8.861
+``nd``        5.254           5.254
+``pre``       5.882           5.882
+``pb``        14.681          14.681
+``nb``        87.585          87.585
+``vn``        30.245          30.245
+``trim``      101.860         101.860
+``gate_a``    15.768          15.768
+``acl``       6.321           6.321
+``valid``     3.731           3.731
+``fired``     3.259           3.259
+``fired_n``   4.939           4.939
+``setd``      4.611           4.611
+``done``      3.510           3.510
+``done_n``    4.931           4.931
+``ng_1``      2.246           2.246
+``ng_2``      2.055           2.055
+============  ==============  ==============
+
+The drawings and extractions were made with the commands below, in a virtual environment of each interpreter with ``requirements.txt`` installed. The Python 3.13.5 drawings were made by a copy of the script (``COPY``) whose output paths point into ``build/``, so that the committed ``layout/rect_core.png`` was not rewritten, and they were compared by their polygons and labels only.
+
+::
+
+    python3 -m venv build/venv && build/venv/bin/pip install -r requirements.txt
+    /usr/bin/python3.13 -m venv build/venv313 && build/venv313/bin/pip install -r requirements.txt
+    PATH=$PWD/build/venv/bin:$PATH make layout
+    build/venv313/bin/python COPY
+
+13.2 Sign-off
+-------------
+
+``signoff run signoff/core.toml -j 2 --out build/signoff/tables_core`` on commit af36d4a, under Python 3.11.7, ended SIGNOFF PASS. DRC, LVS and the extraction passed, and the planted fault ``tests/faults/layout_drain_via.patch`` still applied and was caught by LVS. The ``core`` bench on the merged extraction gave the PCE in the next table, with one closing a cycle on both sides at every corner.
+
+========  ========  ========
+Corner    PCE (%)   Vdc (V)
+========  ========  ========
+tt        79.47     1.521
+ss_cold   79.03     1.522
+ff_hot    77.70     1.515
+========  ========  ========
