@@ -296,7 +296,7 @@ The landed design was then reviewed against the specification by reading its net
      - layout practice
      - Write the present placement into the script as tables.
      - DRC, LVS, ``core``
-     - Open. The script is unchanged.
+     - Met: the strips' slice order, the channel tracks, the band lanes and the jumpers are tables in the script, and no annealer, track assigner or search remains. The drawing equals the old one polygon for polygon, every net of the merged extraction keeps its capacitance, and ``signoff run signoff/core.toml`` ended SIGNOFF PASS on commit af36d4a (design notes 13).
    * - A1
      - Review statuses did not match the run that the table names.
      - honest record
@@ -350,7 +350,7 @@ The landed design was then reviewed against the specification by reading its net
      - a figure that a fresh clone cannot reproduce
      - The placement as tables (D6) and pinned versions.
      - polygons compared between two interpreters
-     - Partly met: ``requirements.txt`` pins the versions that CI installs (commit 8667e1a). The placer's random numbers remain until D6 is done, and the drawings were not compared.
+     - Met: ``requirements.txt`` pins the versions that CI installs (commit 8667e1a), and with the placement as tables (D6) Python 3.11.7 and 3.13.5 draw the same 35,655 polygons and 16 labels, where the old script drew 856 polygons differently under 3.13.5 (design notes 13).
 
 
 6 Review of the changes after the second landing
