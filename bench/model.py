@@ -12,7 +12,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
-from decks import ROOT, from_deck, includes, printed, run
+from decks import ROOT, defined, from_deck, includes, printed, run
 
 from measure import core
 from measure.cycles import crossings, cycle_edges, mean
@@ -480,8 +480,8 @@ def pulses_figures(folder, blocks):
 # analysis, so the jitter is an estimate: the comparator's output noise at
 # its DC trip, referred to la - vdc through the DC gain, over the fall rate
 # of la - vdc at the opening. The probe is the first inverter's output of
-# side A's comparator in the schematic, and the default solver is kept,
-# because KLU breaks .noise.
+# side A's comparator, which a flat extraction names xa_xcmp_cmp, and the
+# default solver is kept, because KLU breaks .noise.
 
 NOISE = """model noise: comparator noise at its trip
 {includes}
@@ -525,20 +525,27 @@ echo "onoise_uv = $&onoise_uv"
 .end
 """
 
-PROBE = "xcore.xa.xcmp.cmp"
 NOISE_BAND_HZ = (1e6, 1e10)
+
+
+def noise_probe():
+    """The comparator's first inverter output, in the schematic's hierarchy
+    or under the flat name of an extracted core."""
+    flat = "rect_core" in defined(os.environ["SIGNOFF_NETLIST"])
+    return "xcore.xa_xcmp_cmp" if flat else "xcore.xa.xcmp.cmp"
 
 
 def noise_deck(folder):
     return NOISE.format(includes=includes(folder, LEVELS), core=CORE.format(target=TARGET_V), codes=code_lines(8),
-                        target=TARGET_V, source_ohm=SOURCE_OHM, probe=PROBE, coarse_from=TARGET_V - 0.6,
+                        target=TARGET_V, source_ohm=SOURCE_OHM, probe=noise_probe(), coarse_from=TARGET_V - 0.6,
                         coarse_to=TARGET_V + 0.5, low=NOISE_BAND_HZ[0], high=NOISE_BAND_HZ[1])
 
 
 def input_noise_uv(folder, output):
     """Output noise over the DC gain from la - vdc to the probe."""
-    trip = read_sweep(folder / "trip.dat", required=["la", "vdc", PROBE])
-    across, probe = trip["la"] - trip["vdc"], trip[PROBE]
+    name = noise_probe()
+    trip = read_sweep(folder / "trip.dat", required=["la", "vdc", name])
+    across, probe = trip["la"] - trip["vdc"], trip[name]
     middle = int(np.argmin(np.abs(probe - 0.5 * trip["vdc"])))
     near = slice(max(middle - 3, 0), middle + 4)
     gain = abs(np.polyfit(across[near], probe[near], 1)[0])

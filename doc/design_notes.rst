@@ -522,6 +522,11 @@ With the bias split, the model read 82.55% at ff_hot against 80.96%, 1.6 points 
 A patched copy of commit fadb912 in a scratch folder, run by ``signoff sim signoff/rectifier.toml model --corner tt --samples 0 -j 1 --out build/signoff/fault_tt``, gives thresholds from -115.3 mV at code 0 to -89.6 mV at code 15, so every code reads late. The searched code is 15 and ``model_knee_margin`` is missed at 0 codes. The model finds no steady state at any code, so ``model_agreement`` is not measured, and the transistor PCE at code 8 falls to 54.70%. The fast openings of codes 0 to 7 came after the end of the fast fall, so their figures in that run are bounds. The clean tree meets the row at all three corners (9.1).
 
 
+9.6 The model bench on the extraction
+-------------------------------------
+
+The ``model`` bench takes its parameters at the core's ports so that it runs unchanged on the drawn core. With the scratch configuration of 5.12, extended by the ``model`` bench with ``rect_core`` as its cell (``signoff sim build/work/ext.toml model --corner tt --samples 0 -j 1``), the first run stopped in the noise deck, because a flat extraction names the comparator's first inverter output ``xa_xcmp_cmp``. The bench now takes that name when the run's netlist defines ``rect_core`` itself. At commit 7b1c6a0 plus that change, on the merged extraction at tt, the model gives 77.60% against the transistors' 79.47% at code 8 (``pce_error_pts`` 1.87), with a delay of 2.66 ns against 1.28 ns on the schematic, a closing of 3.89 ns, an input capacitance of 0.41 pF, thresholds of -30.9, 5.2 and 67.7 mV at codes 0, 8 and 15, a jitter estimate of 25 ps, and a searched code of 10, where the extraction's ``sweep`` puts the knees at 11 and 12 (section 11).
+
 10 Controller bench and flow
 ============================
 
