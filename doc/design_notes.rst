@@ -525,7 +525,7 @@ A patched copy of commit fadb912 in a scratch folder, run by ``signoff sim signo
 9.6 The model bench on the extraction
 -------------------------------------
 
-The ``model`` bench takes its parameters at the core's ports so that it runs unchanged on the drawn core. With the scratch configuration of 5.12, extended by the ``model`` bench with ``rect_core`` as its cell (``signoff sim build/work/ext.toml model --corner tt --samples 0 -j 1``), the first run stopped in the noise deck, because a flat extraction names the comparator's first inverter output ``xa_xcmp_cmp``. The bench now takes that name when the run's netlist defines ``rect_core`` itself. At commit 7b1c6a0 plus that change, on the merged extraction at tt, the model gives 77.60% against the transistors' 79.47% at code 8 (``pce_error_pts`` 1.87), with a delay of 2.66 ns against 1.28 ns on the schematic, a closing of 3.89 ns, an input capacitance of 0.41 pF, thresholds of -30.9, 5.2 and 67.7 mV at codes 0, 8 and 15, a jitter estimate of 25 ps, and a searched code of 10, where the extraction's ``sweep`` puts the knees at 11 and 12 (section 11).
+The ``model`` bench takes its parameters at the core's ports so that it runs unchanged on the drawn core. With the scratch configuration of 5.12, extended by the ``model`` bench with ``rect_core`` as its cell (``signoff sim build/work/ext.toml model --corner tt --samples 0 -j 1``), the first run stopped in the noise deck, because a flat extraction names the comparator's first inverter output ``xa_xcmp_cmp``. The bench now takes that name when the run's netlist defines ``rect_core`` itself. On commit 5ae3ad2 with that change applied, on the merged extraction at tt, the model gives 77.60% against the transistors' 79.47% at code 8 (``pce_error_pts`` 1.87), with a delay of 2.66 ns against 1.28 ns on the schematic, a closing of 3.89 ns, an input capacitance of 0.41 pF, thresholds of -30.9, 5.2 and 67.7 mV at codes 0, 8 and 15, a jitter estimate of 25 ps, and a searched code of 10, where the extraction's ``sweep`` puts the knees at 11 and 12 (section 11).
 
 10 Controller bench and flow
 ============================
