@@ -288,24 +288,25 @@ STRIP_SLICES = {
     ),
 }
 
-# channel tracks of each logic strip, top track first
+# channel tracks of each logic strip, top track first. cmp has the top
+# track, beside the stack nodes only, and pre lies three tracks from the gate.
 
 STRIP_TRACKS = {
     "xa": (
-        ("la", "xa.xcmp.valid", "xa.xcmp.done_n", "xa.xcmp.pre"),
-        ("xa.xcmp.cmp", "xa.xcmp.ng_2", "xa.xcmp.done", "gate_a"),
+        ("xa.xcmp.cmp", "xa.xcmp.ng_2", "xa.xcmp.done", "xa.xcmp.pre"),
+        ("xa.xcmp.fired_n_m", "xa.xcmp.fired_m", "xa.xcmp.setd_m", "xa.xcmp.nd"),
         ("xa.xcmp.vn", "xa.xcmp.fired_n", "xa.xcmp.ng_1", "xa.xcmp.done_m", "xa.xcmp.done_n_m"),
+        ("la", "xa.xcmp.valid", "xa.xcmp.done_n", "gate_a"),
         ("xa.xcmp.acl",),
         ("xa.xcmp.fired", "xa.xcmp.setd"),
-        ("xa.xcmp.fired_n_m", "xa.xcmp.fired_m", "xa.xcmp.setd_m", "xa.xcmp.nd"),
     ),
     "xb": (
-        ("lb", "xb.xcmp.valid", "xb.xcmp.done_n", "xb.xcmp.pre"),
-        ("xb.xcmp.cmp", "xb.xcmp.ng_2", "xb.xcmp.done", "gate_b"),
+        ("xb.xcmp.cmp", "xb.xcmp.ng_2", "xb.xcmp.done", "xb.xcmp.pre"),
+        ("xb.xcmp.fired_n_m", "xb.xcmp.fired_m", "xb.xcmp.setd_m", "xb.xcmp.nd"),
         ("xb.xcmp.vn", "xb.xcmp.fired_n", "xb.xcmp.ng_1", "xb.xcmp.done_m", "xb.xcmp.done_n_m"),
+        ("lb", "xb.xcmp.valid", "xb.xcmp.done_n", "gate_b"),
         ("xb.xcmp.acl",),
         ("xb.xcmp.fired", "xb.xcmp.setd"),
-        ("xb.xcmp.fired_n_m", "xb.xcmp.fired_m", "xb.xcmp.setd_m", "xb.xcmp.nd"),
     ),
 }
 
@@ -314,14 +315,14 @@ STRIP_TRACKS = {
 # signals lie nearest the supply, so that only short runs lie beside la and
 # lb. With the comparator's load bias in the lane beside la, its 3 fF of
 # coupling delayed the opening by about 1 ns. In an inner band the shortest
-# signals lie nearest the row.
+# signals lie nearest the row, and the gate lanes lie three lanes from pre.
 
 BAND_LANES = {
     "il": (
         ("xa.xdac.code3_n", "xa.xcmp.cmp", "xa.xcmp.pre", "xb.xcmp.pre", "xb.xcmp.cmp", "xb.xdac.code3_n"),
-        ("xa.xdac.code2_n", "gate_a", "gate_b", "xb.xdac.code2_n"),
+        ("xa.xdac.code2_n", "xb.xdac.code2_n"),
         ("xa.xdac.code1_n", "xb.xdac.code1_n"),
-        ("xa.xdac.code0_n", "xb.xdac.code0_n"),
+        ("xa.xdac.code0_n", "gate_a", "gate_b", "xb.xdac.code0_n"),
     ),
     "ih": (
         ("xa.xdac.code3_n", "xa.xcmp.cmp", "xb.xcmp.cmp", "xb.xdac.code3_n"),
@@ -735,6 +736,15 @@ class Drawing:
                 continue
             for y0, y1 in rows:
                 c.column_of(LICON, 0.17, y0 + 0.08, y1 - 0.08, xc, 0.34)
+            # A railed drain reaches its rail in li with one contact there,
+            # so that no met1 stands beside the gates on it.
+            if net in self.local and net != island.gate and not island.power:
+                rail_y = RAIL_Y + RAIL_WIDTH / 2
+                c.rect(LI, xc - 0.085, rail_y - 0.085, xc + 0.085, w)
+                c.square(MCON, xc, rail_y, 0.17)
+                c.rect(MET1, xc - COLUMN / 2, rail_y - 0.16, xc + COLUMN / 2, rail_y + 0.16)
+                self.taps.setdefault(net, []).append(xc)
+                continue
             c.rect(LI, xc - 0.085, 0, xc + 0.085, w)
             c.column_of(MCON, 0.17, 0.06, w - 0.06, xc, 0.36)
             half = (0.50 if island.power else 0.26) / 2
@@ -753,6 +763,22 @@ class Drawing:
             else:
                 c.square(VIA1, xc, w - 0.16, 0.15)
                 self.risers.append((net, xc, w - 0.32, w, RISER))
+
+        # A single gate on a railed net is contacted under the diffusion, on
+        # the rail, so that no bar and no column up to it load the net. On
+        # cmpn the two of them carried about a fifth of its capacitance.
+        if self.gate_below(island):
+            gx = x + sd + l / 2
+            pad_y = RAIL_Y + RAIL_WIDTH / 2 - 0.19
+            c.rect(POLY, gx - l / 2, pad_y, gx + l / 2, w + ENDCAP)
+            c.rect(POLY, gx - 0.165, pad_y - 0.135, gx + 0.165, pad_y + 0.135)
+            c.square(LICON, gx, pad_y, 0.17)
+            c.square(NPC, gx, pad_y, 0.37)
+            c.rect(LI, gx - 0.165, pad_y - 0.135, gx + 0.165, pad_y + 0.135)
+            c.square(MCON, gx, pad_y, 0.17)
+            c.rect(MET1, gx - COLUMN / 2, pad_y - 0.16, gx + COLUMN / 2, RAIL_Y + RAIL_WIDTH)
+            self.taps.setdefault(island.gate, []).append(gx)
+            return
 
         # gates and bar
         bar0, bar1 = w + BAR_GAP, w + BAR_GAP + BAR_HEIGHT
@@ -774,6 +800,9 @@ class Drawing:
             return
         c.square(VIA1, gate_x, (bar0 + bar1) / 2, 0.15)
         self.risers.append((island.gate, gate_x, (bar0 + bar1) / 2 - 0.16, (bar0 + bar1) / 2 + 0.16, RISER))
+
+    def gate_below(self, island):
+        return island.gate in self.local and island.gate not in island.strips and len(island.strips) == 2
 
     def rails(self):
         """One met1 rail for each local net, under the diffusions of its row."""
@@ -909,13 +938,16 @@ class Drawing:
                 for net, xc in zip(strips, xs):
                     c.column_of(LICON, 0.17, y0 + 0.08, y1 - 0.08, xc, 0.34)
                     c.rect(LI, xc - 0.085, y0, xc + 0.085, y1)
-                    c.column_of(MCON, 0.17, y0 + 0.06, y1 - 0.06, xc, 0.36)
                     if net == supply:
+                        c.column_of(MCON, 0.17, y0 + 0.06, y1 - 0.06, xc, 0.36)
                         c.rect(MET1, xc - COLUMN / 2, min(y0, rail), xc + COLUMN / 2, max(y1, rail))
                     else:
+                        # li along the diffusion, one contact at the channel end
                         ty = track_y[net]
-                        c.rect(MET1, xc - COLUMN / 2, y0, xc + COLUMN / 2, y1)
-                        wire(c, xc, ty, y0 if ty < y0 else y1)
+                        yc = y0 + 0.16 if kind == "p" else y1 - 0.16
+                        c.square(MCON, xc, yc, 0.17)
+                        c.rect(MET1, xc - COLUMN / 2, yc - 0.16, xc + COLUMN / 2, yc + 0.16)
+                        wire(c, xc, ty, yc)
                         landing(c, xc, ty)
             for low, high in zip(sorted(gate_ys), sorted(gate_ys)[1:]):
                 wire(c, xg, low, high)
