@@ -755,6 +755,74 @@ Side A's knees then span codes 6 to 12, and both sides codes 5 to 12, about the 
 The attempts were run as in 11.3. The stacked reference and the shorter load were drawn in scratch copies of the project (``make layout``), and the sweeps on their extractions used a copy of the same scratch configuration inside each copy. The doubled and shortened loads were also written into copies of the merged extraction, with the same sizes in a copy of the LVS schematic named by the configuration. Neither ``signoff run signoff/core.toml`` nor the schematic sweep with samples was run on any of them.
 
 
+11.8 Comparator wiring redrawn
+------------------------------
+
+Commit 6f10273 takes wiring off ``cmpn`` and off the logic strip without moving a device, so the core keeps its outline of 637.6 um x 115.1 um and every table of section 13 keeps its form. The changes are listed below.
+
+- The two single-gate devices on ``cmpn`` (``xpi2`` and ``xni2``) are contacted under their diffusion, on the ``cmpn`` rail, so that neither has a gate bar or a met1 column up to one.
+- The drains on the ``cmpn`` and ``sense`` rails reach their rail in li with one contact there, instead of a met1 column between the gates.
+- In the logic strip every drain that is not a supply runs in li along its diffusion to a single contact at the channel end.
+- The channel tracks are reordered. ``cmp`` has the top track, and the track below it holds only stack nodes within the span of ``cmp`` and then ``nd``. ``pre`` shares the top track and lies three tracks from ``gate_a``.
+- In the low inner band ``gate_a`` moved from the lane beside ``pre`` to the fourth lane.
+
+The next table gives side A's comparator nets in ``build/merged/rect_core.spice`` (extracted layout), each summed over the capacitors that touch it, before and after. The gate-path row is the sum of ``cmp``, ``nd``, ``pre``, the NAND stack and the one-pulse nets.
+
+========================  ============  ============  ========
+Net                       5ae3ad2 (fF)  6f10273 (fF)  Change
+========================  ============  ============  ========
+``cmpn``                  3.688         2.674         -27.5%
+``sense``                 5.542         4.958         -10.5%
+``cmp``                   8.861         7.691         -13.2%
+``nd``                    5.254         4.976         -5.3%
+``pre``                   5.882         5.362         -8.8%
+``pb``                    14.681        14.501        -1.2%
+``ng_1``, ``ng_2``        2.246, 2.055  2.005, 1.885  -9.6%
+``fired``, ``fired_n``    3.259, 4.939  2.980, 4.591  -7.6%
+``setd``, ``done``        4.611, 3.510  4.038, 3.437  -8.0%
+``done_n``                4.931         4.494         -8.9%
+stack nodes (``_m``)      4.663         3.105         -33.4%
+gate-path sum             50.211        44.564        -11.2%
+========================  ============  ============  ========
+
+``cmpn`` thus fell by about a quarter and the gate-path nets by about a ninth, against the halving of 11.7. The gate contacts alone took ``cmpn`` to 2.962 fF and the li drains took it to 2.674 fF. What remains on ``cmpn`` is mostly its 12.4 um met1 rail, which runs from the drain of ``xnm`` past both first-stage gates to the drain of the load, 4.4 um inside the load's folded diffusion. ``valid`` rose from 3.731 to 4.054 fF, because its track now lies between those of ``acl`` and ``fired_n``, but it is static while the bias runs. ``sweep`` on the merged extraction, no samples, gives the knees in the next table. The two middle rows are scratch states of the script that were not committed, the first with the gate contacts only and the second with the li drains added.
+
+=======================================  ===============  ================================  ========  ===========
+Drawing                                  tt               ss_cold                           ff_hot    ff 1.5 V
+=======================================  ===============  ================================  ========  ===========
+present drawing (11.3)                   11, 12           none (1.09% at code 15)           6, 6      8, 8
+gate contacts under the diffusion        10, 10           none (0.68% at code 15)           6, 6      not run
+li drains added                          10, 10           15, none (0.55% at code 15)       6, 6      7, 7
+6f10273                                  10, 10           15, 15                            6, 6      7, 7
+``cmpn`` and logic wiring halved (11.7)  9, 8             12, 12                            6, 5      6, 7
+=======================================  ===============  ================================  ========  ===========
+
+On commit 6f10273 side A's knees span codes 6 to 15 over the four corners, where the present drawing had none at ss_cold. At ss_cold the reverse charge at code 15 is 0.41% on side A and 0.46% on side B, so the knee sits on the last code of the trim. The best PCE of side A in the same sweeps is 80.09% at tt, 80.16% at ss_cold and 77.08% at ff_hot, against 79.47, 79.61 and 76.69% before (11.6). Three changes were tried on the extraction's capacitances and not kept. A channel pitch of 0.80 um instead of 0.48 um raised ``cmp``, ``nd`` and ``pre`` to 9.088, 5.758 and 6.467 fF, because every column to a track got longer. An inner lane spacing of 1.0 um or 0.3 um instead of 0.5 um moved ``cmp`` and ``pre`` by less than 0.3 fF. ``pre`` on the track of ``acl`` cut its coupling to ``gate_a`` only from 1.95 to 1.69 fF, because most of it lies in the final inverter's own pMOS, and raised ``nd``.
+
+``signoff run signoff/core.toml`` on commit 6f10273 ended SIGNOFF PASS. DRC in KLayout and in Magic, LVS and the extraction passed, and the planted fault ``tests/faults/layout_drain_via.patch`` still applied and was caught by LVS. The ``core`` bench on the merged extraction gave the PCE in the next table, with one closing a cycle on both sides at every corner, against 79.47, 79.03 and 77.70% on commit af36d4a (13.2).
+
+========  ========  ========
+Corner    PCE (%)   Vdc (V)
+========  ========  ========
+tt        80.06     1.522
+ss_cold   79.81     1.523
+ff_hot    78.13     1.515
+========  ========  ========
+
+The extraction holds capacitance only, so the li that now carries the drains is not simulated. The longest such run, along a 1.5 um finger of the final nMOS ``xno``, adds at most about 100 Ohm (12.8 Ohm per square), about 10 ps on the 0.1 pF switch gate, and the logic and the rails carry microamperes.
+
+A further step toward the halving must shorten the ``cmpn`` rail, which needs the load's drain at the near end of its diffusion or the first stage beside it, and must shorten the strip's channel crossings, which every gate of the logic makes once. Both move groups, so the jumper table of section 13 would need new positions.
+
+The runs used the commands below, under Python 3.11.7 with ``requirements.txt`` installed. ``CONFIG`` is the scratch configuration of 11.3, naming the merged extraction of the drawing under test, and the capacitances were summed from the same file.
+
+::
+
+    PATH=$PWD/build/venv/bin:$PATH make layout
+    signoff sim CONFIG sweep --corner CORNER --samples 0 -j 1 --out build/work/rd_STATE_sweep_CORNER
+    signoff sim CONFIG sweep --corner ff_hot --at vdd=1.5 --samples 0 -j 1 --out build/work/rd_STATE_sweep_ff_hot_1v5
+    signoff run signoff/core.toml -j 2 --out build/signoff/rd_core
+
+
 12 Sizing tables
 ================
 
