@@ -116,9 +116,13 @@ def search_test(work, cells):
     for stale in (result_file, results_xml):
         stale.unlink(missing_ok=True)
     # The runner hands this process's sys.path to the simulator's Python.
-    for folder in (ROOT, ROOT / "bench"):
-        if str(folder) not in sys.path:
-            sys.path.insert(0, str(folder))
+    # The project's root goes first even when PYTHONPATH already names it,
+    # so that "model" is the package model/ and not the command bench
+    # bench/model.py in the script's own folder.
+    for folder in (ROOT / "bench", ROOT):
+        while str(folder) in sys.path:
+            sys.path.remove(str(folder))
+        sys.path.insert(0, str(folder))
     runner = get_runner("icarus")
     try:
         runner.build(sources=[ROOT / "rtl/rect_cal.sv"] + cells, hdl_toplevel="rect_cal",

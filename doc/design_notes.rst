@@ -527,6 +527,13 @@ A patched copy of commit fadb912 in a scratch folder, run by ``signoff sim signo
 
 The ``model`` bench takes its parameters at the core's ports so that it runs unchanged on the drawn core. With the scratch configuration of 5.12, extended by the ``model`` bench with ``rect_core`` as its cell (``signoff sim build/work/ext.toml model --corner tt --samples 0 -j 1``), the first run stopped in the noise deck, because a flat extraction names the comparator's first inverter output ``xa_xcmp_cmp``. The bench now takes that name when the run's netlist defines ``rect_core`` itself. On commit 5ae3ad2 with that change applied, on the merged extraction at tt, the model gives 77.60% against the transistors' 79.47% at code 8 (``pce_error_pts`` 1.87), with a delay of 2.66 ns against 1.28 ns on the schematic, a closing of 3.89 ns, an input capacitance of 0.41 pF, thresholds of -30.9, 5.2 and 67.7 mV at codes 0, 8 and 15, a jitter estimate of 25 ps, and a searched code of 10, where the extraction's ``sweep`` puts the knees at 11 and 12 (section 11).
 
+9.7 Planted DAC fault past the bench's pulses
+---------------------------------------------
+
+In the fresh-clone CI run of commit cd57091 the model bench under ``tests/faults/dac_offset_width.patch`` stopped at ff_hot with "the switch did not open in the pulse", so ``model_knee_margin`` gave no value there and the sign-off counted the fault as not caught, since a run that stops is no catch. The waves of that run (``faults/dac_offset_width/run/spec/model/ff_hot/pulses_*/pulses.dat``) show why: with about 30 units in the offset cell, code 0's comparator never opened the switch in the slow pulse's fall to 400 mV under ``vdc`` at the source (about 115 mV at ``la``), and the switch opened only when the source returned to ground after the pulse, with ``la - vdc`` at -1.19 V; code 12 opened at -251 mV. At tt in the same run code 0 opened at -310 mV, just inside the fall. A threshold that the comparator never reaches cannot be measured, and a bench that reported the bottom of its fall as the threshold would put a code that opens later than every pulse on a figure that is too early, so the bench was not changed. The fault stays in the configuration as a listed miss of ``signoff/pending``.
+
+``tests/faults/dac_offset_digits.patch`` plants a smaller slip in the same device, w=2.88 typed as w=8.82, about 9 units instead of 3. In a patched copy of commit cd57091 (``signoff sim signoff/rectifier.toml model --corner CORNER --samples 0 -j 1``, one run for each corner), the thresholds at codes 0, 8 and 15 read -52.4, -27.9 and 2.0 mV at tt, -45.4, -24.6 and 0.1 mV at ss_cold and -62.7, -34.0 and 1.9 mV at ff_hot, against -27.5, 8.0 and 69.6, -24.1, 6.4 and 58.9, and -34.2, 6.7 and 78.1 mV in the clean tree of that commit's CI run. The searched code is 15 and ``model_knee_margin`` reads 0 codes at all three corners, against 7, 6 and 7 clean, while ``model_agreement`` stays met at 2.29, 1.87 and 2.15 points. This fault is the one that the row catches.
+
 10 Controller bench and flow
 ============================
 
@@ -609,6 +616,16 @@ The first corner report used ``report_worst_slack -corner``, which this OpenROAD
 
 With 0.25 ns of clock uncertainty, the settings before commit b9fc3bf, the flow (``make -C $FLOW_HOME DESIGN_CONFIG=$PWD/flow/config.mk WORK_HOME=$PWD/build/flow_try NUM_CORES=2 finish``) met every row, with 105.64 ns of setup and 0.088 ns of hold slack, but hold repair at the fast corner added 33 buffers and brought the cells to 1664.1 um2. The committed settings keep 0.1 ns, which needs 15 buffers. No floorplan change was needed, and the first run of the committed settings met every row.
 
+
+10.9 Flow under a parallel make
+-------------------------------
+
+In the fresh-clone CI run of commit cd57091 the ``flow`` bench stopped at once, with the stock flow's make finding no rule for ``2_1_floorplan.sdc``. ``make test`` runs its three targets with ``-j3``, and the job flags reached the stock flow's make through ``MAKEFLAGS``. Its rule for the floorplan's SDC copy names a file that only the floorplan step writes, with no rule of its own, so a parallel make asks for it first. Runs of ``signoff sim`` from the shell had no such flags and passed. ``flow/flow.py`` now drops ``MAKEFLAGS``, ``MFLAGS``, ``MAKELEVEL`` and ``MAKEOVERRIDES`` before it calls the flow. In a copy of that commit with the change, ``make -j3 bench BENCH=flow CORNER=tt`` met the three rows with 0 violations, 105.72 ns of setup slack and 0.106 ns of hold slack.
+
+10.10 Model module shadowed in a copy
+-------------------------------------
+
+In the same CI run the logic bench under ``tests/faults/short_settle_wait.patch`` stopped before its test began, with the model's module imported from itself. The sign-off runs a fault in a copy of the project whose ``PYTHONPATH`` names the copy's root, so ``bench/logic.py`` found the root already on ``sys.path`` and left it behind ``bench/``, the script's own folder. There ``model`` is the command bench ``bench/model.py``, not the package ``model/``. ``bench/logic.py`` now moves the root to the front of ``sys.path`` whether or not it is there already. With the patch applied in a scratch copy and ``PYTHONPATH`` set as the sign-off sets it, ``python3 bench/logic.py`` stopped the same way before the change and gave 294 failed checks of 689 after it, where 10.4 had 317 on commit 4993a2d; what moved the count between the two commits was not looked into.
 
 11 Knee span on the extraction
 ==============================

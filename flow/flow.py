@@ -48,11 +48,19 @@ def run_flow(work):
     work.mkdir(parents=True)
     command = ["make", "-C", os.environ["FLOW_HOME"], f"DESIGN_CONFIG={CONFIG}",
                f"WORK_HOME={work}", f"NUM_CORES={THREADS}", TARGET]
+    # A make that calls this script (make test runs its targets with -j3)
+    # hands its job flags down through MAKEFLAGS. The stock flow's rules for
+    # the floorplan's SDC copy assume one job: run in parallel, its make asks
+    # for 2_1_floorplan.sdc before any rule has written it. So the flow runs
+    # with none of the caller's make flags, one stage at a time, and each
+    # tool takes THREADS threads.
+    environment = {name: value for name, value in os.environ.items()
+                   if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")}
     log = work / "make.log"
     try:
         with log.open("w") as stream:
             result = subprocess.run(command, stdout=stream, stderr=subprocess.STDOUT,
-                                    timeout=TIMEOUT_S)
+                                    env=environment, timeout=TIMEOUT_S)
     except (OSError, subprocess.TimeoutExpired) as error:
         fail(f"make: {error}")
     if result.returncode != 0:
