@@ -66,7 +66,8 @@ class Run:
 
     def printed(self, figure, corner):
         """Values printed as 'NAME = number' by BENCH's runs at one corner,
-        samples included, as (value, where) pairs."""
+        samples included, as (value, where) pairs. The place is written as
+        values.csv writes it: the corner's own name, then 'sample N'."""
         bench, name = figure.split(".", 1)
         pattern = re.compile(rf"^{re.escape(name)} = (\S+)$", re.M)
         found = []
@@ -79,7 +80,7 @@ class Run:
                     continue
                 for log in sorted(point.glob("*.log")):
                     for text in pattern.findall(log.read_text(errors="replace")):
-                        found.append((number(text, log), point.name.replace("_", " ")))
+                        found.append((number(text, log), point.name.replace("_sample_", " sample ")))
         return found
 
     def figure(self, figure):

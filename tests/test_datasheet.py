@@ -66,9 +66,12 @@ def configuration(folder):
 def run_folder(folder, values=VALUES):
     (folder / "spec").mkdir(parents=True)
     (folder / "spec" / "values.csv").write_text(values)
-    for point, untrimmed in (("tt", "4.5"), ("tt_sample_3", "10.8")):
+    for point, untrimmed in (("tt", "4.5"), ("tt_sample_3", "10.8"), ("ss_cold_sample_4", "10.57")):
         (folder / "spec" / "sweep" / point).mkdir(parents=True)
         (folder / "spec" / "sweep" / point / "post.log").write_text(f"reverse_untrimmed_pct = {untrimmed}\n")
+    for point, ready in (("tt", "15.21"), ("ss_cold", "19.05")):
+        (folder / "spec" / "top" / point).mkdir(parents=True)
+        (folder / "spec" / "top" / point / "command.log").write_text(f"ready_us = {ready}\n")
     return folder
 
 
@@ -87,10 +90,17 @@ def test_known_values_give_the_expected_table(tmp_path):
     assert "Row Limit tt ss_cold ff_hot Source Status" in lines
     assert "``pce`` >= 60 % 81.16 % 82.04 % 58.5 % schematic unmet" in lines
     assert "``reverse_charge`` <= 5 % 1.11 % (sample 3) not measured not measured schematic met where measured" in lines
-    assert "reverse charge at code 8, untrimmed none 10.8 % (sample 3) not measured not measured schematic" in lines
+    assert "reverse charge at code 8, untrimmed none 10.8 % (sample 3) 10.57 % (sample 4) not measured schematic" in lines
     assert "``search_error`` <= 1 LSB 0.18 LSB not required not required schematic met" in lines
     assert "``model_agreement`` <= 3 points not measured not measured not measured open" in lines
     assert lines[-1] == "Figures from run X."
+
+
+def test_timing_reads_corners_whose_names_hold_an_underscore(tmp_path):
+    run = datasheet.Run([run_folder(tmp_path / "run")], "run X")
+    text = datasheet.timing_table(run, configuration(tmp_path))
+    lines = [" ".join(line.split()) for line in text.splitlines()]
+    assert "calibration end after field-on 15.21 us 19.05 us not measured" in lines
 
 
 def test_page_is_written_between_the_markers(tmp_path):
