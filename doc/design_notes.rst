@@ -845,6 +845,33 @@ The runs used the commands below, under Python 3.11.7 with ``requirements.txt`` 
     signoff run signoff/core.toml -j 2 --out build/signoff/rd_core
 
 
+11.9 Knees under mismatch on the extraction
+-------------------------------------------
+
+``sweep`` on the merged extraction of the redrawn core (11.8), with 8 fixed-seed samples at tt, ss_cold and ff_hot and at ff_hot with 1.5 V, gives the knees of sides A and B in the next table. "none" marks a side whose reverse charge stays above the knee's 0.5% at code 15, with its reverse charge there. Mismatch samples of the extraction draw their deviations for the extraction's own devices, so sample N here is not sample N of the schematic's sweep.
+
+========  =======  ========  ================  ================  ================  ================  ========  ==========================  ================
+Corner    nominal  sample 1  sample 2          sample 3          sample 4          sample 5          sample 6  sample 7                    sample 8
+========  =======  ========  ================  ================  ================  ================  ========  ==========================  ================
+tt        10, 10   10, 9     9, 12             11, 8             14, 8             10, 9             10, 9     9, 11                       8, 12
+ss_cold   15, 15   15, 14    13, none (1.31%)  none (0.72%), 12  none (2.11%), 13  14, none (0.55%)  15, 15    none (0.55%), none (0.74%)  12, none (0.83%)
+ff_hot    6, 6     6, 6      6, 7              6, 4              9, 7              6, 6              6, 6      5, 6                        5, 8
+ff 1.5 V  7, 7     7, 7      7, 9              8, 6              11, 7             7, 7              7, 7      6, 8                        6, 9
+========  =======  ========  ================  ================  ================  ================  ========  ==========================  ================
+
+At tt and at ff_hot with both supplies every knee lies inside codes 2 to 14, from 8 to 14 at tt, 4 to 9 at ff_hot and 6 to 11 at ff_hot with 1.5 V. At ss_cold the nominal knee is already on code 15, and in 5 of the 8 samples one side keeps 0.55 to 2.11% of reverse charge at code 15, so the aim of every knee inside codes 2 to 14 is missed there. Mismatch moves a single side by up to 4 codes from the nominal knee (tt sample 4, side A, and ff_hot with 1.5 V, same sample).
+
+The knees span codes 4 to 14 at tt and ff_hot and past code 15 at ss_cold, so no shift of the whole trim can place them inside codes 2 to 14 together. A shift of about two codes down would bring the nominal ss_cold knee to about code 13, though a side with no knee by code 15 may lie further up, and side B of ff_hot sample 3 would reach code 2. It would also move the schematic's knees the same way, and the schematic's sweep in the CI run of commit f62658b already has knees at code 2 (tt and ff_hot, sample 4, side A) with ``knee_margin`` at 2 codes. While the whole circuit runs on the schematic core, its rows bind the trim there, so the centring waits until the whole circuit moves onto the extraction. The span itself stands at 9 codes (6 to 15 over the nominal knees) after the four changes of 11.4 to 11.6 and 11.8, of which only the redraw of 11.8 was kept. A further redraw must shorten the ``cmpn`` rail and the logic strip's channel crossings (11.8), which the halving of 11.7 puts at a span of 7 codes.
+
+The runs were made on commit f62658b, whose drawing is that of commit 6f10273, with ``build/merged/rect_core.spice`` made by ``make layout`` (``cmpn`` of side A at 2.674 fF, as in 11.8). ``build/work/ext.toml`` is a scratch configuration that includes ``signoff/rectifier.toml`` and adds a ``[[cell]]`` ``rect_core`` with the layout, LVS schematic and extraction that ``signoff/core.toml`` names.
+
+::
+
+    PATH=$PWD/build/venv/bin:$PATH make layout
+    signoff sim build/work/ext.toml sweep --corner tt,ss_cold,ff_hot --samples 8 -j 6 --out build/work/ms8_sweep
+    signoff sim build/work/ext.toml sweep --corner ff_hot --at vdd=1.5 --samples 8 -j 6 --out build/work/ms8_sweep_ff1v5
+
+
 12 Sizing tables
 ================
 

@@ -266,7 +266,7 @@ The landed design was then reviewed against the specification by reading its net
      - binding PCE row on the extracted core, reverse charge under mismatch
      - Re-centre the trim for the drawn comparator and find why a code moves the turn-off half as far.
      - ``sweep`` on the extraction, row ``knee_margin``
-     - Open. The cause is located (design notes 11): the comparator's wiring, ``cmpn`` first, adds 1.2 to 2.1 ns to the opening, and a spike that ends sooner with every code shrinks the step. The redraw of design notes 11.8 moved the no-sample knees on the extraction from 11 and 12, none, 6 and 8 to 10 and 10, 15 and 15, 6 and 6, and 7 and 7 at tt, ss_cold and ff_hot with 1.8 and 1.5 V, a span of 9 codes against the 6 aimed for. The 8-sample sweep on the extraction was not run.
+     - Open. The cause is located (design notes 11): the comparator's wiring, ``cmpn`` first, adds 1.2 to 2.1 ns to the opening, and a spike that ends sooner with every code shrinks the step. The redraw of design notes 11.8 moved the no-sample knees on the extraction from 11 and 12, none, 6 and 8 to 10 and 10, 15 and 15, 6 and 6, and 7 and 7 at tt, ss_cold and ff_hot with 1.8 and 1.5 V, a span of 9 codes against the 6 aimed for. With 8 fixed-seed samples on the extraction every knee lies inside codes 2 to 14 at tt and at ff_hot with both supplies, but at ss_cold 5 of 8 samples have a side with no knee by code 15 (design notes 11.9, commit f62658b), and the centring that would bring them in would move the schematic's knees onto code 0 while the whole circuit runs on the schematic core.
    * - D2
      - The latch's hold edge follows the corner (0.74 to 1.83 ns after gate-off), so the null that the best-PCE code needs spreads over 17 LSB on the extraction.
      - search_error, reverse charge at the searched code
@@ -385,7 +385,7 @@ The plan's answer to section 5 was read once more against the specification, the
      - knee_margin, reverse charge at the best code
      - Narrow the corner span first.
      - ``sweep`` on the extraction
-     - Open. The span is 9 codes on the extraction after the redraw (design notes 11.8), against the 6 that centring needs.
+     - Open. The span is 9 codes on the extraction after the redraw (design notes 11.8), against the 6 that centring needs, and under mismatch the knees run from code 4 at ff_hot to past code 15 at ss_cold (design notes 11.9).
    * - W4
      - A knee margin of 1 does not keep the search off code 0.
      - function_corners
