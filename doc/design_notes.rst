@@ -201,6 +201,31 @@ The latch bench walked ``ac - vdc`` over 40 mV around the tt trip, so at fast an
 On the extraction at ss_cold the ``truth`` bench stopped at code 0 with no hold edge after a gate-off edge, because the last gate-off edge of the enable window came about 1.4 ns before ``en`` fell, less than the 1.8 ns from gate-off to the latch's hold edge there. The latch never samples that edge, in the bench as in the whole circuit, so the bench now skips a gate-off edge that the window ends before its hold edge could come, counts it in ``skipped_edges``, and stops only when no edge of a window was sampled. It also prints ``kept_code``, the code that the controller would keep from the sixteen answers, bit by bit. On the merged extraction of the core at commit cde9298 (``signoff sim build/work/ext.toml truth --corner ss_cold --samples 0 -j 1``, where the scratch configuration gives ``rect_core`` its layout and extraction as ``signoff/core.toml`` does) the run ends with one edge skipped, every code read late, ``kept_code`` 15, the best-PCE code at 12.5 and the null there at -71.9 mV, with the hold edge 1.82 ns after gate-off.
 
 
+5.13 Trip that the knee needs on the redrawn extraction
+-------------------------------------------------------
+
+The ``truth`` bench was run on the merged extraction of the redrawn core (11.8), no samples, at the three corners and at ff_hot with 1.5 V. The present latch flips once at tt and at ff_hot, between codes 14 and 15 at tt, 5 and 6 at ff_hot and 7 and 8 at ff_hot with 1.5 V, so its trip sits near -17 mV of ``la - vdc`` at the hold edge at every corner, and at ss_cold it reads late at every code. The next table gives, for each corner, the hold edge's delay after gate-off, ``la - vdc`` at the hold edge at the sweep's knee code (11.9) and at the code above it, the trip that would make the knee the kept code (the mean of the two), and the kept code, best-PCE code and null at the best-PCE code that the bench prints.
+
+===========  ========  ====  ===================  ==========  ===========  ====  =========  =========
+Corner       Delay     Knee  At knee, knee + 1    Trip for    Kept code    Best  Null at    PCE at
+                                                  the knee    (present)    PCE   best PCE   knee
+===========  ========  ====  ===================  ==========  ===========  ====  =========  =========
+tt           1.28 ns   10    -33.0, -27.5 mV      -30.3 mV    14           9.8   -34.5 mV   76.6%
+ss_cold      1.83 ns   15    -51.7 mV, none       below -52   15           12.4  -65.3 mV   76.5%
+ff_hot       0.74 ns   6     -4.4, +6.0 mV        +0.8 mV     5            9.2   +20.1 mV   73.2%
+ff 1.5 V     0.96 ns   7     -22.3, -14.1 mV      -18.2 mV    7            10.8  -1.3 mV    74.3%
+===========  ========  ====  ===================  ==========  ===========  ====  =========  =========
+
+A straight line through the four trips, with the ss_cold trip taken at -50 mV, has a slope of -44 mV/ns and crosses zero delay at +29 mV, and it misses each point by 2 to 5 mV, about one code near the knees. This is the slope that D2 of the design review asks for, measured again on the redrawn core, and a trip with a fixed null, as the present latch has, can serve at most one corner. Between the knee and the best-PCE code the bench's PCE moves by at most 0.2 point at tt and at ff_hot with either supply. The PCE of this bench is that of the core with the latch's own load and its field, and it is not the ``sweep`` figure.
+
+The runs were made on commit 2f08121 with the scratch configuration of 11.9.
+
+::
+
+    signoff sim build/work/ext.toml truth --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/work/truth_rd
+    signoff sim build/work/ext.toml truth --corner ff_hot --at vdd=1.5 --samples 0 -j 1 --out build/work/truth_rd_ff1v5
+
+
 6 Whole circuit
 ===============
 
