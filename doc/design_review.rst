@@ -272,13 +272,13 @@ The landed design was then reviewed against the specification by reading its net
      - search_error, reverse charge at the searched code
      - A trip that follows the sampling delay, or a delay that holds over the corners.
      - ``truth`` on the extraction at three corners
-     - Open. The latch is unchanged. ``truth`` at ss_cold on the extraction now runs and gives a 1.82 ns hold delay and a -71.9 mV null at the best-PCE code (design notes 5.12).
+     - Open. The latch is unchanged. On the redrawn core's extraction ``truth`` gives hold delays of 0.74, 0.96, 1.28 and 1.83 ns at ff_hot, ff_hot with 1.5 V, tt and ss_cold, and the present latch keeps codes 5, 7, 14 and 15 against best-PCE codes of 9.2, 10.8, 9.8 and 12.4 (design notes 5.13, commit 2f08121).
    * - D3
      - PCE is flat over 6 to 7 codes on the extraction and no single null lands within 1 LSB of the best-PCE code at all three corners.
      - search_error on the extraction
      - Aim the latch at the reverse-charge knee, with a trip of about -45 mV/ns through +20 mV.
      - ``truth``, ``search`` and ``top`` on the extraction
-     - Open.
+     - Open. Measured again on the redrawn core, the trips that would keep the knee codes fit a line of -44 mV/ns through +29 mV within 2 to 5 mV (design notes 5.13). The latch is unchanged.
    * - D4
      - The whole circuit on the extraction reads late at every code at tt and ss_cold and ends on codes 15 and 15.
      - binding PCE row
