@@ -166,7 +166,7 @@ class Island:
     def extent(self):
         """Left and right edge of everything drawn, from the diffusion origin."""
         if self.bar_right:
-            return -0.13, self.span + BAR_LEFT + 0.10
+            return -0.155, self.span + BAR_LEFT + 0.10
         return -BAR_LEFT - 0.10, self.span + 0.13
 
     def mirrored(self):
@@ -260,14 +260,13 @@ STRIP_SLICES = {
         ("xa.xcmp.xpf2b", "xa.xcmp.xnf2b", ("xa.xcmp.fired_m", "xa.xcmp.fired"),     ("vss", "xa.xcmp.fired")),
         ("xa.xcmp.xps1a", "xa.xcmp.xns1a", ("vbias", "xa.xcmp.setd_m"),              ("xa.xcmp.setd", "vss")),
         ("xa.xcmp.xps1b", "xa.xcmp.xns1b", ("xa.xcmp.setd_m", "xa.xcmp.setd"),       ("vss", "xa.xcmp.setd")),
-        ("xa.xcmp.xpg1",  "xa.xcmp.xng1",  ("vbias", "xa.xcmp.nd"),                  ("xa.xcmp.ng_1", "xa.xcmp.nd")),
         ("xa.xcmp.xpg3",  "xa.xcmp.xng3",  ("xa.xcmp.nd", "vbias"),                  ("vss", "xa.xcmp.ng_2")),
-        (None,            "xa.xcmp.xng2",  None,                                     ("xa.xcmp.ng_1", "xa.xcmp.ng_2")),
+        ("xa.xcmp.xpg2",  "xa.xcmp.xng2",  ("vbias", "xa.xcmp.nd"),                  ("xa.xcmp.ng_2", "xa.xcmp.ng_1")),
+        ("xa.xcmp.xpg1",  "xa.xcmp.xng1",  ("xa.xcmp.nd", "vbias"),                  ("xa.xcmp.ng_1", "xa.xcmp.nd")),
         ("xa.xcmp.xpd2b", "xa.xcmp.xnd2b", ("xa.xcmp.done", "xa.xcmp.done_m"),       ("xa.xcmp.done", "vss")),
         ("xa.xcmp.xpd2a", "xa.xcmp.xnd2a", ("xa.xcmp.done_m", "vbias"),              ("vss", "xa.xcmp.done")),
         ("xa.xcmp.xpd1a", "xa.xcmp.xnd1a", ("vbias", "xa.xcmp.done_n_m"),            ("xa.xcmp.done_n", "vss")),
         ("xa.xcmp.xpd1b", "xa.xcmp.xnd1b", ("xa.xcmp.done_n_m", "xa.xcmp.done_n"),   ("vss", "xa.xcmp.done_n")),
-        ("xa.xcmp.xpg2",  None,            ("vbias", "xa.xcmp.nd"),                  None),
         ("xa.xcmp.xpp",   None,            ("vbias", "xa.xcmp.pre"),                 None),
         ("xa.xcmp.xpp",   "xa.xcmp.xnp",   ("vbias", "xa.xcmp.pre"),                 ("vss", "xa.xcmp.pre")),
         (None,            "xa.xcmp.xno",   None,                                     ("vss", "gate_a")),
@@ -282,14 +281,13 @@ STRIP_SLICES = {
         ("xb.xcmp.xpf2b", "xb.xcmp.xnf2b", ("xb.xcmp.fired_m", "xb.xcmp.fired"),     ("vss", "xb.xcmp.fired")),
         ("xb.xcmp.xps1a", "xb.xcmp.xns1a", ("vbias", "xb.xcmp.setd_m"),              ("xb.xcmp.setd", "vss")),
         ("xb.xcmp.xps1b", "xb.xcmp.xns1b", ("xb.xcmp.setd_m", "xb.xcmp.setd"),       ("vss", "xb.xcmp.setd")),
-        ("xb.xcmp.xpg1",  "xb.xcmp.xng1",  ("vbias", "xb.xcmp.nd"),                  ("xb.xcmp.ng_1", "xb.xcmp.nd")),
         ("xb.xcmp.xpg3",  "xb.xcmp.xng3",  ("xb.xcmp.nd", "vbias"),                  ("vss", "xb.xcmp.ng_2")),
-        (None,            "xb.xcmp.xng2",  None,                                     ("xb.xcmp.ng_1", "xb.xcmp.ng_2")),
+        ("xb.xcmp.xpg2",  "xb.xcmp.xng2",  ("vbias", "xb.xcmp.nd"),                  ("xb.xcmp.ng_2", "xb.xcmp.ng_1")),
+        ("xb.xcmp.xpg1",  "xb.xcmp.xng1",  ("xb.xcmp.nd", "vbias"),                  ("xb.xcmp.ng_1", "xb.xcmp.nd")),
         ("xb.xcmp.xpd2b", "xb.xcmp.xnd2b", ("xb.xcmp.done", "xb.xcmp.done_m"),       ("xb.xcmp.done", "vss")),
         ("xb.xcmp.xpd2a", "xb.xcmp.xnd2a", ("xb.xcmp.done_m", "vbias"),              ("vss", "xb.xcmp.done")),
         ("xb.xcmp.xpd1a", "xb.xcmp.xnd1a", ("vbias", "xb.xcmp.done_n_m"),            ("xb.xcmp.done_n", "vss")),
         ("xb.xcmp.xpd1b", "xb.xcmp.xnd1b", ("xb.xcmp.done_n_m", "xb.xcmp.done_n"),   ("vss", "xb.xcmp.done_n")),
-        ("xb.xcmp.xpg2",  None,            ("vbias", "xb.xcmp.nd"),                  None),
         ("xb.xcmp.xpp",   None,            ("vbias", "xb.xcmp.pre"),                 None),
         ("xb.xcmp.xpp",   "xb.xcmp.xnp",   ("vbias", "xb.xcmp.pre"),                 ("vss", "xb.xcmp.pre")),
         (None,            "xb.xcmp.xno",   None,                                     ("vss", "gate_b")),
@@ -298,23 +296,21 @@ STRIP_SLICES = {
 }
 
 # channel tracks of each logic strip, top track first. cmp has the top
-# track, beside the stack nodes only, and pre lies three tracks from the gate.
+# track, and pre lies three tracks from the gate.
 
 STRIP_TRACKS = {
     "xa": (
-        ("xa.xcmp.cmp", "xa.xcmp.ng_2", "xa.xcmp.done", "xa.xcmp.pre"),
-        ("xa.xcmp.fired_n_m", "xa.xcmp.fired_m", "xa.xcmp.setd_m", "xa.xcmp.nd"),
-        ("xa.xcmp.vn", "xa.xcmp.fired_n", "xa.xcmp.ng_1", "xa.xcmp.done_m", "xa.xcmp.done_n_m"),
-        ("la", "xa.xcmp.valid", "xa.xcmp.done_n", "gate_a"),
-        ("xa.xcmp.acl",),
+        ("xa.xcmp.cmp", "xa.xcmp.done", "xa.xcmp.pre"),
+        ("xa.xcmp.vn", "xa.xcmp.fired_n", "xa.xcmp.nd"),
+        ("la", "xa.xcmp.valid", "xa.xcmp.done_n"),
+        ("xa.xcmp.acl", "gate_a"),
         ("xa.xcmp.fired", "xa.xcmp.setd"),
     ),
     "xb": (
-        ("xb.xcmp.cmp", "xb.xcmp.ng_2", "xb.xcmp.done", "xb.xcmp.pre"),
-        ("xb.xcmp.fired_n_m", "xb.xcmp.fired_m", "xb.xcmp.setd_m", "xb.xcmp.nd"),
-        ("xb.xcmp.vn", "xb.xcmp.fired_n", "xb.xcmp.ng_1", "xb.xcmp.done_m", "xb.xcmp.done_n_m"),
-        ("lb", "xb.xcmp.valid", "xb.xcmp.done_n", "gate_b"),
-        ("xb.xcmp.acl",),
+        ("xb.xcmp.cmp", "xb.xcmp.done", "xb.xcmp.pre"),
+        ("xb.xcmp.vn", "xb.xcmp.fired_n", "xb.xcmp.nd"),
+        ("lb", "xb.xcmp.valid", "xb.xcmp.done_n"),
+        ("xb.xcmp.acl", "gate_b"),
         ("xb.xcmp.fired", "xb.xcmp.setd"),
     ),
 }
@@ -379,29 +375,29 @@ JUMPERS = (
     ("xa.xdac.code1_n", 163.685, "il", "ih"),
     ("xa.xdac.code2_n", 160.895, "il", "ih"),
     ("xa.xdac.code3_n", 158.100, "il", "ih"),
-    ("xb.xcmp.cmp",     402.430, "il", "ih"),
-    ("xb.xdac.code0_n", 469.365, "il", "ih"),
-    ("xb.xdac.code1_n", 472.155, "il", "ih"),
-    ("xb.xdac.code2_n", 474.945, "il", "ih"),
-    ("xb.xdac.code3_n", 477.735, "il", "ih"),
+    ("xb.xcmp.cmp",     394.430, "il", "ih"),
+    ("xb.xdac.code0_n", 461.365, "il", "ih"),
+    ("xb.xdac.code1_n", 464.155, "il", "ih"),
+    ("xb.xdac.code2_n", 466.945, "il", "ih"),
+    ("xb.xdac.code3_n", 469.735, "il", "ih"),
     ("code_a0",         129.185, "ol", "oh"),
     ("code_a1",         127.325, "ol", "oh"),
     ("code_a2",         123.965, "ol", "oh"),
     ("code_a3",         122.605, "ol", "oh"),
-    ("code_b0",         505.885, "ol", "oh"),
-    ("code_b1",         507.245, "ol", "oh"),
-    ("code_b2",         510.605, "ol", "oh"),
-    ("code_b3",         511.965, "ol", "oh"),
+    ("code_b0",         497.885, "ol", "oh"),
+    ("code_b1",         499.245, "ol", "oh"),
+    ("code_b2",         502.605, "ol", "oh"),
+    ("code_b3",         503.965, "ol", "oh"),
     ("la",              204.090, "ol", "oh"),
-    ("lb",              431.575, "ol", "oh"),
-    ("vbias",           317.470, "ol", "oh"),
-    ("vss",             277.130, "ol", "oh"),
+    ("lb",              423.575, "ol", "oh"),
+    ("vbias",           313.470, "ol", "oh"),
+    ("vss",             273.130, "ol", "oh"),
     ("xa.trim",         202.510, "ol", "oh"),
     ("xa.xcmp.nb",       98.795, "ol", "oh"),
     ("xa.xcmp.vn",      200.890, "ol", "oh"),
-    ("xb.trim",         433.025, "ol", "oh"),
-    ("xb.xcmp.nb",      544.070, "ol", "oh"),
-    ("xb.xcmp.vn",      434.365, "ol", "oh"),
+    ("xb.trim",         425.025, "ol", "oh"),
+    ("xb.xcmp.nb",      536.070, "ol", "oh"),
+    ("xb.xcmp.vn",      426.365, "ol", "oh"),
 )
 
 
@@ -478,11 +474,12 @@ class Strip:
         self.tracks = tracks
         self.flipped = flipped
         self.owner = [unit.name for piece in slices for unit in (piece.p, piece.n) if unit]
+        self.inner = set()
 
     def mirrored(self):
         strip = Strip(self.slices, self.supply_p, self.supply_n, self.left, self.right, self.down,
                       self.tracks, not self.flipped)
-        strip.owner = self.owner
+        strip.owner, strip.inner = self.owner, self.inner
         return strip
 
 
@@ -508,17 +505,33 @@ def plan_strip(devices, names, supply_p, supply_n, ports, far, side):
         for unit, strips in ((p, p_strips), (n, n_strips)):
             if unit and sorted(strips) != sorted((unit.source, unit.drain)):
                 raise SystemExit(f"rect_core: strip table puts {unit.name} on {' '.join(strips)}")
-        if p and n and ((p.gate, p.length) != (n.gate, n.length) or not all(
-                top == bottom or top == supply_p or bottom == supply_n for top, bottom in zip(p_strips, n_strips))):
-            raise SystemExit(f"rect_core: strip table pairs {p.name} with {n.name}")
         slices.append(Slice(p, n, p_strips, n_strips))
 
-    # external nets: driven in the strip leave at the far end, inputs at the near end
+    # A net that lives only in one strip shared by two series devices is
+    # left uncontacted, so that it takes no column, landing or track.
     inside = set(names)
     outside = set(ports)
     for name, device in devices.items():
         if name not in inside:
             outside |= set(device["nets"])
+    seen = {}
+    for index, piece in enumerate(slices):
+        for row, strips in (("p", piece.p_strips), ("n", piece.n_strips)):
+            for end, net in enumerate(strips or ()):
+                seen.setdefault(net, []).append((row, index + end))
+    gates = {piece.gate for piece in slices}
+    inner = {net for net, places in seen.items()
+             if net not in outside | gates | {supply_p, supply_n} and len(places) == 2 and places[0] == places[1]
+             and shares(slices[places[0][1] - 1], slices[places[0][1]])}
+
+    for piece in slices:
+        p, n = piece.p, piece.n
+        if p and n and ((p.gate, p.length) != (n.gate, n.length) or not all(
+                top == bottom or top == supply_p or bottom == supply_n or inner & {top, bottom}
+                for top, bottom in zip(piece.p_strips, piece.n_strips))):
+            raise SystemExit(f"rect_core: strip table pairs {p.name} with {n.name}")
+
+    # external nets: driven in the strip leave at the far end, inputs at the near end
     driven = {net for piece in slices for pair in (piece.p_strips, piece.n_strips) if pair for net in pair}
     nets = {net for piece in slices for net in [piece.gate] + list(piece.p_strips or ()) + list(piece.n_strips or ())}
     external = sorted(nets & outside - {supply_p, supply_n})
@@ -528,6 +541,7 @@ def plan_strip(devices, names, supply_p, supply_n, ports, far, side):
 
     strip = Strip(slices, supply_p, supply_n, left, right, down, STRIP_TRACKS[side])
     strip.owner = [name for name in names for _ in range(size(devices[name])[2])]
+    strip.inner = inner
     return strip
 
 
@@ -879,8 +893,8 @@ class Drawing:
             for side in (0, 1):
                 top = piece.p_strips[side] if piece.p else None
                 bottom = piece.n_strips[side] if piece.n else None
-                top = None if top == plan.supply_p else top
-                bottom = None if bottom == plan.supply_n else bottom
+                top = None if top == plan.supply_p or top in plan.inner else top
+                bottom = None if bottom == plan.supply_n or bottom in plan.inner else bottom
                 for net in {top, bottom} - {None}:
                     columns.append((xs[2 * side], net))
                 if top and bottom and top != bottom:
@@ -893,12 +907,10 @@ class Drawing:
         track_of, spans, count = channel_tracks(columns, pairs, plan.tracks)
 
         # y: n row on the bottom rail, channel, p row under the top rail
-        extra = max(0.0, (count - 1) * CHANNEL_PITCH - 1.96)
-        p_bottom = n_top + 3.40 + extra
+        p_bottom = n_top + 1.44 + (count - 1) * CHANNEL_PITCH
         n_pad = (n_top + PAD_GAP, n_top + PAD_GAP + PAD_HEIGHT)
         p_pad = (p_bottom - PAD_GAP - PAD_HEIGHT, p_bottom - PAD_GAP)
-        pitch = max(CHANNEL_PITCH, min(0.80, 1.96 / max(1, count - 1)))
-        track_y = {net: snap(p_pad[0] - 0.25 - index * pitch) for net, index in track_of.items()}
+        track_y = {net: snap(p_pad[0] - 0.25 - index * CHANNEL_PITCH) for net, index in track_of.items()}
         n_inner = (ring_left + RING_WIDTH, -ENDCAP - 0.20 - RING_MARGIN, inner_right, n_pad[1] + 0.10 + RING_MARGIN)
         p_inner = (ring_left + RING_WIDTH, p_pad[0] - 0.10 - RING_MARGIN, inner_right,
                    p_bottom + p_width + ENDCAP + 0.20 + RING_MARGIN)
@@ -952,6 +964,8 @@ class Drawing:
                 c.rect(MET1, xg - COLUMN / 2, pad_y - 0.16, xg + COLUMN / 2, pad_y + 0.16)
                 gate_ys.append(pad_y)
                 for net, xc in zip(strips, xs):
+                    if net in plan.inner:
+                        continue
                     c.column_of(LICON, 0.17, y0 + 0.08, y1 - 0.08, xc, 0.34)
                     c.rect(LI, xc - 0.085, y0, xc + 0.085, y1)
                     if net == supply:
