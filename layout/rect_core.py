@@ -301,15 +301,15 @@ STRIP_SLICES = {
 STRIP_TRACKS = {
     "xa": (
         ("xa.xcmp.cmp", "xa.xcmp.done", "xa.xcmp.pre"),
-        ("xa.xcmp.vn", "xa.xcmp.fired_n", "xa.xcmp.nd"),
         ("la", "xa.xcmp.valid", "xa.xcmp.done_n"),
+        ("xa.xcmp.vn", "xa.xcmp.fired_n", "xa.xcmp.nd"),
         ("xa.xcmp.acl", "gate_a"),
         ("xa.xcmp.fired", "xa.xcmp.setd"),
     ),
     "xb": (
         ("xb.xcmp.cmp", "xb.xcmp.done", "xb.xcmp.pre"),
-        ("xb.xcmp.vn", "xb.xcmp.fired_n", "xb.xcmp.nd"),
         ("lb", "xb.xcmp.valid", "xb.xcmp.done_n"),
+        ("xb.xcmp.vn", "xb.xcmp.fired_n", "xb.xcmp.nd"),
         ("xb.xcmp.acl", "gate_b"),
         ("xb.xcmp.fired", "xb.xcmp.setd"),
     ),
