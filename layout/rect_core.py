@@ -151,29 +151,26 @@ def size(device):
 # net or None (no contact) for each source/drain strip.
 
 class Island:
-    def __init__(self, owner, model, width, length, strips, gate, power=False, rows=1, below=0, bar_right=None):
+    def __init__(self, owner, model, width, length, strips, gate, power=False, rows=1, bar_right=None):
         self.owner, self.model = owner, model
         self.width, self.length = width, length
         self.strips, self.gate, self.power = strips, gate, power
-        self.rows, self.below = rows, below
-        self.bar_right = bar_right
+        self.rows, self.bar_right = rows, bar_right
         self.height = rows * width + (rows - 1) * ROW_GAP
-        self.floor = -below * (width + ROW_GAP)
-        self.top = self.height + self.floor
         self.sd = POWER_SD if power else GATE_SD
         self.span = len(strips) * self.sd + (len(strips) - 1) * length
 
     def extent(self):
         """Left and right edge of everything drawn, from the diffusion origin."""
         if self.bar_right:
-            return -0.155, self.span + BAR_LEFT + 0.10
+            return -0.16, self.span + BAR_LEFT + 0.10
         return -BAR_LEFT - 0.10, self.span + 0.13
 
     def mirrored(self):
         """Strips reversed. A gate bar that was set to one end moves to the other."""
         bar_right = None if self.bar_right is None else not self.bar_right
         return Island(list(reversed(self.owner)), self.model, self.width, self.length,
-                      list(reversed(self.strips)), self.gate, self.power, self.rows, self.below, bar_right)
+                      list(reversed(self.strips)), self.gate, self.power, self.rows, bar_right)
 
 
 def whole(devices, name, power=False):
@@ -203,18 +200,16 @@ def joined(devices, name, count, per_strip=1):
     return Island([name] * count, device["model"], width * per_strip, length, strips, gate)
 
 
-def folded(devices, name, rows, below=0):
+def folded(devices, name, rows):
     """Fingers of one device in rows of diffusion under common gates, so that
-    the drain strips are fewer and closer while each finger keeps its width.
-    The first rows given by below stand under the rail of the row."""
+    the drain strips are fewer and closer while each finger keeps its width."""
     device = devices[name]
     drain, gate, source, _ = device["nets"]
     width, length, nf = size(device)
     if nf % rows:
         rows = 1
     strips = [source if index % 2 == 0 else drain for index in range(nf // rows + 1)]
-    return Island([name] * nf, device["model"], width, length, strips, gate, rows=rows,
-                  below=below if rows > below else 0)
+    return Island([name] * nf, device["model"], width, length, strips, gate, rows=rows)
 
 
 def stack(devices, names):
@@ -662,11 +657,10 @@ def side_columns(devices, side, ports):
         loads = [Island([cmp + "xpl"] + [cmp + "xpl2"] * load_count, load["model"], size(load)[0],
                         size(load)[1], strips, load["nets"][1])]
     else:
-        # One gate over four rows, two of them beyond the rail, puts the
-        # drain at the near end without raising the row. Across the middle
-        # drain of a two-gate load the cmpn rail was 4.4 um longer. The gate
-        # contact and its pb riser stand at the far end, away from the drain.
-        loads = [folded(devices, cmp + "xpl", 4, below=2).mirrored()]
+        # The gate contact and its pb riser stand at the end away from the
+        # cmpn rail. A drain at the near end was tried (one gate over four
+        # rows) and doubled the drain junction on cmpn.
+        loads = [folded(devices, cmp + "xpl", 2)]
         loads[0].bar_right = True
 
     # The first stage on cmpn stands between the mirror and the load, its
@@ -745,16 +739,16 @@ class Drawing:
     # island at diffusion origin (x, 0)
     def island(self, island, x, kind):
         c = self.canvas
-        w, l, sd = island.top, island.length, island.sd
-        floor, span = island.floor, island.span
-        rows = [(floor + row * (island.width + ROW_GAP), floor + row * (island.width + ROW_GAP) + island.width)
+        w, l, sd = island.height, island.length, island.sd
+        span = island.span
+        rows = [(row * (island.width + ROW_GAP), row * (island.width + ROW_GAP) + island.width)
                 for row in range(island.rows)]
         for y0, y1 in rows:
             c.rect(DIFF, x, y0, x + span, y1)
         implant = NSDM if kind == "n" else PSDM
-        c.rect(implant, x - 0.125, floor - 0.125, x + span + 0.125, w + 0.125)
+        c.rect(implant, x - 0.125, -0.125, x + span + 0.125, w + 0.125)
         if island.model.endswith("_lvt"):
-            c.rect(LVTN, x - 0.18, floor - ENDCAP - 0.18, x + span + 0.18, w + BAR_GAP + BAR_HEIGHT + 0.18)
+            c.rect(LVTN, x - 0.18, -ENDCAP - 0.18, x + span + 0.18, w + BAR_GAP + BAR_HEIGHT + 0.18)
 
         # strips
         for index, net in enumerate(island.strips):
@@ -768,15 +762,15 @@ class Drawing:
             # so that no met1 stands beside the gates on it.
             if net in self.local and net != island.gate and not island.power:
                 rail_y = RAIL_Y + RAIL_WIDTH / 2
-                c.rect(LI, xc - 0.085, min(floor, rail_y - 0.085), xc + 0.085, w)
+                c.rect(LI, xc - 0.085, rail_y - 0.085, xc + 0.085, w)
                 c.square(MCON, xc, rail_y, 0.17)
                 c.rect(MET1, xc - COLUMN / 2, rail_y - 0.16, xc + COLUMN / 2, rail_y + 0.16)
                 self.taps.setdefault(net, []).append(xc)
                 continue
-            c.rect(LI, xc - 0.085, floor, xc + 0.085, w)
-            c.column_of(MCON, 0.17, floor + 0.06, w - 0.06, xc, 0.36)
+            c.rect(LI, xc - 0.085, 0, xc + 0.085, w)
+            c.column_of(MCON, 0.17, 0.06, w - 0.06, xc, 0.36)
             half = (0.50 if island.power else 0.26) / 2
-            c.rect(MET1, xc - half, floor, xc + half, w)
+            c.rect(MET1, xc - half, 0, xc + half, w)
             if net in self.local:
                 c.rect(MET1, xc - half, RAIL_Y, xc + half, 0)
                 if net == island.gate:
@@ -812,7 +806,7 @@ class Drawing:
         bar0, bar1 = w + BAR_GAP, w + BAR_GAP + BAR_HEIGHT
         for index in range(len(island.strips) - 1):
             gx = x + sd + index * (sd + l)
-            c.rect(POLY, gx, floor - ENDCAP, gx + l, bar0)
+            c.rect(POLY, gx, -ENDCAP, gx + l, bar0)
         first, last = x - BAR_LEFT, x + span - sd
         if island.bar_right:
             first, last = x + sd, x + span + BAR_LEFT
@@ -1018,7 +1012,7 @@ class Drawing:
         """Islands in a row inside a tap ring, the ring tied to the bulk net."""
         c = self.canvas
         cursor = x + RING_WIDTH + RING_MARGIN
-        top, bottom = 0.0, 0.0
+        top = 0.0
         for island in islands:
             left, right = island.extent()
             if self.gate_below(island):
@@ -1026,9 +1020,8 @@ class Drawing:
             origin = cursor - left
             self.island(island, origin, kind)
             cursor = origin + right + ISLAND_GAP
-            top = max(top, island.top + BAR_GAP + BAR_HEIGHT + 0.10)
-            bottom = min(bottom, island.floor)
-        inner = (x + RING_WIDTH, bottom - ENDCAP - 0.20 - RING_MARGIN,
+            top = max(top, island.height + BAR_GAP + BAR_HEIGHT + 0.10)
+        inner = (x + RING_WIDTH, -ENDCAP - 0.20 - RING_MARGIN,
                  cursor - ISLAND_GAP + RING_MARGIN, top + RING_MARGIN)
         outer = self.ring(kind, inner)
         half = RING_WIDTH / 2
