@@ -872,6 +872,83 @@ The runs were made on commit f62658b, whose drawing is that of commit 6f10273, w
     signoff sim build/work/ext.toml sweep --corner ff_hot --at vdd=1.5 --samples 8 -j 6 --out build/work/ms8_sweep_ff1v5
 
 
+11.10 Comparator rail shortened
+-------------------------------
+
+Commit 09441d3 redraws the comparator's first stage and logic strip on both sides without changing a device, so that ``cmpn`` and the gate-path nets carry less wiring. The changes are listed below.
+
+- ``xni2`` and ``xpi2``, whose gates are contacted on the ``cmpn`` rail (11.8), no longer keep the room of a gate-bar run-out beside them, and the load ``xpl`` has its gate contact and ``pb`` riser at its far end. The ``cmpn`` rail is 11.0 um long instead of 12.4 um.
+- A net that lives only in one strip shared by two series devices of the logic strip is left uncontacted. The five stack nodes of the one-pulse gates therefore take no column, landing or track.
+- The NAND3 on ``nd`` is drawn as one series stack (``xng3``, ``xng2``, ``xng1``) under its three parallel pMOS devices, so that ``ng_1`` and ``ng_2`` are uncontacted too and the strip is 4.0 um shorter.
+- The channel holds five tracks instead of six, at a pitch of 0.40 um instead of 0.48 um, and is 0.80 um lower, so every gate column that crosses it is shorter. ``cmp`` keeps the top track with the static ``valid`` under it, and ``pre`` lies three tracks from ``gate_a``.
+
+The core measures 628.7 um x 114.3 um (71,847 um2) against 637.6 um x 115.1 um (73,378 um2). The slice, track and jumper tables of section 13 were edited for the shorter strip, and the drawing's checks of them pass.
+
+The next table gives side A's comparator nets in ``build/merged/rect_core.spice`` (extracted layout), each summed over the capacitors that touch it. The gate-path row is the sum of ``cmp``, ``nd``, ``pre``, the NAND stack and the one-pulse nets, as in 11.8.
+
+========================  ============  ============  ========
+Net                       2f08121 (fF)  09441d3 (fF)  Change
+========================  ============  ============  ========
+``cmpn``                  2.674         2.498         -6.6%
+``sense``                 4.958         4.965         +0.1%
+``cmp``                   7.691         7.929         +3.1%
+``nd``                    4.976         4.754         -4.5%
+``pre``                   5.362         5.017         -6.4%
+``pb``                    14.501        12.642        -12.8%
+``ng_1``, ``ng_2``        2.005, 1.885  0.075, 0.077  -96.1%
+``fired``, ``fired_n``    2.980, 4.591  2.717, 4.353  -6.6%
+``setd``, ``done``        4.038, 3.437  3.497, 3.015  -12.9%
+``done_n``                4.494         4.605         +2.5%
+stack nodes (``_m``)      3.105         0.325         -89.5%
+gate-path sum             44.564        36.365        -18.4%
+========================  ============  ============  ========
+
+The gate-path sum fell by 18% and ``cmpn`` by 7%, against the halving of 11.7. Side B follows with ``cmpn`` at 2.574 fF (2.662 fF before) and a gate-path sum of 36.594 fF (44.746 fF). ``cmp`` rose because the stack must end on ``nd`` with ``xng1``, so the ``cmp`` gate is the last column of the NAND3. The mirrored stack would shorten ``cmp`` but lengthen ``nd``, whose rise at the opening comes through a single 0.42 um pMOS.
+
+A load drawn as one gate over four rows, two of them beyond the rail, was tried first (commit 7e2fa2b). Its drain stood at the near end of the diffusion, which cut the ``cmpn`` wiring to 2.114 fF (a 6.7 um rail) and ``pb`` to 11.419 fF with the rest of the drawing above. Each row then has a drain strip of its own, though, so the load's drain junction on ``cmpn`` doubles (1.218 um2 and 10.72 um against 0.609 um2 and 5.36 um in the merged netlist). At ss_cold that drawing left 0.50% of reverse charge at code 15 on side A and 0.66% on side B, so it was not kept. A near-end drain therefore pays only where the rail it saves outweighs an unshared drain strip.
+
+``sweep`` on the merged extraction, no samples, gives the knees in the next table.
+
+=======================================  ===============  ================================  ========  ===========
+Drawing                                  tt               ss_cold                           ff_hot    ff 1.5 V
+=======================================  ===============  ================================  ========  ===========
+6f10273 (11.8)                           10, 10           15, 15                            6, 6      7, 7
+load over four rows (7e2fa2b)            10, 10           none (0.50% at code 15)           not run   not run
+09441d3                                  9, 10            14, 15                            6, 6      7, 7
+``cmpn`` and logic wiring halved (11.7)  9, 8             12, 12                            6, 5      6, 7
+=======================================  ===============  ================================  ========  ===========
+
+Side A's knees now span codes 6 to 14 over the four settings, 8 codes against 9 before. At ss_cold the reverse charge at code 15 is 0.24% on side A and 0.38% on side B, against 0.41% and 0.46% on commit 2f08121. The drawing of commit 2f08121 was swept again at ss_cold and at ff_hot with 1.5 V for this comparison, and it gave the knees of 11.8. The best PCE of side A in the same sweeps is given in the next table, the figure at ff_hot with 1.5 V for commit 2f08121 from that second run.
+
+========  ============  ============
+Corner    2f08121 (%)   09441d3 (%)
+========  ============  ============
+tt        80.09         80.33
+ss_cold   80.16         80.39
+ff_hot    77.08         77.18
+ff 1.5 V  78.06         78.22
+========  ============  ============
+
+``signoff run signoff/core.toml`` on commit 09441d3 ended SIGNOFF PASS. DRC in KLayout and in Magic, LVS and the extraction passed, and the planted fault ``tests/faults/layout_drain_via.patch`` still applied and was caught by LVS. The fault's build runs the drawing script, so the virtual environment must be on the path of the sign-off too. The ``core`` bench on the merged extraction gave the PCE in the next table, with one closing a cycle on both sides at every corner, against 80.06, 79.81 and 78.13% on commit 6f10273 (11.8).
+
+========  ========  ========
+Corner    PCE (%)   Vdc (V)
+========  ========  ========
+tt        80.30     1.522
+ss_cold   80.10     1.524
+ff_hot    78.30     1.516
+========  ========  ========
+
+The runs used the commands below, under Python 3.11.7 with ``requirements.txt`` installed. ``build/work/ext.toml`` is the scratch configuration of 11.9, and the capacitances were summed from the same merged extraction.
+
+::
+
+    PATH=$PWD/build/venv/bin:$PATH make layout
+    signoff sim build/work/ext.toml sweep --corner CORNER --samples 0 -j 1 --out build/work/sw_CORNER
+    signoff sim build/work/ext.toml sweep --corner ff_hot --at vdd=1.5 --samples 0 -j 1 --out build/work/sw_ff_hot_1v5
+    PATH=$PWD/build/venv/bin:$PATH signoff run signoff/core.toml -j 2 --out build/signoff/core_redraw
+
+
 12 Sizing tables
 ================
 

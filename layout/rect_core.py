@@ -291,7 +291,7 @@ STRIP_SLICES = {
 }
 
 # channel tracks of each logic strip, top track first. cmp has the top
-# track, and pre lies three tracks from the gate.
+# track over the static valid, and pre lies three tracks from the gate.
 
 STRIP_TRACKS = {
     "xa": (
@@ -1016,7 +1016,7 @@ class Drawing:
         for island in islands:
             left, right = island.extent()
             if self.gate_below(island):
-                left = -0.18
+                left = -0.18    # no bar run-out
             origin = cursor - left
             self.island(island, origin, kind)
             cursor = origin + right + ISLAND_GAP
