@@ -373,6 +373,116 @@ At code 7 and tt the merged extraction opened side A's switch 5.45 ns after its 
 
 With the trim cells of 4.12 and ``rect_core`` on its merged extraction (the scratch configuration of 7.8, extended so that ``top`` takes the core from its extraction), ``top`` at tt read "late" at all eight decisions, so both sides ended on code 15. The held run gave 76.96% PCE, 2.74% reverse charge and 17.17 uW of bias, and ``ok`` was 0 (``signoff sim CONFIG top --corner tt --samples 0``). In the ``sweep`` on the same extraction side A opens 0.03 ns before its current zero at code 15 with 0.003% reverse charge (4.12), so the latch's null, set on the schematic core, reads a switch that opens at the current zero as late. The ``truth`` bench on the same extraction (``signoff sim CONFIG truth --corner tt,ss_cold,ff_hot --samples 0``) puts the null that the latch needs at the best-PCE code at -35.5 mV at tt, where the latch reads late at all 16 codes, and at +18.3 mV at ff_hot, where it flips between codes 5 and 6 and the best-PCE code is 10. At ss_cold the bench stopped at code 0 with no hold edge after the gate-off edge. With the latch's discharge resistor cut from 330 kOhm to 220, 170 and 130 kOhm in scratch copies, the same command puts the latch's flip at tt between codes 12 and 13, 10 and 11, and 9 and 10, and at ff_hot between codes 5 and 6, 4 and 5, and 4 and 5. The search keeps the highest code that reads late, so 170 kOhm would end near the flat best-PCE region at tt (79.70 to 79.75% from code 8 to 12 in the extraction's ``sweep``) but on code 4 at ff_hot, where that sweep leaves 6.7% reverse charge on side A, and 220 kOhm would end on code 5 at ff_hot (2.1%) but on code 12 at tt. At ss_cold every cut stopped at code 0 as above. No single resistor serves tt and ff_hot with margin, so the latch was left at 330 kOhm. The null must follow the extraction's opening delay over the corners before the whole circuit can move onto the extraction.
 
+7.11 PCE lost on the extraction, by node
+----------------------------------------
+
+The ``core`` bench at code 8 and tt gives 84.05% PCE on the schematic core and 80.06% on the merged extraction of the redrawn core (11.8), so the drawing costs 3.99 points. On the drawing before that redraw the whole circuit gave 76.96% against 81.16% (7.10). The bench counts the power drawn through ``vbias`` (bias) and through ``vdrv`` (drive) as loss. The rest of the loss is the input power less the delivered power, the bias and the drive, and it is split here at the gate edges. The closed-switch loss is the tank current times ``la - lb - vdc`` on side A (``lb - la - vdc`` on side B), integrated from each closing to the next opening, both taken where the gate crosses half ``vdc``. The edge loss is what remains, at the gate edges, after an opening with reverse current and while ``la`` rises past ``vdc`` before a closing. The four losses, each divided by the input power, add up to 100 points less the PCE.
+
+Copies of the merged extraction without every capacitor of chosen nets, on both sides, were made by ``layout/drop_caps.py``. Three more copies drop only the capacitors between the rails (``vdc``, ``vbias`` and ``vdrv``) and a chosen group of nets, written by a scratch filter of the same form, and one gives the two pMOS switches and the nMOS pair the schematic's junction areas (14.5 and 15.95 um2) in place of the drawn 35 and 38.5 um2. ``signoff sim`` refuses a copy that keeps under half of the 2371 fF that Magic finds, so ``la`` with ``lb`` and the rails were taken out in separate copies. In the tables the gate-path logic is ``cmp``, ``nd``, ``pre``, the NAND stack (``ng_1``, ``ng_2``) and the one-pulse nets (``fired``, ``fired_n``, ``setd``, ``done``, ``done_n`` and their stack nodes). The comparator nets off the gate path are ``sense``, ``pb``, ``nb``, ``vn`` with its stack nodes, ``valid`` and ``acl``.
+
+The next table gives the figures at tt. "Removed" is the capacitance taken out over both sides, the gain is the PCE over that of the extraction in points, and the bias, drive, closed-switch and edge losses are in uW.
+
+===================================================  ============  =======  =====  =====  =====  ======  ====
+Copy of the extraction                               Removed (fF)  PCE (%)  Gain   Bias   Drive  Closed  Edge
+===================================================  ============  =======  =====  =====  =====  ======  ====
+schematic core                                       \-            84.05    +3.99  11.83  6.85   8.54    2.80
+as extracted                                         0             80.06    0      15.51  7.78   11.32   4.15
+without every comparator net                         340.5         83.24    +3.18  12.11  7.76   8.82    2.99
+without ``cmpn`` and the gate-path logic             75.0          82.96    +2.90  12.28  7.77   9.15    3.08
+without ``cmpn``                                     5.3           80.69    +0.63  15.30  7.82   10.40   3.82
+without the gate-path logic                          69.9          82.55    +2.49  12.45  7.71   9.60    3.44
+without ``cmp``                                      15.3          81.01    +0.95  14.82  7.86   10.23   3.65
+without ``nd``                                       9.9           80.60    +0.54  14.94  7.82   10.81   3.96
+without ``pre``                                      10.9          80.62    +0.56  14.98  7.59   10.95   4.06
+without ``cmp``, ``nd``, ``pre`` and the NAND stack  39.8          81.87    +1.81  13.86  7.66   9.74    3.44
+without the one-pulse nets                           37.5          81.16    +1.10  13.64  7.82   10.79   4.07
+without ``sense`` and ``pb``                         38.1          80.64    +0.58  15.37  7.84   10.38   3.82
+without the comparator nets off the gate path        277.5         81.03    +0.97  14.69  7.85   10.35   3.67
+without ``gate_a`` and ``gate_b``                    32.7          80.78    +0.72  15.36  6.74   11.02   4.06
+without every comparator net and the gates           370.3         83.74    +3.68  12.12  6.82   8.68    2.96
+without ``la`` and ``lb``                            311.4         80.08    +0.02  15.63  7.65   11.39   4.19
+without ``vdc``, ``vbias`` and ``vdrv``              1056.7        81.09    +1.03  14.98  7.27   10.53   3.74
+rails to the comparator's signal nets only           21.6          80.77    +0.71  14.95  7.82   10.63   3.77
+rails to ``nb``, ``vn`` and ``pb`` only              76.6          80.08    +0.02  15.51  7.80   11.25   4.13
+rails to every other net only                        941.6         80.08    +0.02  15.52  7.81   11.40   4.03
+without the DAC nets and ``trim``                    828.7         80.11    +0.05  15.56  7.77   11.14   4.19
+switch and pair junctions at the schematic's areas   0             80.08    +0.02  15.53  7.80   11.33   4.13
+===================================================  ============  =======  =====  =====  =====  ======  ====
+
+The next table gives side A's edges in the same runs, as means over its 13 closings after 4 us. The closing runs from ``la`` rising through ``vdc`` to ``gate_a`` falling through half ``vdc``, and the overshoot is the highest ``la - vdc`` while the switch is closed. The opening runs from the zero of the tank current to ``gate_a`` rising through half ``vdc``, and the reverse charge is the charge after that zero as a share of the forward charge. Side B agrees within 0.06 ns. Every run closed each switch once a cycle (``pulses_a_per_cycle`` and ``pulses_b_per_cycle`` at 1). The waves of ``gate_a``, ``la - vdc`` and the tank current were looked at for the schematic and the extraction at all three corners, for nine of the copies at tt and for two at ss_cold, and each showed one closing and one opening a cycle.
+
+===================================================  =======  =========  =======  =======  =======
+Copy of the extraction                               Closing  Overshoot  Opening  Reverse  Peak
+===================================================  =======  =========  =======  =======  =======
+schematic core                                       2.48 ns  166 mV     0.16 ns  1.1%     3.05 mA
+as extracted                                         3.28 ns  209 mV     1.24 ns  5.1%     3.61 mA
+without every comparator net                         2.57 ns  169 mV     0.16 ns  1.3%     3.04 mA
+without ``cmpn`` and the gate-path logic             2.73 ns  178 mV     0.21 ns  1.8%     3.16 mA
+without ``cmpn``                                     3.10 ns  198 mV     0.51 ns  2.6%     3.44 mA
+without the gate-path logic                          2.90 ns  187 mV     0.48 ns  2.6%     3.30 mA
+without ``cmp``                                      3.01 ns  194 mV     0.76 ns  3.2%     3.37 mA
+without ``nd``                                       3.18 ns  203 mV     1.01 ns  4.1%     3.52 mA
+without ``pre``                                      3.21 ns  205 mV     1.13 ns  4.6%     3.58 mA
+without ``cmp``, ``nd``, ``pre`` and the NAND stack  2.89 ns  187 mV     0.49 ns  2.6%     3.29 mA
+without the one-pulse nets                           3.21 ns  204 mV     1.05 ns  4.3%     3.53 mA
+without ``sense`` and ``pb``                         3.09 ns  198 mV     0.54 ns  2.6%     3.42 mA
+without the comparator nets off the gate path        3.07 ns  196 mV     0.50 ns  2.6%     3.40 mA
+without ``gate_a`` and ``gate_b``                    3.25 ns  208 mV     1.19 ns  4.8%     3.63 mA
+without every comparator net and the gates           2.54 ns  169 mV     0.15 ns  1.3%     3.04 mA
+without ``la`` and ``lb``                            3.24 ns  210 mV     1.41 ns  5.4%     3.64 mA
+without ``vdc``, ``vbias`` and ``vdrv``              3.12 ns  200 mV     0.66 ns  2.8%     3.48 mA
+rails to the comparator's signal nets only           3.13 ns  200 mV     0.82 ns  3.4%     3.48 mA
+rails to ``nb``, ``vn`` and ``pb`` only              3.29 ns  209 mV     1.13 ns  4.6%     3.60 mA
+rails to every other net only                        3.29 ns  210 mV     1.22 ns  4.8%     3.62 mA
+without the DAC nets and ``trim``                    3.20 ns  206 mV     1.37 ns  5.7%     3.57 mA
+switch and pair junctions at the schematic's areas   3.28 ns  210 mV     1.23 ns  4.9%     3.64 mA
+===================================================  =======  =========  =======  =======  =======
+
+At tt the 3.99 points split into 1.70 points of bias, 0.36 of drive, 1.28 of closed-switch loss and 0.65 of edge loss. Nearly all of it sits on the comparator's wiring and the switch gates. The copy without every comparator net and both gates gives 83.74%, 0.31 point under the schematic, with both edges within 0.07 ns of the schematic's and 0.29 uW more bias, and that rest was not located. The ``la`` and ``lb`` wiring, the DAC nets with ``trim``, the rails' capacitance to ground, the DAC and the tank nodes, the rails' coupling to the bias references and the drawn junction areas each move the PCE by 0.05 point or less.
+
+The bias rises by 3.69 uW on the extraction. The gate-path logic holds 3.06 uW of it, of which the one-pulse nets carry 1.87 uW and ``cmp``, ``nd`` and ``pre`` 0.53 to 0.69 uW each. These nets swing rail to rail once a carrier cycle, and charging their 69.9 fF to 1.52 V at 13.56 MHz accounts for 2.2 uW. The remaining 0.9 uW was not isolated. ``cmpn`` adds only 0.21 uW and the comparator nets off the gate path 0.82 uW.
+
+The drive rises by 0.93 uW. ``gate_a`` extracts at 15.6 fF (6.7 fF to ``vdc``, 3.3 fF to ground, 2.4 fF to ``la``, 1.4 fF to ``pre`` and 1.3 fF to ``vdrv``), where the schematic carries a 10 fF estimate. Without the capacitance of both gates the drive falls by 1.04 uW, which is 16.4 fF a side charged to 1.52 V once a cycle, and the edges move by less than 0.05 ns. The gates' wiring therefore costs drive and no delay.
+
+The late closing costs through the overshoot. Each nanosecond of closing delay lets the tank capacitor charge about 55 mV further past ``vdc``, and the closing switch then dumps that charge into the store. Over the 23 runs at tt the overshoot follows 27 mV plus 55 mV per ns of closing delay within 3.3 mV, and side A's closed-switch loss per cycle follows 145 fJ plus half of 12.3 pF times the square of the overshoot within 5 fJ, where 12.3 pF is most of the bench's 16.5 pF tank capacitor. The extraction closes 0.80 ns later than the schematic, overshoots by 209 mV against 166 mV and loses 2.78 uW more while the switches are closed. The same loss shows as the higher peak current (3.61 against 3.05 mA), which 11.3 described as the spike.
+
+The late opening leaves reverse charge. The extraction opens 1.24 ns after the current zero against 0.16 ns, returns 5.1% of the forward charge against 1.1%, and loses 1.36 uW more outside the closed windows.
+
+The gains of single groups show where the delay is drawn. ``cmpn`` costs the most for its size, 0.63 point for 5.3 fF over both sides, because near the trip only the difference between the load and mirror currents slews it (7.6). Without it the opening comes 0.73 ns and the closing 0.18 ns earlier, and the bias barely moves. ``cmp`` costs 0.95 point for 15.3 fF, and ``nd`` and ``pre`` 0.54 and 0.56 point for about 10 fF each, through both edges and their own bias. The one-pulse nets cost 1.10 points for 37.5 fF, mostly as bias, and they bring the opening 0.19 ns earlier through their 1.8 fF to ``cmp`` and 1.1 fF to ``nd`` (side A). ``sense`` and ``pb`` together cost 0.58 point, mostly as opening delay (0.70 ns). The gates cost 0.72 point, all of it as drive. Per femtofarad ``cmpn`` thus costs 0.12 point, ``cmp``, ``nd`` and ``pre`` 0.05 to 0.06, and the one-pulse nets, the gates and ``sense`` with ``pb`` 0.015 to 0.03.
+
+The 1.03 points of the copy without the rails belong to the nets that couple to them. The 21.6 fF between the rails and the comparator's signal nets alone give 0.71 point, and the rest fits the gates' 16.9 fF to the rails, about half of the gates' 0.72 point. The 76.6 fF from the rails to ``nb``, ``vn`` and ``pb`` and the 942 fF from the rails to every other net give 0.02 point each. The gains do not add. The three groups of the comparator (``cmpn``, the gate-path logic and the nets off the gate path) sum to 4.09 points, against 3.18 for the copy without all of them, because a capacitor between two groups leaves with either and because the closed-switch loss grows with the square of the overshoot.
+
+The next table gives the same copies at ss_cold and ff_hot, with side A's opening after the current zero.
+
+===================================================  ===========  =====  ========  =======  ==========  =====  ========  =======
+Copy of the extraction                               ss_cold PCE  Gain   Bias      Opening  ff_hot PCE  Gain   Bias      Opening
+===================================================  ===========  =====  ========  =======  ==========  =====  ========  =======
+schematic core                                       84.94%       +5.12  10.80 uW  0.30 ns  81.35%      +3.22  14.19 uW  0.10 ns
+as extracted                                         79.81%       0      14.67 uW  2.23 ns  78.12%      0      17.68 uW  0.43 ns
+without every comparator net                         84.06%       +4.25  11.09 uW  0.29 ns  80.65%      +2.53  14.32 uW  0.10 ns
+without ``cmpn`` and the gate-path logic             83.65%       +3.84  11.33 uW  0.68 ns  80.48%      +2.36  14.46 uW  0.14 ns
+without ``cmpn``                                     80.77%       +0.95  14.44 uW  1.46 ns  78.55%      +0.42  17.40 uW  0.19 ns
+without the gate-path logic                          83.00%       +3.19  11.53 uW  1.37 ns  80.23%      +2.11  14.60 uW  0.19 ns
+without ``cmp``, ``nd``, ``pre`` and the NAND stack  82.29%       +2.47  12.96 uW  1.39 ns  79.52%      +1.40  16.13 uW  0.19 ns
+without the one-pulse nets                           81.10%       +1.29  12.75 uW  2.00 ns  79.17%      +1.04  15.76 uW  0.29 ns
+without ``sense`` and ``pb``                         80.61%       +0.79  14.53 uW  1.61 ns  78.55%      +0.43  17.57 uW  0.18 ns
+without ``gate_a`` and ``gate_b``                    80.62%       +0.80  14.51 uW  2.17 ns  78.79%      +0.67  17.54 uW  0.38 ns
+without every comparator net and the gates           84.58%       +4.76  11.12 uW  0.27 ns  81.12%      +2.99  14.36 uW  0.09 ns
+===================================================  ===========  =====  ========  =======  ==========  =====  ========  =======
+
+The gap is 5.12 points at ss_cold and 3.22 at ff_hot. At ss_cold it splits into 1.74 points of bias, 0.33 of drive, 2.09 of closed-switch loss and 0.97 of edge loss. There the extraction closes with 219 mV of overshoot and opens 2.23 ns after the current zero, returning 10.9% of the forward charge. At ff_hot it splits into 1.58, 0.38, 0.86 and 0.40 points. Without every comparator net the copy comes within 0.88 point of the schematic at ss_cold and 0.70 at ff_hot, and with the gates removed as well within 0.36 and 0.23 point. ``cmpn`` gains 0.95 point at ss_cold and 0.42 at ff_hot, so, as for the delays of 11.2, every net costs most at ss_cold.
+
+The loss of the drawn core against its schematic is therefore the comparator's signal wiring, through delay on both edges and through the charging of the logic nets, and the gates' wiring, through drive. A late closing is paid as the square of the overshoot. ``cmpn`` is the costliest net per femtofarad, followed by ``cmp``, ``nd`` and ``pre``, which is where 11.8 and 11.9 place the next redraw (a shorter ``cmpn`` rail and shorter crossings of the logic strip).
+
+The runs were made on commit 2f08121 with ``build/merged/rect_core.spice`` from ``make layout``. The schematic rows come from the schematic core and every other row from the extracted layout or a copy of it. ``cfg_COPY.toml`` is a scratch configuration equal to ``signoff/core.toml`` without its fault, naming the copy as its extraction. The bench printed the PCE, the bias and the drive, and the split of the loss and the edges were read from each run's ``core.dat`` with ``read_wrdata`` of ``measure/waves.py``. At most two runs went at a time, one thread each.
+
+::
+
+    PATH=$PWD/build/venv/bin:$PATH make layout
+    python3 layout/drop_caps.py build/merged/rect_core.spice build/work/copies/COPY.spice NETS
+    signoff sim build/work/cfg_COPY.toml core --corner CORNER --samples 0 -j 1 --out build/work/core_COPY_CORNER
+    signoff sim signoff/core.toml core --schematic --corner CORNER --samples 0 -j 1 --out build/work/core_sch_CORNER
+
 
 8 Corner crossings
 ==================
