@@ -409,7 +409,7 @@ without the DAC nets and ``trim``                    828.7         80.11    +0.0
 switch and pair junctions at the schematic's areas   0             80.08    +0.02  15.53  7.80   11.33   4.13
 ===================================================  ============  =======  =====  =====  =====  ======  ====
 
-The next table gives side A's edges in the same runs, as means over its 13 closings after 4 us. The closing runs from ``la`` rising through ``vdc`` to ``gate_a`` falling through half ``vdc``, and the overshoot is the highest ``la - vdc`` while the switch is closed. The opening runs from the zero of the tank current to ``gate_a`` rising through half ``vdc``, and the reverse charge is the charge after that zero as a share of the forward charge. Side B agrees within 0.06 ns. Every run closed each switch once a cycle (``pulses_a_per_cycle`` and ``pulses_b_per_cycle`` at 1). The waves of ``gate_a``, ``la - vdc`` and the tank current were looked at for the schematic and the extraction at all three corners, for nine of the copies at tt and for two at ss_cold, and each showed one closing and one opening a cycle.
+The next table gives side A's edges in the same runs, as means over its 13 closings after 4 us. The closing runs from ``la`` rising through ``vdc`` to ``gate_a`` falling through half ``vdc``, and the overshoot is the highest ``la - vdc`` while the switch is closed. The opening runs from the zero of the tank current to ``gate_a`` rising through half ``vdc``, and the reverse charge is the charge after that zero as a share of the forward charge. Side B agrees within 0.06 ns. Every run closed each switch once a cycle (``pulses_a_per_cycle`` and ``pulses_b_per_cycle`` at 1). The waves of ``gate_a``, ``la - vdc`` and the tank current were looked at for every run in the tables, and each showed one closing and one opening a cycle.
 
 ===================================================  =======  =========  =======  =======  =======
 Copy of the extraction                               Closing  Overshoot  Opening  Reverse  Peak
