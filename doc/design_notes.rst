@@ -401,7 +401,7 @@ With the trim cells of 4.12 and ``rect_core`` on its merged extraction (the scra
 7.11 PCE lost on the extraction, by node
 ----------------------------------------
 
-The ``core`` bench at code 8 and tt gives 84.05% PCE on the schematic core and 80.06% on the merged extraction of the redrawn core (11.8), so the drawing costs 3.99 points. On the drawing before that redraw the whole circuit gave 76.96% against 81.16% (7.10). The bench counts the power drawn through ``vbias`` (bias) and through ``vdrv`` (drive) as loss. The rest of the loss is the input power less the delivered power, the bias and the drive, and it is split here at the gate edges. The closed-switch loss is the tank current times ``la - lb - vdc`` on side A (``lb - la - vdc`` on side B), integrated from each closing to the next opening, both taken where the gate crosses half ``vdc``. The edge loss is what remains, at the gate edges, after an opening with reverse current and while ``la`` rises past ``vdc`` before a closing. The four losses, each divided by the input power, add up to 100 points less the PCE.
+The ``core`` bench at code 8 and tt gives 84.05% PCE on the schematic core and 80.06% on the merged extraction of the redrawn core of 11.8, before the further redraw of 11.10, so the drawing costs 3.99 points. On the drawing before that redraw the whole circuit gave 76.96% against 81.16% (7.10). The bench counts the power drawn through ``vbias`` (bias) and through ``vdrv`` (drive) as loss. The rest of the loss is the input power less the delivered power, the bias and the drive, and it is split here at the gate edges. The closed-switch loss is the tank current times ``la - lb - vdc`` on side A (``lb - la - vdc`` on side B), integrated from each closing to the next opening, both taken where the gate crosses half ``vdc``. The edge loss is what remains, at the gate edges, after an opening with reverse current and while ``la`` rises past ``vdc`` before a closing. The four losses, each divided by the input power, add up to 100 points less the PCE.
 
 Copies of the merged extraction without every capacitor of chosen nets, on both sides, were made by ``layout/drop_caps.py``. Three more copies drop only the capacitors between the rails (``vdc``, ``vbias`` and ``vdrv``) and a chosen group of nets, written by a scratch filter of the same form, and one gives the two pMOS switches and the nMOS pair the schematic's junction areas (14.5 and 15.95 um2) in place of the drawn 35 and 38.5 um2. ``signoff sim`` refuses a copy that keeps under half of the 2371 fF that Magic finds, so ``la`` with ``lb`` and the rails were taken out in separate copies. In the tables the gate-path logic is ``cmp``, ``nd``, ``pre``, the NAND stack (``ng_1``, ``ng_2``) and the one-pulse nets (``fired``, ``fired_n``, ``setd``, ``done``, ``done_n`` and their stack nodes). The comparator nets off the gate path are ``sense``, ``pb``, ``nb``, ``vn`` with its stack nodes, ``valid`` and ``acl``.
 
