@@ -242,6 +242,19 @@ def interleave(pools):
 # against the netlist and its own geometry and stops where they no longer
 # fit, so a netlist change can call for a new table.
 
+# Side B is drawn from side A's tables, with its own names.
+
+SIDE_B_NAMES = {"la": "lb", "gate_a": "gate_b"}
+
+
+def side_b(entry):
+    if isinstance(entry, tuple):
+        return tuple(side_b(item) for item in entry)
+    if isinstance(entry, str) and entry.startswith("xa."):
+        return "xb." + entry[3:]
+    return SIDE_B_NAMES.get(entry, entry)
+
+
 # logic strip slices, left to right before side B is mirrored:
 # pMOS, nMOS, their (left, right) strips
 
@@ -267,28 +280,8 @@ STRIP_SLICES = {
         (None,            "xa.xcmp.xno",   None,                                     ("vss", "gate_a")),
         (None,            "xa.xcmp.xno",   None,                                     ("gate_a", "vss")),
     ),
-    "xb": (
-        ("xb.xcmp.xpa",   "xb.xcmp.xna",   ("xb.xcmp.acl", "vbias"),                 ("xb.xcmp.acl", "vss")),
-        ("xb.xcmp.xpva",  "xb.xcmp.xnva",  ("vbias", "xb.xcmp.valid"),               ("vss", "xb.xcmp.valid")),
-        ("xb.xcmp.xpf1b", "xb.xcmp.xnf1b", ("xb.xcmp.fired_n", "xb.xcmp.fired_n_m"), ("xb.xcmp.fired_n", "vss")),
-        ("xb.xcmp.xpf1a", "xb.xcmp.xnf1a", ("xb.xcmp.fired_n_m", "vbias"),           ("vss", "xb.xcmp.fired_n")),
-        ("xb.xcmp.xpf2a", "xb.xcmp.xnf2a", ("vbias", "xb.xcmp.fired_m"),             ("xb.xcmp.fired", "vss")),
-        ("xb.xcmp.xpf2b", "xb.xcmp.xnf2b", ("xb.xcmp.fired_m", "xb.xcmp.fired"),     ("vss", "xb.xcmp.fired")),
-        ("xb.xcmp.xps1a", "xb.xcmp.xns1a", ("vbias", "xb.xcmp.setd_m"),              ("xb.xcmp.setd", "vss")),
-        ("xb.xcmp.xps1b", "xb.xcmp.xns1b", ("xb.xcmp.setd_m", "xb.xcmp.setd"),       ("vss", "xb.xcmp.setd")),
-        ("xb.xcmp.xpg3",  "xb.xcmp.xng3",  ("xb.xcmp.nd", "vbias"),                  ("vss", "xb.xcmp.ng_2")),
-        ("xb.xcmp.xpg2",  "xb.xcmp.xng2",  ("vbias", "xb.xcmp.nd"),                  ("xb.xcmp.ng_2", "xb.xcmp.ng_1")),
-        ("xb.xcmp.xpg1",  "xb.xcmp.xng1",  ("xb.xcmp.nd", "vbias"),                  ("xb.xcmp.ng_1", "xb.xcmp.nd")),
-        ("xb.xcmp.xpd2b", "xb.xcmp.xnd2b", ("xb.xcmp.done", "xb.xcmp.done_m"),       ("xb.xcmp.done", "vss")),
-        ("xb.xcmp.xpd2a", "xb.xcmp.xnd2a", ("xb.xcmp.done_m", "vbias"),              ("vss", "xb.xcmp.done")),
-        ("xb.xcmp.xpd1a", "xb.xcmp.xnd1a", ("vbias", "xb.xcmp.done_n_m"),            ("xb.xcmp.done_n", "vss")),
-        ("xb.xcmp.xpd1b", "xb.xcmp.xnd1b", ("xb.xcmp.done_n_m", "xb.xcmp.done_n"),   ("vss", "xb.xcmp.done_n")),
-        ("xb.xcmp.xpp",   None,            ("vbias", "xb.xcmp.pre"),                 None),
-        ("xb.xcmp.xpp",   "xb.xcmp.xnp",   ("vbias", "xb.xcmp.pre"),                 ("vss", "xb.xcmp.pre")),
-        (None,            "xb.xcmp.xno",   None,                                     ("vss", "gate_b")),
-        (None,            "xb.xcmp.xno",   None,                                     ("gate_b", "vss")),
-    ),
 }
+STRIP_SLICES["xb"] = side_b(STRIP_SLICES["xa"])
 
 # channel tracks of each logic strip, top track first. cmp has the top
 # track over the static valid, and pre lies three tracks from the gate.
@@ -301,14 +294,8 @@ STRIP_TRACKS = {
         ("xa.xcmp.acl", "gate_a"),
         ("xa.xcmp.fired", "xa.xcmp.setd"),
     ),
-    "xb": (
-        ("xb.xcmp.cmp", "xb.xcmp.done", "xb.xcmp.pre"),
-        ("lb", "xb.xcmp.valid", "xb.xcmp.done_n"),
-        ("xb.xcmp.vn", "xb.xcmp.fired_n", "xb.xcmp.nd"),
-        ("xb.xcmp.acl", "gate_b"),
-        ("xb.xcmp.fired", "xb.xcmp.setd"),
-    ),
 }
+STRIP_TRACKS["xb"] = side_b(STRIP_TRACKS["xa"])
 
 # Met3 lanes of each band, outward from its row edge: the row's own supply,
 # then the signals, then the other power nets. In an outer band the longest
