@@ -1095,7 +1095,7 @@ The tables of commit 1e3e6bb give, at tt, 16.4 for the clamp's input pair (pfet_
 13 Placement as tables
 ======================
 
-The logic strip of each comparator, the channel tracks between its rows, the met3 lanes of the four bands and the met4 jumpers between the bands are drawn from tables in ``layout/rect_core.py`` (``STRIP_SLICES``, ``STRIP_TRACKS``, ``BAND_LANES`` and ``JUMPERS``). Before commit af36d4a the pMOS and nMOS of each strip were paired by a best-match search and the slice order was found by simulated annealing with a fixed seed and step count, the channel tracks and band lanes by a left-edge assignment, and each jumper by a scan outward from the overlap of its net's spans. The pairing search, the annealer, both track assigners, the scan and ``import random`` were removed, and the tables held what the script of commit 5ea26e5 chose under Python 3.11.7 with numpy 2.4.6. The redraws of 11.8 and 11.10 edited the slice, track and jumper tables by hand since then, and side B's slice and track tables are now made from side A's with side B's names (commit 40ec7f7, which leaves every table equal to its earlier value). The drawing checks every table against the netlist and its own geometry (each logic finger used exactly once, each strip on its own device's nets, no two nets closer than the track or lane spacing on one track or lane, each jumper clear of the risers and of the groups that hold a rail) and stops with a message where a table no longer fits. A netlist change that moves a strip net can therefore need a new table.
+The logic strip of each comparator, the channel tracks between its rows, the met3 lanes of the four bands and the met4 jumpers between the bands are drawn from tables in ``layout/rect_core.py`` (``STRIP_SLICES``, ``STRIP_TRACKS``, ``BAND_LANES`` and ``JUMPERS``). Before commit af36d4a the pMOS and nMOS of each strip were paired by a best-match search and the slice order was found by simulated annealing with a fixed seed and step count, the channel tracks and band lanes by a left-edge assignment, and each jumper by a scan outward from the overlap of its net's spans. The pairing search, the annealer, both track assigners, the scan and ``import random`` were removed, and the tables held what the script of commit 5ea26e5 chose under Python 3.11.7 with numpy 2.4.6. The redraws of 11.8 and 11.10 changed the slice, track and jumper tables since then, and side B's slice and track tables are now made from side A's with side B's names (commit 40ec7f7, which leaves every table equal to its earlier value). The drawing checks every table against the netlist and its own geometry (each logic finger used exactly once, each strip on its own device's nets, no two nets closer than the track or lane spacing on one track or lane, each jumper clear of the risers and of the groups that hold a rail) and stops with a message where a table no longer fits. A netlist change that moves a strip net can therefore need a new table.
 
 13.1 Comparison with the searched drawing
 -----------------------------------------
