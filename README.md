@@ -113,7 +113,7 @@ The tools come from three places, as the next table shows. `.ci/run` installs th
 | ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Magic, Netgen, KLayout, Yosys, OpenROAD, the OpenROAD flow scripts under `$FLOW_HOME`, the sky130A PDK under `$PDK_ROOT`, and `signoff` | the machine |
 | `make` | Debian's packages, installed by `.ci/run` |
 | numpy, scipy, pytest, gdstk and cocotb (`requirements.txt`, pinned) | PyPI, into `build/venv` by `.ci/run` |
-| matplotlib for the datasheet's plots (`requirements-doc.txt`, pinned) | PyPI, installed by hand, not by CI |
+| matplotlib for the datasheet's plots (`requirements-doc.txt`, pinned) | PyPI, installed apart from CI (`pip install -r requirements-doc.txt`) |
 
 `signoff` is the project's sign-off command. It judges every row of the specification at the corners of `signoff/rectifier.limits.toml` and `signoff/core.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
