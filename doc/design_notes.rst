@@ -1084,6 +1084,27 @@ The runs used the commands below, under Python 3.11.7 with ``requirements.txt`` 
     PATH=$PWD/build/venv/bin:$PATH signoff run signoff/core.toml -j 2 --out build/signoff/core_redraw
 
 
+11.11 Knees under mismatch on the shortened rail
+------------------------------------------------
+
+The 8-sample sweeps of 11.9 were repeated on the drawing of 11.10. The next table gives the knees of sides A and B, marked as in 11.9. The extraction's devices are numbered in another order on this drawing, so sample N draws other deviations than sample N of 11.9.
+
+========  =======  ========  ========  ========  ================  ================  ========  ========  ================
+Corner    nominal  sample 1  sample 2  sample 3  sample 4          sample 5          sample 6  sample 7  sample 8
+========  =======  ========  ========  ========  ================  ================  ========  ========  ================
+tt        9, 10    7, 7      6, 10     7, 9      7, 12             6, 11             9, 10     10, 10    8, 12
+ss_cold   14, 15   11, 12    11, 15    13, 14    11, none (1.44%)  10, none (1.09%)  13, 14    15, 15    12, none (1.12%)
+ff_hot    6, 6     3, 3      4, 6      3, 5      5, 7              4, 6              6, 6      6, 6      6, 7
+ff 1.5 V  7, 7     4, 5      4, 7      4, 6      6, 9              4, 7              7, 7      8, 7      7, 9
+========  =======  ========  ========  ========  ================  ================  ========  ========  ================
+
+Every knee lies inside codes 2 to 14 at tt (6 to 12), at ff_hot (3 to 7) and at ff_hot with 1.5 V (4 to 9). At ss_cold the nominal knees are 14 and 15, three samples keep 1.09 to 1.44% of reverse charge at code 15 on one side, and two more have a side on code 15, so 5 of the 8 samples still miss codes 2 to 14 there. Over the nominal knees of both sides the span is 9 codes (6 to 15), and 8 codes on side A (6 to 14), against 9 on both sides before 11.10. The best PCE of side A in the nominal runs is 80.33, 80.39, 77.18 and 78.22% at tt, ss_cold, ff_hot and ff_hot with 1.5 V.
+
+The centring that 11.9 describes is still bound by the schematic's knees at code 2 while the whole circuit runs on the schematic core. Of the five changes of 11.4 to 11.6, 11.8 and 11.10 that aimed at the span, the two redraws were kept, and together they brought side A's nominal knees from codes 6 to none (11.3) to 6 to 14. The rest of the span comes from the comparator's remaining wiring, ``cmpn`` at 2.50 fF against the 1.84 fF that 11.7 halved it to, and from the gate-path logic at 36.4 fF against 25 fF there (11.10). Note 7.11 puts ``cmpn`` at about 0.12 point of PCE a femtofarad and the gate-path nets at 0.05 to 0.06, so the same nets bind the PCE that the drawing loses.
+
+The runs were made on commit 875f48a, whose drawing is that of commit 09441d3, with the scratch configuration and commands of 11.9 and ``--out build/work/ms8_sweep_b`` and ``--out build/work/ms8_sweep_b_ff1v5``, the second with ``-j 1``.
+
+
 12 Sizing tables
 ================
 
