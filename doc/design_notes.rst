@@ -226,6 +226,21 @@ The runs were made on commit 2f08121 with the scratch configuration of 11.9.
     signoff sim build/work/ext.toml truth --corner ff_hot --at vdd=1.5 --samples 0 -j 1 --out build/work/truth_rd_ff1v5
 
 
+On the drawing of 11.10 (commit 533575f, same commands with ``--out build/work/truth_b``, ``truth_b_ff`` and ``truth_b_ff1v5``, one corner a run at ff_hot) the hold delays stay within 0.01 ns of those above, and the figures at the knees of 11.11 are given in the next table.
+
+===========  ========  ====  ===================  ==========  ===========  ====  =========
+Corner       Delay     Knee  At knee, knee + 1    Trip for    Kept code    Best  Null at
+                                                  the knee    (present)    PCE   best PCE
+===========  ========  ====  ===================  ==========  ===========  ====  =========
+tt           1.27 ns   9     -36.9, -30.6 mV      -33.8 mV    13           9.2   -35.6 mV
+ss_cold      1.83 ns   14    -52.9, -48.5 mV      -50.7 mV    15           12.1  -64.8 mV
+ff_hot       0.74 ns   6     -1.8, +8.1 mV        +3.2 mV     5            10.0  +25.6 mV
+ff 1.5 V     0.96 ns   7     -20.6, -12.0 mV      -16.3 mV    7            10.1  -2.3 mV
+===========  ========  ====  ===================  ==========  ===========  ====  =========
+
+Here the four trips fit -48 mV/ns through +33 mV within 3.5 to 5.8 mV, and at ss_cold the knee now lies inside the trim, so its trip is measured rather than bounded.
+
+
 6 Whole circuit
 ===============
 
