@@ -226,7 +226,7 @@ The runs were made on commit 2f08121 with the scratch configuration of 11.9.
     signoff sim build/work/ext.toml truth --corner ff_hot --at vdd=1.5 --samples 0 -j 1 --out build/work/truth_rd_ff1v5
 
 
-On the drawing of 11.10 (commit 533575f, same commands with ``--out build/work/truth_b``, ``truth_b_ff`` and ``truth_b_ff1v5``, one corner a run at ff_hot) the hold delays stay within 0.01 ns of those above, and the figures at the knees of 11.11 are given in the next table.
+On the drawing of 11.10 (commit 09441d3, run on commits 2a0fbe7 and 533575f, which change no circuit and leave the drawing's polygons as they were, with the same commands and ``--out build/work/truth_b``, ``truth_b_ff`` and ``truth_b_ff1v5``, one corner a run at ff_hot) the hold delays stay within 0.01 ns of those above, and the figures at the knees of 11.11 are given in the next table.
 
 ===========  ========  ====  ===================  ==========  ===========  ====  =========
 Corner       Delay     Knee  At knee, knee + 1    Trip for    Kept code    Best  Null at

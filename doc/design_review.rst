@@ -266,19 +266,19 @@ The landed design was then reviewed against the specification by reading its net
      - binding PCE row on the extracted core, reverse charge under mismatch
      - Re-centre the trim for the drawn comparator and find why a code moves the turn-off half as far.
      - ``sweep`` on the extraction, row ``knee_margin``
-     - Open. The cause is located (design notes 11): the comparator's wiring, ``cmpn`` first, adds 1.2 to 2.1 ns to the opening, and a spike that ends sooner with every code shrinks the step. The redraw of design notes 11.8 moved the no-sample knees on the extraction from 11 and 12, none, 6 and 8 to 10 and 10, 15 and 15, 6 and 6, and 7 and 7 at tt, ss_cold and ff_hot with 1.8 and 1.5 V, a span of 9 codes against the 6 aimed for. With 8 fixed-seed samples on the extraction every knee lies inside codes 2 to 14 at tt and at ff_hot with both supplies, but at ss_cold 5 of 8 samples have a side with no knee by code 15 (design notes 11.9, commit f62658b), and the centring that would bring them in would move the schematic's knees onto code 0 while the whole circuit runs on the schematic core.
+     - Open. The cause is located (design notes 11): the comparator's wiring, ``cmpn`` first, adds 1.2 to 2.1 ns to the opening, and a spike that ends sooner with every code shrinks the step. The redraw of design notes 11.8 moved the no-sample knees on the extraction from 11 and 12, none, 6 and 8 to 10 and 10, 15 and 15, 6 and 6, and 7 and 7 at tt, ss_cold and ff_hot with 1.8 and 1.5 V, a span of 9 codes against the 6 aimed for. With 8 fixed-seed samples on the extraction every knee lies inside codes 2 to 14 at tt and at ff_hot with both supplies, but at ss_cold 5 of 8 samples have a side with no knee by code 15 (design notes 11.9, commit f62658b). The shortened rail of design note 11.10 brought the nominal knees to 9 and 10, 14 and 15, 6 and 6, and 7 and 7, side A's span to 8 codes, and with 8 samples still 5 of 8 ss_cold samples have a side on code 15 or past it (design notes 11.11), and the centring that would bring them in would move the schematic's knees onto code 0 while the whole circuit runs on the schematic core.
    * - D2
      - The latch's hold edge follows the corner (0.74 to 1.83 ns after gate-off), so the null that the best-PCE code needs spreads over 17 LSB on the extraction.
      - search_error, reverse charge at the searched code
      - A trip that follows the sampling delay, or a delay that holds over the corners.
      - ``truth`` on the extraction at three corners
-     - Open. The latch is unchanged. On the redrawn core's extraction ``truth`` gives hold delays of 0.74, 0.96, 1.28 and 1.83 ns at ff_hot, ff_hot with 1.5 V, tt and ss_cold, and the present latch keeps codes 5, 7, 14 and 15 against best-PCE codes of 9.2, 10.8, 9.8 and 12.4 (design notes 5.13, commit 2f08121).
+     - Open. The latch is unchanged. On the redrawn core's extraction ``truth`` gives hold delays of 0.74, 0.96, 1.28 and 1.83 ns at ff_hot, ff_hot with 1.5 V, tt and ss_cold, and the present latch keeps codes 5, 7, 14 and 15 against best-PCE codes of 9.2, 10.8, 9.8 and 12.4 (design notes 5.13, commit 2f08121). On the shortened rail of design note 11.10 it keeps 5, 7, 13 and 15 against 10.0, 10.1, 9.2 and 12.1.
    * - D3
      - PCE is flat over 6 to 7 codes on the extraction and no single null lands within 1 LSB of the best-PCE code at all three corners.
      - search_error on the extraction
      - Aim the latch at the reverse-charge knee, with a trip of about -45 mV/ns through +20 mV.
      - ``truth``, ``search`` and ``top`` on the extraction
-     - Open. Measured again on the redrawn core, the trips that would keep the knee codes fit a line of -44 mV/ns through +29 mV within 2 to 5 mV (design notes 5.13). The latch is unchanged.
+     - Open. Measured again on the redrawn core, the trips that would keep the knee codes fit a line of -44 mV/ns through +29 mV within 2 to 5 mV, and -48 mV/ns through +33 mV within 3.5 to 5.8 mV on the shortened rail of design note 11.10 (design notes 5.13). The latch is unchanged.
    * - D4
      - The whole circuit on the extraction reads late at every code at tt and ss_cold and ends on codes 15 and 15.
      - binding PCE row
@@ -385,7 +385,7 @@ The plan's answer to section 5 was read once more against the specification, the
      - knee_margin, reverse charge at the best code
      - Narrow the corner span first.
      - ``sweep`` on the extraction
-     - Open. The span is 9 codes on the extraction after the redraw (design notes 11.8), against the 6 that centring needs, and under mismatch the knees run from code 4 at ff_hot to past code 15 at ss_cold (design notes 11.9).
+     - Open. The span is 9 codes on the extraction over both sides' nominal knees after the two redraws (design notes 11.8 and 11.10), 8 on side A, against the 6 that centring needs, and under mismatch the knees run from code 3 at ff_hot to past code 15 at ss_cold (design notes 11.11).
    * - W4
      - A knee margin of 1 does not keep the search off code 0.
      - function_corners
