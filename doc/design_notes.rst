@@ -1198,13 +1198,15 @@ ff_hot    77.70     1.515
 14 Runs of record
 =================
 
-14.1 Fresh-clone CI runs of commits cd57091 and f62658b
--------------------------------------------------------
+14.1 Fresh-clone CI runs of commits cd57091, f62658b and 601bce8
+----------------------------------------------------------------
 
-Both runs cloned the repository into an empty folder and ran ``HOME=$(mktemp -d) CI=true bash .ci/run`` on 8 cores with nothing else running on the machine.
+Each run cloned the repository into an empty folder and ran ``HOME=$(mktemp -d) CI=true bash .ci/run`` on 8 cores with nothing else running on the machine.
 
 The run of commit cd57091 took 20.2 minutes and failed. The drawn core ended SIGNOFF PASS, and the whole circuit ended SIGNOFF FAIL: the ``flow`` bench stopped (10.9), so its three rows gave no value, and two planted faults were not caught, the logic fault because its bench stopped in the fault's copy (10.10) and the DAC fault because the ``model`` bench stopped at ff_hot under it (9.7). The other 21 rows were met, and ``closing_peak`` was unmet as listed.
 
-The run of commit f62658b, which holds the three fixes, took 20.4 minutes and passed. The drawn core ended SIGNOFF PASS with its PCE of 80.06, 79.81 and 78.13% on the merged extraction at tt, ss_cold and ff_hot, and the whole circuit ended SIGNOFF OPEN: 24 of its 25 rows met, ``closing_peak`` unmet at 2.039 V at ff_hot as listed, and 3 of 4 planted faults caught, with ``dac_offset_width`` not caught as listed. The README's tables, the datasheet's tables and plots and the statuses of the design review are written from this run (``make results`` and ``doc/plots.py`` on a copy of its ``build/signoff/rectifier`` and ``build/signoff/core``). The whole circuit's figures equal those of the CI run of commit 3edcc93 at the digits that the README gives, because no whole-circuit netlist changed between the two commits.
+The run of commit f62658b, which holds the three fixes, took 20.4 minutes and passed. The drawn core ended SIGNOFF PASS with its PCE of 80.06, 79.81 and 78.13% on the merged extraction at tt, ss_cold and ff_hot, and the whole circuit ended SIGNOFF OPEN: 24 of its 25 rows met, ``closing_peak`` unmet at 2.039 V at ff_hot as listed, and 3 of 4 planted faults caught, with ``dac_offset_width`` not caught as listed. The README's tables, the datasheet's tables and plots and the statuses of the design review were first written from this run (``make results`` and ``doc/plots.py`` on a copy of its ``build/signoff/rectifier`` and ``build/signoff/core``). The whole circuit's figures equal those of the CI run of commit 3edcc93 at the digits that the README gives, because no whole-circuit netlist changed between the two commits.
 
 In the whole circuit's run (times of its run folders from the start of the ``spec`` check), ``top`` at the three corners ran from 0 to 11.0, 11.3 and 13.0 minutes, ``search`` from 4.5 to 14.9 minutes, the sweep and the block benches ended by 8.1 minutes and ``model`` by 10.6 minutes. The ``spec`` check took 15.0 minutes and the ``faults`` check 5.2 minutes after it, so ``search`` and then the four planted faults make the critical path.
+
+The run of commit 601bce8, which adds the redraw of 11.10, took 18.2 minutes and passed with the same verdicts. The drawn core's PCE on the merged extraction was 80.30, 80.10 and 78.30% at tt, ss_cold and ff_hot and its area 71,847 um2. Every whole-circuit figure of the README's and the datasheet's tables equalled that of the run of f62658b, because no whole-circuit netlist changed, and ``doc/plots.py`` wrote the same three plots from it byte for byte. The README's tables, the datasheet's tables and captions and the review's statuses now name this run. In it ``top`` ended at 9.2 to 10.6 minutes, ``search`` ran from 4.8 to 13.2 minutes and ``model`` ended by 10.9 minutes, the ``spec`` check took 13.2 minutes and the ``faults`` check 4.7 minutes after it.

@@ -14,7 +14,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
 2 Findings
 ==========
 
-The table below gives each finding, its severity, the fix carried into the design, and the run that shows the fix. The status column gives what the fresh-clone CI run of commit f62658b showed on the schematic netlists, unless it names another run. The whole circuit's figures in that run equal those of the earlier CI run of commit 3edcc93 to the digits the earlier statuses gave, where the two name the same figure.
+The table below gives each finding, its severity, the fix carried into the design, and the run that shows the fix. The status column gives what the fresh-clone CI run of commit 601bce8 showed on the schematic netlists, unless it names another run. The whole circuit's figures in that run equal those of the CI runs of commits f62658b and 3edcc93 to the digits the statuses give, where they name the same figure.
 
 .. list-table::
    :header-rows: 1
@@ -143,7 +143,7 @@ The first cut that landed was reviewed against the specification by reading its 
      - PCE and reverse charge after extraction
      - The core is drawn and its extraction gives the loads (section 7 of the design notes).
      - ``core`` bench on the extracted core
-     - Partly met: the comparator's inner nodes were redrawn twice (design notes 7.9 and 11.8), to ``cmpn`` 2.67 fF, ``sense`` 4.96 fF and ``pb`` 14.5 fF on side A, and the core's PCE on the merged extraction is 80.06, 79.81 and 78.13% at tt, ss_cold and ff_hot in the CI run. On the extraction the no-sample knees lie at codes 10, 15 and 6 at tt, ss_cold and ff_hot (design note 11.8), and the whole circuit at tt ended its search on codes 15 and 15 before the redraw because the latch's null does not follow the extraction's opening delay (design note 7.10), so the whole circuit still runs on the schematic core.
+     - Partly met: the comparator's inner nodes were redrawn three times (design notes 7.9, 11.8 and 11.10), to ``cmpn`` 2.50 fF, ``sense`` 4.97 fF and ``pb`` 12.6 fF on side A, and the core's PCE on the merged extraction is 80.30, 80.10 and 78.30% at tt, ss_cold and ff_hot in the CI run. On the extraction side A's no-sample knees lie at codes 9, 14 and 6 at tt, ss_cold and ff_hot (design note 11.10), and design note 7.11 locates the PCE that the drawing loses, mostly on the comparator's gate-path wiring and ``cmpn``, and the whole circuit at tt ended its search on codes 15 and 15 before the redraw because the latch's null does not follow the extraction's opening delay (design note 7.10), so the whole circuit still runs on the schematic core.
    * - C5
      - The store reached 2.51 V at field-on in a strong field.
      - device stress
@@ -237,7 +237,7 @@ The changes of the plan that answer section 3 were then read against the specifi
      - CI time
      - The code runs of ``search`` start beside its held calibration, the held runs end 7 us (``top``) or 0.5 us (``search``) after ``cal_done``, and the extraction is simulated finger-merged (``layout/merge_extracted.py``), which ran a 1 us core run in 60 s against 158 s for the full extraction, with the bench's field amplitude within 0.3%.
      - the fresh-clone CI time
-     - Met for the present netlists: the fresh-clone CI run of commit f62658b took 20.4 minutes on 8 cores with the ``model``, ``logic`` and ``flow`` benches and their faults added, with nothing else running on the machine. The run of commit 3edcc93 took 16.9 minutes (812bee0 took 17.8 minutes), after the whole-circuit deck got back its usual ``trtol`` and KLU and the held run of ``top`` was cut to 4 us after ``cal_done`` (design note 6.12). How much of the drop from 74 minutes comes from these changes and how much from the load on the machine during the earlier run was not measured. The whole circuit still runs on the schematic core, so the slowdown of the extracted core there is not part of that figure.
+     - Met for the present netlists: the fresh-clone CI run of commit 601bce8 took 18.2 minutes on 8 cores with the ``model``, ``logic`` and ``flow`` benches and their faults added, and that of f62658b 20.4 minutes, each with nothing else running on the machine. The run of commit 3edcc93 took 16.9 minutes (812bee0 took 17.8 minutes), after the whole-circuit deck got back its usual ``trtol`` and KLU and the held run of ``top`` was cut to 4 us after ``cal_done`` (design note 6.12). How much of the drop from 74 minutes comes from these changes and how much from the load on the machine during the earlier run was not measured. The whole circuit still runs on the schematic core, so the slowdown of the extracted core there is not part of that figure.
    * - V5
      - The latch's draw would sag ``vdc`` during the search.
      - search_error
