@@ -275,7 +275,7 @@ The plots below are written by ``doc/plots.py`` from the run folders that their 
 
 The items below are not met yet. Each stands in the pending list (``signoff/pending``) with its reason and the run that shows it.
 
-- The whole-circuit rows still run on the schematic core. On the drawn core's extraction the comparator's wiring delays the opening by 1.2 to 2.1 ns, the no-sample knees lie at codes 10, 15 and 6 at tt, ss_cold and ff_hot (7 at ff_hot with 1.5 V), and the latch's null does not yet follow its sampling delay, so the search at tt on the extraction ended on codes 15 and 15 (design notes, sections 7.10, 11 and 11.8).
+- The whole-circuit rows still run on the schematic core. On the drawn core's extraction the comparator's wiring delays the opening by 1.2 to 2.1 ns, side A's no-sample knees lie at codes 9, 14 and 6 at tt, ss_cold and ff_hot (7 at ff_hot with 1.5 V), and the latch's null does not yet follow its sampling delay, so the search at tt on the extraction ended on codes 15 and 15 before the redraws (design notes, sections 7.10, 11, 11.10 and 5.13).
 - ``closing_peak`` is unmet. The coil terminal overshoots ``vdc`` at closing and reached 2.039 V at ff_hot against 1.95 V in the CI run of ``.ci/run`` in a fresh clone of commit 601bce8, because the switch closes 2.4 to 3.0 ns after the terminal passes ``vdc``. Four closing arms were tried and not kept (design notes, sections 4.11, 4.13 and 7.7).
 - The comparator's offset sigma is 7.47 mV against the 4 mV of the design plan (design notes, section 4.13). The wider trim range takes it up instead, and every mismatch sample keeps its knee at least 2 codes from the rails on the schematic.
 - Under mismatch, side A of ff_hot sample 4 read "early" at every decision, so its search ended on code 0, a fault of that run (design notes, section 6.13).
