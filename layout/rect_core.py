@@ -644,19 +644,23 @@ def side_columns(devices, side, ports):
         loads = [Island([cmp + "xpl"] + [cmp + "xpl2"] * load_count, load["model"], size(load)[0],
                         size(load)[1], strips, load["nets"][1])]
     else:
-        # The gate contact and its pb riser stand at the end away from the
-        # cmpn rail. A drain at the near end was tried (one gate over four
-        # rows) and doubled the drain junction on cmpn.
+        # The gate contact and its pb riser stand at the end nearer xpb. A
+        # drain at the near end was tried (one gate over four rows) and
+        # doubled the drain junction on cmpn.
         loads = [folded(devices, cmp + "xpl", 2)]
         loads[0].bar_right = True
 
-    # The first stage on cmpn stands between the mirror and the load, its
-    # nMOS in the mirror's ring and its pMOS in the load's well.
+    # The first stage on cmpn stands beside the mirror, its nMOS in the
+    # mirror's ring and its pMOS in a well of its own. The load stands in
+    # a tier beyond the rail, under the first stage, so that its middle
+    # drain reaches the rail through a short stub and not along its half
+    # width.
     first = [name for name, device in devices.items() if name.startswith(cmp) and device["nets"][1] == cmpn_net
              and "fet_01v8" in device["model"] and device["nets"][3] == (vdc_local if "pfet" in device["model"] else vss)]
     sense += many("", [name for name in first if "nfet" in devices[name]["model"]])
     front_p = many("", [name for name in first if "pfet" in devices[name]["model"]])
-    front_p += loads + many(cmp, [name for name in present(["xpls", "xph"]) if cmp + name not in first])
+    front_p += many(cmp, [name for name in present(["xpls", "xph"]) if cmp + name not in first])
+    tier = [("p", vdc_local, loads)]
 
     # The load bias pb is held by a diode with 0.3 uA, and every fF on it
     # delays the opening by about 0.02 ns, so xpb and xnb2 stand beside the
@@ -668,7 +672,7 @@ def side_columns(devices, side, ports):
     # Logic and driver in one strip: every comparator MOS without a place
     # above, so that devices of a later netlist are drawn without an edit.
     # xpo has a well of its own on vdrv and stands beside the strip.
-    front = {name for island in pair + sense + front_p + bias_n for name in island.owner}
+    front = {name for island in pair + sense + front_p + bias_n + loads for name in island.owner}
     placed = {name for island in valid_p + decode_p + mirror for name in island.owner} | front
     placed.add(cmp + "xpo")
     logic, apart = [], []
@@ -691,18 +695,18 @@ def side_columns(devices, side, ports):
     # sense ring, and cmpn when every device on it stands in the sense ring
     # or the load's well, so that the two rails never overlap
     local = set()
-    for net, groups in ((sense_net, pair + sense), (cmpn_net, sense + front_p)):
+    for net, groups in ((sense_net, pair + sense), (cmpn_net, sense + front_p + loads)):
         users = {name for name, device in devices.items() if net in device["nets"][:3]}
         if users <= {name for island in groups for name in island.owner}:
             local.add(net)
 
     # The load bias keeps to the outer band, where its neighbours are static.
-    # The logic strip starts under the load's well.
+    # The logic strip starts under the first stage's well.
     outer = {devices[cmp + "xpl"]["nets"][1]}
-    anchor = loads[0].owner[0]
+    anchor = front_p[0].owner[0]
 
     # (upper row, lower row)
-    return local, outer, anchor, [([("p", vdc_local, valid_p + decode_p), ("n", vss, decode_n),
+    return local, outer, anchor, tier, [([("p", vdc_local, valid_p + decode_p), ("n", vss, decode_n),
               ("n", vss, mirror)],
              [("n", vss, array), ("n", vss, steering)]),
             ([("p", vdc_local, pair), ("n", vss, sense), ("p", vdc_local, front_p), ("n", vss, bias_n)], []),
@@ -1164,8 +1168,8 @@ def main():
     # columns: side A, return pair, side B mirrored. The switches stand on
     # either side of the return pair, so the tank current loop stays short.
     pair = ("n", "vss", whole(devices, "xn.xn1", power=True) + whole(devices, "xn.xn2", power=True))
-    local_a, outer_a, anchor_a, columns_a = side_columns(devices, "xa", ports)
-    local_b, outer_b, anchor_b, columns_b = side_columns(devices, "xb", ports)
+    local_a, outer_a, anchor_a, tier_a, columns_a = side_columns(devices, "xa", ports)
+    local_b, outer_b, anchor_b, tier_b, columns_b = side_columns(devices, "xb", ports)
     upper.local = local_a | local_b
     upper.forced_outer = outer_a | outer_b
     columns = columns_a + [([], [pair])] + mirrored(columns_b)
@@ -1193,10 +1197,11 @@ def main():
     # The shorter row of a column stands at its end nearest the centre. A
     # column with one row only slides under a neighbour that has only the
     # other row, until the logic strip's input end meets the edge of the
-    # load's well, so that the comparator's first stage stands over the
-    # inputs of the strip and cmp stays short.
+    # first stage's well, so that the comparator's first stage stands over
+    # the inputs of the strip and cmp stays short.
     x, lower_top, upper_top = 0.0, 0.0, 0.0
     drawn = []
+    wells = []                   # x extent of the upper row's wells
     previous = ([], [])
     anchor_left = None
     for index, (upper_groups, lower_groups) in enumerate(columns):
@@ -1229,11 +1234,63 @@ def main():
                     lower_top = max(lower_top, top + (0.18 if kind == "p" else 0.0))
                 else:
                     upper_top = max(upper_top, top + (0.18 if kind == "p" else 0.0))
+                    if kind == "p":
+                        wells.append((cursor - 0.18, right))
                 cursor = right + gap(groups, number)
                 drawn += [name for island in islands for name in island.owner]
             ends.append(cursor)
         x = max(ends)
     core_right = x - GROUP_GAP
+
+    # tiers: each load upside down beyond the upper rail, its drain near
+    # the widest gap between the taps on that rail (the crossing between
+    # the first stage's wells), where a stub joins the two rails. The tier
+    # moves off the gap only as far as its risers must to clear those of
+    # the row, which pass over it to the outer band. Its well and tap
+    # implant are merged with those of any group above it, because two
+    # wells or implants that close would break the spacing rules.
+    upper_bottom = ROW_BOTTOM
+    tier_top = ROW_BOTTOM + 0.18 - 0.13         # kit's well to tap spacing
+    shift = tier_top + ROW_BOTTOM
+    for kind, bulk, islands in tier_a + [(kind, bulk, [island.mirrored() for island in reversed(islands)])
+                                         for kind, bulk, islands in reversed(tier_b)]:
+        net, = {strip for island in islands for strip in island.strips} & upper.local
+        taps = sorted(upper.taps[net])
+        gaps = [(right - left, (left + right) / 2) for left, right in zip(taps, taps[1:])]
+        stub_x = snap(max(gaps)[1])
+        probe = Drawing(gdstk.Cell("probe"))
+        probe.local = upper.local
+        probe.group(kind, bulk, islands, 0.0)
+        others = [(name, xc) for name, xc, *_ in upper.risers]
+
+        def clear(left):
+            return all(abs(left + xc - other) > 0.5 for riser, xc, *_ in probe.risers
+                       for name, other in others if name != riser)
+        steps = sorted((step * 0.05 for step in range(-30, 31)), key=lambda step: (abs(step), step))
+        tier_left = next(stub_x - probe.taps[net][0] + step for step in steps
+                         if clear(stub_x - probe.taps[net][0] + step))
+        tier = Drawing(gdstk.Cell("tier"))
+        tier.local = upper.local
+        tier_right, top = tier.group(kind, bulk, islands, tier_left)
+        tier.taps[net].append(stub_x)
+        tier.rails()
+        for polygon in tier.canvas.cell.polygons:
+            polygon.mirror((0, 0), (1, 0))
+            polygon.translate(0, shift)
+            flipped.add(polygon)
+        upper.risers += [(riser, xc, shift - high, shift - low, riser_width)
+                         for riser, xc, low, high, riser_width in tier.risers]
+        upper.quiet += tier.quiet
+        upper.canvas.rect(MET1, stub_x - RAIL_WIDTH / 2, shift - RAIL_Y - RAIL_WIDTH, stub_x + RAIL_WIDTH / 2,
+                          RAIL_Y + RAIL_WIDTH)
+        upper.taps[net].append(stub_x)
+        for left, right in wells:
+            overlap = (max(left, tier_left - 0.18), min(right, tier_right))
+            if overlap[0] < overlap[1]:
+                upper.canvas.rect(NWELL, overlap[0], tier_top, overlap[1], ROW_BOTTOM)
+                upper.canvas.rect(NSDM, overlap[0] + 0.055, tier_top - 0.055, overlap[1] - 0.055, ROW_BOTTOM + 0.055)
+        upper_bottom = min(upper_bottom, shift - top - (0.18 if kind == "p" else 0.0))
+        drawn += [name for island in islands for name in island.owner]
     lower.rails()
     upper.rails()
 
@@ -1342,7 +1399,7 @@ def main():
     high_base = low_base + lanes["il"][1] + BAND_GAP + lanes["ih"][1]
     fold = snap(high_base + BAND_GAP + upper_top)
     outer_low = ROW_BOTTOM - 1.5
-    outer_high = fold - ROW_BOTTOM + 1.5
+    outer_high = fold - upper_bottom + 1.5
     place = {"il": lambda off: low_base + off, "ih": lambda off: high_base - off,
              "ol": lambda off: outer_low - off, "oh": lambda off: outer_high + off}
     tracks = {band: {net: (snap(place[band](off)), width, x0, x1)
