@@ -1119,6 +1119,84 @@ The centring that 11.9 describes is still bound by the schematic's knees at code
 
 The runs were made on commit 875f48a, whose drawing is that of commit 09441d3, with the scratch configuration and commands of 11.9 and ``--out build/work/ms8_sweep_b`` and ``--out build/work/ms8_sweep_b_ff1v5``, the second with ``-j 1``.
 
+11.12 First stage at the load's drain
+-------------------------------------
+
+Commit 6e4b761 takes the load ``xpl`` of each comparator out of the upper row and draws it upside down in a tier of its own beyond that row's rail, so that its shared middle drain lies just under the first stage. No device, circuit or table of section 13 changes. The changes are listed below.
+
+- The load stands in its own ring under the crossing between the first stage's two wells. A met1 stub drops 2.0 um from the ``cmpn`` rail in that crossing to a 0.4 um rail in the tier, which takes the load's drain.
+- ``xpi2`` keeps its place in a well that it now shares with ``xpb`` only, and the logic strip still starts under that well. ``xpb`` and ``xnb2`` move up to ``xpi2`` by the width of the load.
+- The tier's well and tap implant are merged with those of the well above it, and its well keeps the kit's 0.13 um from the mirror's taps.
+- The tier is set off the crossing only as far as its risers must go to clear those of the row, which pass over it to the outer band.
+
+The ``cmpn`` wiring is now a 5.6 um rail from the drain of ``xnm`` past the gates of ``xni2`` and ``xpi2``, the stub and the tier's rail, about 8.0 um of met1 against the 11.0 um rail of 11.10. The load keeps one shared drain strip, so its junction on ``cmpn`` is unchanged (0.609 um2 and 5.36 um in the merged netlist). The core measures 628.7 um x 119.0 um (74,795 um2) against 628.7 um x 114.3 um (71,847 um2), because the upper outer band moves beyond the tier. Every other device keeps its x position, and the upper row stands 0.4 um nearer the inner band, because the load was its tallest group.
+
+The next table gives side A's comparator nets in ``build/merged/rect_core.spice`` (extracted layout), each summed over the capacitors that touch it. The gate-path row is the sum of ``cmp``, ``nd``, ``pre``, the NAND stack and the one-pulse nets, as in 11.8.
+
+========================  ============  ============  ========
+Net                       239a552 (fF)  6e4b761 (fF)  Change
+========================  ============  ============  ========
+``cmpn``                  2.498         2.195         -12.1%
+``sense``                 4.965         4.909         -1.1%
+``cmp``                   7.929         7.820         -1.4%
+``nd``                    4.754         4.754         0.0%
+``pre``                   5.017         5.017         0.0%
+``pb``                    12.642        13.746        +8.7%
+``vn``                    29.989        32.421        +8.1%
+``ng_1``, ``ng_2``        0.075, 0.077  0.075, 0.077  0.0%
+``fired``, ``fired_n``    2.717, 4.353  2.717, 4.353  0.0%
+``setd``, ``done``        3.497, 3.015  3.497, 3.015  0.0%
+``done_n``                4.605         4.605         0.0%
+stack nodes (``_m``)      0.325         0.325         0.0%
+gate-path sum             36.365        36.256        -0.3%
+========================  ============  ============  ========
+
+``cmpn`` fell by 12%, against the 26% cut to 1.84 fF that 11.7 assumes, and the gate-path sum by 0.3%. Side B follows with ``cmpn`` at 2.177 fF (2.574 fF before) and a gate-path sum of 36.481 fF (36.594 fF). Of the 2.195 fF on side A, 0.87 fF lies to ``vbias``, 0.73 fF to ``vss``, 0.38 fF to ``pb`` and 0.15 fF to ``sense``, against 0.79, 1.00, 0.47 and 0.15 fF before. The coupling to ``pb`` is mostly the drain strip between the load's two gates. The rail cannot become much shorter in this arrangement, because the gates of ``xni2`` and ``xpi2`` stand 3.1 um apart across the two wells and the drain of ``xnm`` stands 2.5 um from the gate of ``xni2``. ``pb`` rose by 1.1 fF on side A and by 2.1 fF on side B, and ``vn`` by 2.4 fF, because the outer band lies 5.1 um further from the row and the risers of ``xpb``, ``xnb2`` and the valid detector are longer by as much. ``vn`` is static while the bias runs.
+
+A first version kept the tier 0.6 um (the rail gap) from the mirror's taps and gave ``cmpn`` 2.243 fF. At the kit's 0.13 um the tap implants of the tier and of the well above it must be merged, because their edges would stand 0.06 um apart against the 0.38 um nsdm spacing, which KLayout's deck reported on the unmerged drawing. ``sweep`` on the merged extraction, no samples, gives the knees in the next table.
+
+=======================================  ===============  ================================  ========  ===========
+Drawing                                  tt               ss_cold                           ff_hot    ff 1.5 V
+=======================================  ===============  ================================  ========  ===========
+09441d3 (11.10)                          9, 10            14, 15                            6, 6      7, 7
+tier 0.6 um from the taps                9, 9             14, 14                            6, 6      7, 7
+6e4b761                                  9, 9             14, 14                            5, 6      7, 7
+``cmpn`` and logic wiring halved (11.7)  9, 8             12, 12                            6, 5      6, 7
+=======================================  ===============  ================================  ========  ===========
+
+Every knee moved by one code at most. At ss_cold the reverse charge at code 15 is 0.15% on side A and 0.27% on side B, against 0.24% and 0.38% on commit 239a552, and at code 13 side A returns 0.51% against 0.65%, just short of the knee. At ff_hot side A returns 0.499% at code 5 (0.56% in the first version), so its knee moved down by one code on a margin of 0.001 point. Side A's knees thus span codes 5 to 14, 9 codes against 8 in 11.10, and the nominal knees of both sides span 9 codes as before. The reverse charge fell at every code near the knees, but the span did not narrow. The drawing of commit 239a552, which is that of commit 09441d3, was swept again at ss_cold for this comparison and gave the knees of 11.10. The best PCE of side A in the same sweeps is given in the next table.
+
+========  ============  ============
+Corner    09441d3 (%)   6e4b761 (%)
+========  ============  ============
+tt        80.33         80.40
+ss_cold   80.39         80.49
+ff_hot    77.18         77.30
+ff 1.5 V  78.22         78.31
+========  ============  ============
+
+``signoff run signoff/core.toml`` on commit 6e4b761 ended SIGNOFF PASS. DRC in KLayout and in Magic, LVS and the extraction passed, and the planted fault ``tests/faults/layout_drain_via.patch`` still applied and was caught by LVS. The ``core`` bench on the merged extraction gave the PCE in the next table, with one closing a cycle on both sides at every corner, against 80.30, 80.10 and 78.30% on commit 09441d3 (11.10).
+
+========  ========  ========
+Corner    PCE (%)   Vdc (V)
+========  ========  ========
+tt        80.35     1.523
+ss_cold   80.22     1.524
+ff_hot    78.41     1.516
+========  ========  ========
+
+The tier is kept for its 0.05 to 0.12 point of PCE at every corner and the lower reverse charge, at 4.1% more area. The span is still set by the gate-path nets, at 36.3 fF against the 25 fF of 11.7, and by the part of ``cmpn`` that the first stage's two wells hold apart.
+
+The runs used the commands below, under Python 3.11.7 with ``requirements.txt`` installed. ``build/work/ext.toml`` is the scratch configuration of 11.9, and the capacitances were summed from the same merged extraction.
+
+::
+
+    PATH=$PWD/build/venv/bin:$PATH make layout
+    signoff sim build/work/ext.toml sweep --corner CORNER --samples 0 -j 1 --out build/work/sw_CORNER
+    signoff sim build/work/ext.toml sweep --corner ff_hot --at vdd=1.5 --samples 0 -j 1 --out build/work/sw_ff_hot_1v5
+    PATH=$PWD/build/venv/bin:$PATH signoff run signoff/core.toml -j 2 --out build/signoff/core_stack
+
+
 
 12 Sizing tables
 ================
