@@ -14,7 +14,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
 2 Findings
 ==========
 
-The table below gives each finding, its severity, the fix carried into the design, and the run that shows the fix. The status column gives what the fresh-clone CI run of commit 601bce8 showed on the schematic netlists, unless it names another run. The whole circuit's figures in that run equal those of the CI runs of commits f62658b and 3edcc93 to the digits the statuses give, where they name the same figure.
+The table below gives each finding, its severity, the fix carried into the design, and the run that shows the fix. The status column gives what the fresh-clone CI run of commit 3280cb4 showed on the schematic netlists, unless it names another run. The whole circuit's figures in that run equal those of the CI runs of commits 601bce8, f62658b and 3edcc93 to the digits the statuses give, where they name the same figure.
 
 .. list-table::
    :header-rows: 1
@@ -143,7 +143,7 @@ The first cut that landed was reviewed against the specification by reading its 
      - PCE and reverse charge after extraction
      - The core is drawn and its extraction gives the loads (section 7 of the design notes).
      - ``core`` bench on the extracted core
-     - Partly met: the comparator's inner nodes were redrawn three times (design notes 7.9, 11.8 and 11.10), to ``cmpn`` 2.50 fF, ``sense`` 4.97 fF and ``pb`` 12.6 fF on side A, and the core's PCE on the merged extraction is 80.30, 80.10 and 78.30% at tt, ss_cold and ff_hot in the CI run. On the extraction side A's no-sample knees lie at codes 9, 14 and 6 at tt, ss_cold and ff_hot (design note 11.10), and design note 7.11 locates the PCE that the drawing loses, mostly on the comparator's gate-path wiring and ``cmpn``, and the whole circuit at tt ended its search on codes 15 and 15 before the redraw because the latch's null does not follow the extraction's opening delay (design note 7.10), so the whole circuit still runs on the schematic core.
+     - Partly met: the comparator's inner nodes were redrawn four times (design notes 7.9, 11.8, 11.10 and 11.12), to ``cmpn`` 2.20 fF, ``sense`` 4.91 fF and ``pb`` 13.7 fF on side A, and the core's PCE on the merged extraction is 80.35, 80.22 and 78.41% at tt, ss_cold and ff_hot in the CI run. On the extraction side A's no-sample knees lie at codes 9, 14 and 5 at tt, ss_cold and ff_hot (design note 11.12), and design note 7.11 locates the PCE that the drawing loses, mostly on the comparator's gate-path wiring and ``cmpn``, and the whole circuit at tt ended its search on codes 15 and 15 before the redraw because the latch's null does not follow the extraction's opening delay (design note 7.10), so the whole circuit still runs on the schematic core.
    * - C5
      - The store reached 2.51 V at field-on in a strong field.
      - device stress
@@ -237,7 +237,7 @@ The changes of the plan that answer section 3 were then read against the specifi
      - CI time
      - The code runs of ``search`` start beside its held calibration, the held runs end 7 us (``top``) or 0.5 us (``search``) after ``cal_done``, and the extraction is simulated finger-merged (``layout/merge_extracted.py``), which ran a 1 us core run in 60 s against 158 s for the full extraction, with the bench's field amplitude within 0.3%.
      - the fresh-clone CI time
-     - Met for the present netlists: the fresh-clone CI run of commit 601bce8 took 18.2 minutes on 8 cores with the ``model``, ``logic`` and ``flow`` benches and their faults added, and that of f62658b 20.4 minutes, each with nothing else running on the machine. The run of commit 3edcc93 took 16.9 minutes (812bee0 took 17.8 minutes), after the whole-circuit deck got back its usual ``trtol`` and KLU and the held run of ``top`` was cut to 4 us after ``cal_done`` (design note 6.12). How much of the drop from 74 minutes comes from these changes and how much from the load on the machine during the earlier run was not measured. The whole circuit still runs on the schematic core, so the slowdown of the extracted core there is not part of that figure.
+     - Met for the present netlists: the fresh-clone CI run of commit 3280cb4 took 14.6 minutes on 8 cores with the ``model``, ``logic`` and ``flow`` benches and their faults added, and those of 601bce8 and f62658b 18.2 and 20.4 minutes, each with nothing else running on the machine. The run of commit 3edcc93 took 16.9 minutes (812bee0 took 17.8 minutes), after the whole-circuit deck got back its usual ``trtol`` and KLU and the held run of ``top`` was cut to 4 us after ``cal_done`` (design note 6.12). How much of the drop from 74 minutes comes from these changes and how much from the load on the machine during the earlier run was not measured. The whole circuit still runs on the schematic core, so the slowdown of the extracted core there is not part of that figure.
    * - V5
      - The latch's draw would sag ``vdc`` during the search.
      - search_error
@@ -266,7 +266,7 @@ The landed design was then reviewed against the specification by reading its net
      - binding PCE row on the extracted core, reverse charge under mismatch
      - Re-centre the trim for the drawn comparator and find why a code moves the turn-off half as far.
      - ``sweep`` on the extraction, row ``knee_margin``
-     - Open. The cause is located (design notes 11): the comparator's wiring, ``cmpn`` first, adds 1.2 to 2.1 ns to the opening, and a spike that ends sooner with every code shrinks the step. The redraw of design notes 11.8 moved the no-sample knees on the extraction from 11 and 12, none, 6 and 8 to 10 and 10, 15 and 15, 6 and 6, and 7 and 7 at tt, ss_cold and ff_hot with 1.8 and 1.5 V, a span of 9 codes against the 6 aimed for. With 8 fixed-seed samples on the extraction every knee lies inside codes 2 to 14 at tt and at ff_hot with both supplies, but at ss_cold 5 of 8 samples have a side with no knee by code 15 (design notes 11.9, commit f62658b). The shortened rail of design note 11.10 brought the nominal knees to 9 and 10, 14 and 15, 6 and 6, and 7 and 7, side A's span to 8 codes, and with 8 samples still 5 of 8 ss_cold samples have a side on code 15 or past it (design notes 11.11), and the centring that would bring them in would move the schematic's knees onto code 0 while the whole circuit runs on the schematic core.
+     - Open. The cause is located (design notes 11): the comparator's wiring, ``cmpn`` first, adds 1.2 to 2.1 ns to the opening, and a spike that ends sooner with every code shrinks the step. The redraw of design notes 11.8 moved the no-sample knees on the extraction from 11 and 12, none, 6 and 8 to 10 and 10, 15 and 15, 6 and 6, and 7 and 7 at tt, ss_cold and ff_hot with 1.8 and 1.5 V, a span of 9 codes against the 6 aimed for. With 8 fixed-seed samples on the extraction every knee lies inside codes 2 to 14 at tt and at ff_hot with both supplies, but at ss_cold 5 of 8 samples have a side with no knee by code 15 (design notes 11.9, commit f62658b). The shortened rail of design note 11.10 brought the nominal knees to 9 and 10, 14 and 15, 6 and 6, and 7 and 7, side A's span to 8 codes, and with 8 samples still 5 of 8 ss_cold samples have a side on code 15 or past it (design notes 11.11). The load tier of design note 11.12 moved them to 9 and 9, 14 and 14, 5 and 6, and 7 and 7, where side A's knee at ff_hot sits on code 5 by 0.001 point of reverse charge, and the centring that would bring them in would move the schematic's knees onto code 0 while the whole circuit runs on the schematic core.
    * - D2
      - The latch's hold edge follows the corner (0.74 to 1.83 ns after gate-off), so the null that the best-PCE code needs spreads over 17 LSB on the extraction.
      - search_error, reverse charge at the searched code
@@ -385,7 +385,7 @@ The plan's answer to section 5 was read once more against the specification, the
      - knee_margin, reverse charge at the best code
      - Narrow the corner span first.
      - ``sweep`` on the extraction
-     - Open. The span is 9 codes on the extraction over both sides' nominal knees after the two redraws (design notes 11.8 and 11.10), 8 on side A, against the 6 that centring needs, and under mismatch the knees run from code 3 at ff_hot to past code 15 at ss_cold (design notes 11.11).
+     - Open. The span is 9 codes on the extraction over both sides' nominal knees after the three redraws (design notes 11.8, 11.10 and 11.12), against the 6 that centring needs, and under mismatch the knees of the drawing of 11.10 run from code 3 at ff_hot to past code 15 at ss_cold (design notes 11.11).
    * - W4
      - A knee margin of 1 does not keep the search off code 0.
      - function_corners
