@@ -40,17 +40,24 @@ def defined(path):
 def includes(folder, levels=LEVELS):
     """Include lines for the corner, the cells and the levels above them.
 
-    The levels are copied into the run folder with $ROOT filled in, as
-    signoff does for its own decks, so that d_cosim finds the image. A level
-    that the cells' netlist already holds, such as a drawn core's
-    extraction, is left out.
+    The levels are copied into the run folder with $ROOT filled in, so
+    that d_cosim finds the image. A level that the cells' netlist already
+    holds, such as a drawn core's extraction, is left out.
+
+    ngspice lowercases the image path in the d_cosim model, so a clone
+    under a folder such as /tmp/tmp.AbCd would lose its image. $ROOT is
+    therefore the link "root" in the run folder, where ngspice runs.
     """
     folder.mkdir(parents=True, exist_ok=True)
+    link = folder / "root"
+    if link.is_symlink():
+        link.unlink()
+    link.symlink_to(ROOT, target_is_directory=True)
     netlist = os.environ["SIGNOFF_NETLIST"]
     cells = defined(netlist)
     lines = [f".include {os.environ['SIGNOFF_HEADER']}", f".include {netlist}", f".include {KIT_CELLS}"]
     for name in levels:
-        text = (ROOT / name).read_text().replace("$ROOT", str(ROOT))
+        text = (ROOT / name).read_text().replace("$ROOT", link.name)
         copy = folder / pathlib.Path(name).name
         copy.write_text(text)
         if defined(copy) & cells:

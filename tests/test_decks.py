@@ -41,3 +41,17 @@ def test_levels_held_by_the_cells_are_left_out(tmp_path, monkeypatch):
     assert not any(path.endswith("/rect_core.sp") for path in included)
     assert any(path.endswith("/rect_top.sp") for path in included)
     assert any(path.endswith("/rect_active_diode.sp") for path in included)
+
+
+def test_image_path_survives_lowercasing(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    folder = tmp_path / "Run"
+    decks.includes(folder)
+    shell = (folder / "rect_cal_shell.sp").read_text()
+    assert '"root/build/rtl/rect_cal.vvp"' in shell
+    assert (folder / "root").resolve() == decks.ROOT
+    decks.includes(folder)
+    assert (folder / "root").resolve() == decks.ROOT
