@@ -356,6 +356,11 @@ ff_hot   nominal  4, 4       5, 5      5, 5   5, 5        1.73%    77.99%  1
 Every sample keeps its reverse charge within 3.94% (``reverse_searched_mismatch``, met). The searched codes lie 1 code below to 1 code above the sweep's knees at tt, 1 to 3 codes above them at ss_cold and 2 codes below to 1 code above them at ff_hot. On side A of ff_hot sample 4 the latch read "early" at every decision, so the search ended on code 0, where the knee is code 2. That sample's ``ok`` is 0, and it stays listed as a miss.
 
 
+6.14 Controller image lost in a mixed-case clone
+------------------------------------------------
+
+A fresh clone under ``mktemp -d`` (``/tmp/tmp.ezpquCMDKP``) ran every bench but ``top``, whose follow run at tt went on for more than 30 minutes at a fifth of one core. Its log began with ``/tmp/tmp.ezpqucmdkp/build/rtl/rect_cal.vvp: Unable to open input file``: ngspice lowercases the image path in the d_cosim model's ``sim_args``, although it is quoted, so the controller was dead for the whole run. Every earlier CI run had used a lowercase folder. The command benches now fill ``$ROOT`` with ``root``, a link in each run folder to the project, and ngspice runs in that folder. In a clone under ``/tmp/MixedCase.AbC`` on commit 08444fd, ``signoff sim signoff/rectifier.toml top --corner tt -j 1`` then gave 81.16% PCE, codes 7 and 7, ready at 15.21 us and ``ok`` 1, as in the CI runs of 14.1. The deck benches that signoff fills in itself (``comparator_ac`` names its recorded ``ac`` through ``$ROOT`` in a file source) were not run in a mixed-case folder.
+
 7 Drawn core
 ============
 
