@@ -189,7 +189,7 @@ reverse charge at code 8, untrimmed  none                   2.738 % (sample 4)  
 ``logic_reset_state``                <= 0                   0                   not required        not required        RTL in Icarus    met
 ===================================  =====================  ==================  ==================  ==================  ===============  =============
 
-Figures from the CI run of .ci/run (signoff run signoff/rectifier.toml) in a fresh clone of commit 3280cb4 on 2026-12-24, 14.6 minutes on 8 cores for the whole of .ci/run.
+Figures from the CI run of .ci/run (signoff run signoff/rectifier.toml) in a fresh clone of commit 85eec6c on 2026-12-24, 21.3 minutes on 8 cores for the whole of .ci/run.
 
 .. end of whole-circuit figures
 
@@ -206,7 +206,7 @@ Row      Limit    tt       ss_cold  ff_hot   Source            Status
 ``pce``  >= 60 %  80.35 %  80.22 %  78.41 %  extracted layout  met
 =======  =======  =======  =======  =======  ================  ======
 
-Figures from the same CI run of commit 3280cb4 (signoff run signoff/core.toml, SIGNOFF PASS).
+Figures from the same CI run of commit 85eec6c (signoff run signoff/core.toml, SIGNOFF PASS).
 
 .. end of core figures
 
@@ -227,7 +227,7 @@ searched code, side B                  7         10        5
 cycle mean of vdc after calibration    1.499 V   1.496 V   1.499 V
 =====================================  ========  ========  ========
 
-Figures from the CI run of .ci/run (signoff run signoff/rectifier.toml) in a fresh clone of commit 3280cb4 on 2026-12-24, 14.6 minutes on 8 cores for the whole of .ci/run. Mismatch samples are left out of this table.
+Figures from the CI run of .ci/run (signoff run signoff/rectifier.toml) in a fresh clone of commit 85eec6c on 2026-12-24, 21.3 minutes on 8 cores for the whole of .ci/run. Mismatch samples are left out of this table.
 
 .. end of timing figures
 
@@ -245,7 +245,7 @@ Block                      Figure                  Area
 ``rect_cal``, controller   ``flow.area_um2``       1,484 um2
 =========================  ======================  ==========
 
-``rect_core.area_um2`` comes from the same CI run of commit 3280cb4 (signoff run signoff/core.toml, SIGNOFF PASS). ``flow.area_um2`` comes from the CI run of .ci/run (signoff run signoff/rectifier.toml) in a fresh clone of commit 3280cb4 on 2026-12-24, 14.6 minutes on 8 cores for the whole of .ci/run.
+``rect_core.area_um2`` comes from the same CI run of commit 85eec6c (signoff run signoff/core.toml, SIGNOFF PASS). ``flow.area_um2`` comes from the CI run of .ci/run (signoff run signoff/rectifier.toml) in a fresh clone of commit 85eec6c on 2026-12-24, 21.3 minutes on 8 cores for the whole of .ci/run.
 
 .. end of area figures
 
@@ -256,15 +256,15 @@ The plots below are written by ``doc/plots.py`` from the run folders that their 
 
 .. figure:: sweep_tt.png
 
-   PCE and reverse charge against trim code at tt, both sides at the same code, from the ``sweep`` bench on the schematic netlists in the CI run of ``.ci/run`` in a fresh clone of commit 3280cb4 (record ``spec/sweep/tt/sweep.dat`` of ``signoff run signoff/rectifier.toml``). The dashed curves are the model's, from ``spec/model/tt/model_sweep.csv`` of the same run, with the offset and delay that the ``model`` bench measured at the core's ports. The model reads PCE 0.8 to 3.7 points below the sweep's over the codes, and its reverse charge lies above the sweep's at every code up to 8; at code 8, where the row ``model_agreement`` compares them, it is 1.13 points from the transistor figure of the ``model`` bench.
+   PCE and reverse charge against trim code at tt, both sides at the same code, from the ``sweep`` bench on the schematic netlists in the CI run of ``.ci/run`` in a fresh clone of commit 85eec6c (record ``spec/sweep/tt/sweep.dat`` of ``signoff run signoff/rectifier.toml``). The dashed curves are the model's, from ``spec/model/tt/model_sweep.csv`` of the same run, with the offset and delay that the ``model`` bench measured at the core's ports. The model reads PCE 0.8 to 3.7 points below the sweep's over the codes, and its reverse charge lies above the sweep's at every code up to 8; at code 8, where the row ``model_agreement`` compares them, it is 1.13 points from the transistor figure of the ``model`` bench.
 
 .. figure:: startup_tt.png
 
-   ``vdc``, ``por_n``, ``cal_done``, ``latch_en`` and both trim codes against time from field-on at tt, from the held run of the ``top`` bench on the schematic netlists in the CI run of ``.ci/run`` in a fresh clone of commit 3280cb4 (record ``spec/top/tt/held/top.dat``). The logic and the codes are drawn once ``vdc`` exceeds 0.5 V, and a logic signal counts as high above half of ``vdc``. Below about 0.55 V the buffered outputs sit between the rails, which gives the short pulse on ``cal_done`` near 0.7 us, and the controller takes its reset at about 1.1 us, where both codes step to 8.
+   ``vdc``, ``por_n``, ``cal_done``, ``latch_en`` and both trim codes against time from field-on at tt, from the held run of the ``top`` bench on the schematic netlists in the CI run of ``.ci/run`` in a fresh clone of commit 85eec6c (record ``spec/top/tt/held/top.dat``). The logic and the codes are drawn once ``vdc`` exceeds 0.5 V, and a logic signal counts as high above half of ``vdc``. Below about 0.55 V the buffered outputs sit between the rails, which gives the short pulse on ``cal_done`` near 0.7 us, and the controller takes its reset at about 1.1 us, where both codes step to 8.
 
 .. figure:: clamp_tt.png
 
-   Shunt current against ``vdc`` at tt, from the DC sweep of the ``clamp`` bench on the schematic netlists in the CI run of ``.ci/run`` in a fresh clone of commit 3280cb4 (record ``spec/clamp/tt/clamp_dc.dat``). The sweep forces a current into ``vdc`` with the 15 kOhm load attached, and the marked points are interpolated from it.
+   Shunt current against ``vdc`` at tt, from the DC sweep of the ``clamp`` bench on the schematic netlists in the CI run of ``.ci/run`` in a fresh clone of commit 85eec6c (record ``spec/clamp/tt/clamp_dc.dat``). The sweep forces a current into ``vdc`` with the 15 kOhm load attached, and the marked points are interpolated from it.
 
 .. figure:: ../layout/rect_core.png
 
@@ -276,7 +276,7 @@ The plots below are written by ``doc/plots.py`` from the run folders that their 
 The items below are not met yet. Each stands in the pending list (``signoff/pending``) with its reason and the run that shows it.
 
 - The whole-circuit rows still run on the schematic core. On the drawn core's extraction the comparator's wiring delays the opening by 1.2 to 2.1 ns, side A's no-sample knees lie at codes 9, 14 and 5 at tt, ss_cold and ff_hot (7 at ff_hot with 1.5 V), and the latch's null does not yet follow its sampling delay, so the search at tt on the extraction ended on codes 15 and 15 before the redraws (design notes, sections 7.10, 11, 11.12 and 5.13).
-- ``closing_peak`` is unmet. The coil terminal overshoots ``vdc`` at closing and reached 2.039 V at ff_hot against 1.95 V in the CI run of ``.ci/run`` in a fresh clone of commit 3280cb4, because the switch closes 2.4 to 3.0 ns after the terminal passes ``vdc``. Four closing arms were tried and not kept (design notes, sections 4.11, 4.13 and 7.7).
+- ``closing_peak`` is unmet. The coil terminal overshoots ``vdc`` at closing and reached 2.039 V at ff_hot against 1.95 V in the CI run of ``.ci/run`` in a fresh clone of commit 85eec6c, because the switch closes 2.4 to 3.0 ns after the terminal passes ``vdc``. Four closing arms were tried and not kept (design notes, sections 4.11, 4.13 and 7.7).
 - The comparator's offset sigma is 7.47 mV against the 4 mV of the design plan (design notes, section 4.13). The wider trim range takes it up instead, and every mismatch sample keeps its knee at least 2 codes from the rails on the schematic.
 - Under mismatch, side A of ff_hot sample 4 read "early" at every decision, so its search ended on code 0, a fault of that run (design notes, section 6.13).
 - The planted fault ``tests/faults/dac_offset_width.patch`` is not caught: under it the ``model`` bench stops at ff_hot, because code 0's threshold lies below its pulses (design notes, section 9.7). The smaller slip of ``tests/faults/dac_offset_digits.patch`` is caught by ``model_knee_margin`` at every corner.

@@ -1281,8 +1281,8 @@ ff_hot    77.70     1.515
 14 Runs of record
 =================
 
-14.1 Fresh-clone CI runs of commits cd57091, f62658b, 601bce8 and 3280cb4
--------------------------------------------------------------------------
+14.1 Fresh-clone CI runs of commits cd57091, f62658b, 601bce8, 3280cb4 and 85eec6c
+----------------------------------------------------------------------------------
 
 Each run cloned the repository into an empty folder and ran ``HOME=$(mktemp -d) CI=true bash .ci/run`` on 8 cores with nothing else running on the machine.
 
@@ -1294,4 +1294,6 @@ In the whole circuit's run (times of its run folders from the start of the ``spe
 
 The run of commit 601bce8, which adds the redraw of 11.10, took 18.2 minutes and passed with the same verdicts. The drawn core's PCE on the merged extraction was 80.30, 80.10 and 78.30% at tt, ss_cold and ff_hot and its area 71,847 um2. Every whole-circuit figure of the README's and the datasheet's tables equalled that of the run of f62658b, because no whole-circuit netlist changed, and ``doc/plots.py`` wrote the same three plots from it byte for byte. The README's tables, the datasheet's tables and captions and the review's statuses named this run until the next. In it ``top`` ended at 9.2 to 10.6 minutes, ``search`` ran from 4.8 to 13.2 minutes and ``model`` ended by 10.9 minutes, the ``spec`` check took 13.2 minutes and the ``faults`` check 4.7 minutes after it.
 
-The run of commit 3280cb4, which adds the load tier of 11.12, took 14.6 minutes and passed with the same verdicts. The drawn core's PCE on the merged extraction was 80.35, 80.22 and 78.41% at tt, ss_cold and ff_hot and its area 74,795 um2, and the whole circuit's figures in the README's and the datasheet's tables and its three plots were again unchanged. The README's tables, the datasheet's tables and captions and the review's statuses now name this run. In it ``top`` ended at 7.0 to 8.3 minutes and ``search`` ran from 4.0 to 10.4 minutes of the ``spec`` check, which took 10.4 minutes, and the ``faults`` check took 3.9 minutes after it, so ``search`` and the planted faults remain the critical path. The machine ran nothing else during any of the four runs, and what moved the time from 20.4 to 14.6 minutes between runs of unchanged benches was not looked into.
+The run of commit 3280cb4, which adds the load tier of 11.12, took 14.6 minutes and passed with the same verdicts. The drawn core's PCE on the merged extraction was 80.35, 80.22 and 78.41% at tt, ss_cold and ff_hot and its area 74,795 um2, and the whole circuit's figures in the README's and the datasheet's tables and its three plots were again unchanged. The README's tables, the datasheet's tables and captions and the review's statuses named this run until the next. In it ``top`` ended at 7.0 to 8.3 minutes and ``search`` ran from 4.0 to 10.4 minutes of the ``spec`` check, which took 10.4 minutes, and the ``faults`` check took 3.9 minutes after it, so ``search`` and the planted faults remain the critical path. The machine ran nothing else during any of the four runs, and what moved the time from 20.4 to 14.6 minutes between runs of unchanged benches was not looked into.
+
+A run of commit 352df99 in a clone under ``/tmp/tmp.ezpquCMDKP``, without ``CI=true``, was stopped after 30 minutes with ``top`` at tt still in its follow run (6.14). The run of commit 85eec6c, which holds the fix, ran in a clone under ``/tmp/tmp.CXtroRQmGQ`` with ``HOME=$(mktemp -d) bash .ci/run`` and no ``CI`` variable. It took 21.3 minutes and passed with the same verdicts and the same figures in the README's and the datasheet's tables, and ``doc/plots.py`` wrote the same three plots. The ``spec`` check took 15.8 minutes and the ``faults`` check 5.2 minutes. The README's tables, the datasheet's tables and captions and the review's statuses now name this run.

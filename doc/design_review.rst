@@ -14,7 +14,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
 2 Findings
 ==========
 
-The table below gives each finding, its severity, the fix carried into the design, and the run that shows the fix. The status column gives what the fresh-clone CI run of commit 3280cb4 showed on the schematic netlists, unless it names another run. The whole circuit's figures in that run equal those of the CI runs of commits 601bce8, f62658b and 3edcc93 to the digits the statuses give, where they name the same figure.
+The table below gives each finding, its severity, the fix carried into the design, and the run that shows the fix. The status column gives what the fresh-clone CI run of commit 85eec6c showed on the schematic netlists, unless it names another run. The whole circuit's figures in that run equal those of the CI runs of commits 3280cb4, 601bce8, f62658b and 3edcc93 to the digits the statuses give, where they name the same figure.
 
 .. list-table::
    :header-rows: 1
@@ -237,7 +237,7 @@ The changes of the plan that answer section 3 were then read against the specifi
      - CI time
      - The code runs of ``search`` start beside its held calibration, the held runs end 7 us (``top``) or 0.5 us (``search``) after ``cal_done``, and the extraction is simulated finger-merged (``layout/merge_extracted.py``), which ran a 1 us core run in 60 s against 158 s for the full extraction, with the bench's field amplitude within 0.3%.
      - the fresh-clone CI time
-     - Met for the present netlists: the fresh-clone CI run of commit 3280cb4 took 14.6 minutes on 8 cores with the ``model``, ``logic`` and ``flow`` benches and their faults added, and those of 601bce8 and f62658b 18.2 and 20.4 minutes, each with nothing else running on the machine. The run of commit 3edcc93 took 16.9 minutes (812bee0 took 17.8 minutes), after the whole-circuit deck got back its usual ``trtol`` and KLU and the held run of ``top`` was cut to 4 us after ``cal_done`` (design note 6.12). How much of the drop from 74 minutes comes from these changes and how much from the load on the machine during the earlier run was not measured. The whole circuit still runs on the schematic core, so the slowdown of the extracted core there is not part of that figure.
+     - Met for the present netlists: the fresh-clone CI run of commit 85eec6c took 21.3 minutes on 8 cores with the ``model``, ``logic`` and ``flow`` benches and their faults added, and those of 3280cb4, 601bce8 and f62658b 14.6, 18.2 and 20.4 minutes, each with nothing else running on the machine. The run of commit 3edcc93 took 16.9 minutes (812bee0 took 17.8 minutes), after the whole-circuit deck got back its usual ``trtol`` and KLU and the held run of ``top`` was cut to 4 us after ``cal_done`` (design note 6.12). How much of the drop from 74 minutes comes from these changes and how much from the load on the machine during the earlier run was not measured. The whole circuit still runs on the schematic core, so the slowdown of the extracted core there is not part of that figure.
    * - V5
      - The latch's draw would sag ``vdc`` during the search.
      - search_error

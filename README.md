@@ -60,7 +60,7 @@ The tables below are written by `make results` (the generator is `measure/readme
 | model_knee_margin | >= 2 codes | 6 codes | ss_cold | schematic | met |
 | logic_reset_state | <= 0 | 0  | tt | configured | met |
 
-Figures from the CI run of .ci/run (signoff run signoff/rectifier.toml) in a fresh clone of commit 3280cb4 on 2026-12-24, 14.6 minutes on 8 cores for the whole of .ci/run.
+Figures from the CI run of .ci/run (signoff run signoff/rectifier.toml) in a fresh clone of commit 85eec6c on 2026-12-24, 21.3 minutes on 8 cores for the whole of .ci/run.
 <!-- end of results -->
 
 The drawn core (`signoff/core.toml`, kind analog) is judged on its own, with DRC, LVS and its PCE at code 8 on the extracted netlist, as the next table shows.
@@ -70,7 +70,7 @@ The drawn core (`signoff/core.toml`, kind analog) is judged on its own, with DRC
 |---|---|---|---|---|---|
 | pce | >= 60 % | 78.41 % | ff_hot | layout | met |
 
-Figures from the same CI run of commit 3280cb4 (signoff run signoff/core.toml, SIGNOFF PASS).
+Figures from the same CI run of commit 85eec6c (signoff run signoff/core.toml, SIGNOFF PASS).
 <!-- end of core results -->
 
 The drawn core measures 628.7 by 119.0 um (74,795 um2, the figure ``rect_core.area_um2`` of the same run), with side A on the left, side B mirrored on the right and the nMOS pair between them. `layout/rect_core.py` draws it and writes `layout/rect_core.png`.
