@@ -11,7 +11,7 @@ merganser-rect datasheet
 
 merganser-rect is a self-calibrating active bridge rectifier for a 13.56 MHz ISO 14443 passive tag in SKY130. It rectifies the voltage across the tag's parallel-tuned coil into the chip supply ``vdc`` on a 100 pF store, and is specified to deliver 100 uA at 1.5 V with at least 60% power conversion efficiency (PCE) at every corner.
 
-Two pMOS active diodes carry the current from the coil terminals ``la`` and ``lb`` into ``vdc``, and a cross-coupled nMOS pair returns it to ground. Each active diode is switched by a common-gate comparator whose turn-off threshold is trimmed by a 4-bit current DAC. After the power-on reset releases, a successive-approximation controller sets both trim codes from the decisions of one StrongARM latch, which samples the sign of ``v(ac) - v(vdc)`` just after each gate-off edge. A shunt clamp keeps ``vdc`` under 1.95 V in a strong field.
+Two pMOS active diodes carry the current from the coil terminals ``la`` and ``lb`` into ``vdc``, and a cross-coupled nMOS pair returns it to ground. Each active diode is switched by a common-gate comparator whose turn-off threshold is trimmed by a 4-bit current DAC. After the power-on reset releases, a successive-approximation controller sets both trim codes from the decisions of one StrongARM latch, which samples the sign of ``v(ac) - v(vdc)`` just after each gate-off edge. A shunt clamp holds the cycle mean of ``vdc`` under 1.95 V with 2 mA shunted.
 
 The block diagram is shown below. The coil, its tuning and the load belong to the testbench.
 
@@ -52,7 +52,7 @@ Each comparator enables itself as soon as its bias is valid, which happens below
 2.3 Power-on reset
 ------------------
 
-``rect_por`` holds ``por_n`` low until ``vdc`` rises through its release level, which must lie between 1.1 and 1.4 V at every corner and under mismatch. The level is one nfet_01v8 drop plus the drop of a PTAT current in a res_high_po resistor. After release the top 15% of that resistor is shorted, which gives the hysteresis. ``por_n`` is the controller's asynchronous reset and also releases the clamp's shunt gate.
+``rect_por`` holds ``por_n`` low until ``vdc`` rises through its release level, which lies between 1.1 and 1.4 V at the three corners of section 4. Under mismatch it does not always hold that window. With ``rect_por`` loaded as in ``rect_top`` (the clamp and a kit buffer on ``por_n``), samples were seen releasing below 1.1 V at ss_cold and tt and above 1.4 V at ff_hot. The row ``por_release_mismatch`` judges 8 fixed seeds a corner in the ``por`` bench, where all lie inside. The level is one nfet_01v8 drop plus the drop of a PTAT current in a res_high_po resistor. After release the top 15% of that resistor is shorted, which gives the hysteresis. ``por_n`` is the controller's asynchronous reset and also releases the clamp's shunt gate.
 
 2.4 Calibration
 ---------------
@@ -71,7 +71,7 @@ Once ``cal_done`` is high the controller stops its own clock through the kit's c
 2.6 Clamp
 ---------
 
-``rect_clamp`` compares 0.482 of ``vdc`` with ``vref`` in an OTA with a pfet_01v8_lvt input pair, and drives an nMOS shunt from ``vdc`` to ``vss``. A 2 pF Miller capacitor compensates the loop. While ``por_n`` is low the shunt gate is held low, but a small nfet on the divider tap releases that hold once the OTA can sink current, and an lvt pFET lifts the shunt gate while ``vdc`` rises fast, so that a strong field at field-on does not overshoot the store before the reset releases (design notes, section 3.2).
+``rect_clamp`` compares 0.482 of ``vdc`` with ``vref`` in an OTA with a pfet_01v8_lvt input pair, and drives an nMOS shunt from ``vdc`` to ``vss``. A 2 pF Miller capacitor compensates the loop. While ``por_n`` is low the shunt gate is held low, but a small nfet on the divider tap releases that hold once the OTA can sink current, and an lvt pFET lifts the shunt gate while ``vdc`` rises fast (design notes, section 3.2). ``fieldon_peak`` comes from the ``clamp`` bench's field-on case, a source ramped over 5 us to 3.3 V behind 668 Ohm into the store, with no coil. A strong field switched on through the coil charges the store much faster, and it overshoots 1.95 V before the clamp takes hold. Once settled, the clamp holds the cycle mean of ``vdc`` under 1.95 V with 2 mA shunted.
 
 2.7 Reset during operation
 --------------------------
@@ -132,6 +132,8 @@ ss_cold    ss       1.5 V   -25 C        high               0.9 V
 ff_hot     ff       1.8 V   85 C         low                0.9 V
 =========  =======  ======  ===========  =================  ======
 
+The kit's skewed corners lie outside the specification. At fs with 85 C and high resistors and capacitors, and at sf with -25 C and low resistors and capacitors, the whole circuit was seen failing to start in the field that holds 1.5 V at tt, because the store stays below the reset's release level in MOS-diode operation, so no calibration runs.
+
 The testbench conditions are listed below.
 
 ==============  ==========================================================================
@@ -152,7 +154,7 @@ clock           6.78 MHz (half the carrier), 0 to 1.5 V with 1 ns edges, through
 5.1 Whole circuit
 -----------------
 
-The table below gives every row of the specification at each corner. A row's figure at a corner is the worst over its mismatch samples, which are named where one of them sets it. A corner at which the specification does not judge the row is marked not required. The source column says whether the figure comes from the schematic netlists, an extracted layout, the RTL or the model, and the whole circuit still simulates its core as schematic (section 9). A row is met where measured when the run left out some of its corners. The untrimmed reverse charge at the reset code stands beside the trimmed one, from the same code sweep.
+The table below gives every row of the specification at each corner. A row's figure at a corner is the worst over its mismatch samples, which are named where one of them sets it. A corner at which the specification does not judge the row is marked not required. The source column says whether the figure comes from the schematic netlists, an extracted layout, the RTL or the model, and the whole circuit still simulates its core as schematic (section 9). A row is met where measured when the run left out some of its corners. ``fieldon_peak`` is the ``clamp`` bench's field-on case, a source ramped into the store with no coil (section 2.6), and a field switched on through the coil overshoots 1.95 V. The untrimmed reverse charge at the reset code stands beside the trimmed one, from the same code sweep.
 
 .. whole-circuit figures: generated by `make results` (measure/datasheet.py); do not edit by hand
 
@@ -196,7 +198,7 @@ Figures from the CI run of .ci/run (signoff run signoff/rectifier.toml) in a fre
 5.2 Drawn core
 --------------
 
-The drawn core is judged on its own at code 8 on its extracted netlist, with the figures below.
+The drawn core is judged on its own on its extracted netlist, with the figures below. ``pce`` is taken with both codes at 8. ``dac_step`` is the mean step of side A's static threshold at the comparator input from code 0 to code 15, a row of the project's own held to the 3 mV LSB of the specification, and the ``dac_step`` bench also prints the threshold at each code and the smallest and largest step.
 
 .. core figures: generated by `make results` (measure/datasheet.py); do not edit by hand
 

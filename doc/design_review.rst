@@ -398,3 +398,25 @@ The plan's answer to section 5 was read once more against the specification, the
      - Fit the trip at 1.5 V and show that it holds at 1.8 V.
      - ``truth`` at ff_hot at both supplies
      - Open. The extraction's no-sample sweep was run at ff_hot at both supplies (design notes 11).
+
+7 Findings against the documents and the trim step
+==================================================
+
+The landed datasheet and DAC were read against the specification once more. The table below gives each finding and its status.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 15 15
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - F1
+     - The datasheet claimed the reset window under mismatch and a clamp limit in any strong field.
+     - documents
+     - State both as seen, and the skewed corners' failed start.
+     - datasheet 2.3, 2.6 and 4
+     - Fixed in the documents.
