@@ -282,6 +282,7 @@ The items below are not met yet. Each stands in the pending list (``signoff/pend
 - The comparator's offset sigma is 7.47 mV against the 4 mV of the design plan (design notes, section 4.13). The wider trim range takes it up instead, and every mismatch sample keeps its knee at least 2 codes from the rails on the schematic.
 - Under mismatch, side A of ff_hot sample 4 read "early" at every decision, so its search ended on code 0, a fault of that run (design notes, section 6.13).
 - The planted fault ``tests/faults/dac_offset_width.patch`` is not caught: under it the ``model`` bench stops at ff_hot, because code 0's threshold lies below its pulses (design notes, section 9.7). The smaller slip of ``tests/faults/dac_offset_digits.patch`` is caught by ``model_knee_margin`` at every corner.
+- The trim DAC's step at the comparator input misses the 3 mV LSB of the specification. Side A's static threshold on the extraction moves by 3.7 to 12.0 mV a code at tt, 2.9 to 10.4 mV at ss_cold and 4.7 to 14.7 mV at ff_hot, a mean of 6.26, 5.45 and 7.76 mV, because it goes as the log of the trim current (design notes, section 4.14, on the drawing of commit e324a1b). Three cuts with a step at or near 3 mV lost ``knee_margin`` at one corner or more, so the wider range stays. The row ``dac_step`` of table 5.2 gives the figure of the run named there.
 - PCE leaves out the controller's own draw. The flow's estimate, 0.28 uW at the fast corner with the flow's default switching activity, is printed beside it and was not checked against the controller's own toggling (design review, finding R4).
 
 10 Regenerating the tables and plots

@@ -137,6 +137,40 @@ l = 4       5.09 mV       6.75-7.41 ns  5.07-5.43 ns  252-270 mV
 The mirror explains only part of the offset, and each step costs about 1 ns at both edges and raises the closing overshoot that ``closing_peak`` already misses. Neither cut was kept. With the 4 mV target out of reach in this topology at this trip current (4.11), the wider trim range of 4.12 takes up the offset instead.
 
 
+4.14 Trim step at the comparator input
+--------------------------------------
+
+The specification gives the DAC a 3 mV LSB at the comparator input. The ``dac_step`` bench (``signoff/core.toml``) reads side A's static threshold at each code on a slow fall of ``la``, and the row ``dac_step`` holds the mean step, code 15 less code 0 over 15 codes, to 3 mV. The landed cells of 4.12 miss it at every corner. On the merged extraction (``signoff sim CONFIG dac_step --corner tt,ss_cold,ff_hot``, a scratch configuration that includes ``signoff/core.toml``, on the netlists and drawing of commit e324a1b) the threshold runs as follows.
+
+=========  =========  =========  =========  ===============
+Corner     Code 0     Code 15    Mean step  Single steps
+=========  =========  =========  =========  ===============
+tt         -28.2 mV   65.7 mV    6.26 mV    3.68-12.0 mV
+ss_cold    -25.3 mV   56.5 mV    5.45 mV    2.89-10.4 mV
+ff_hot     -39.2 mV   77.1 mV    7.76 mV    4.68-14.7 mV
+=========  =========  =========  =========  ===============
+
+The schematic gives the same thresholds within 1.5 mV, since the extraction adds capacitance only and the ramp is slow. The threshold goes as the log of the trim current, and 4.12 set the code-0 to code-15 ratio to 6 so that the range holds every sample's knee. A first DC sweep of ``la`` gave steps that depended on the sweep's increment, because the closed switch pulls a resistive source back through the threshold, so the bench uses a transient ramp.
+
+The knees of the landed sweep on the schematic (``signoff sim signoff/rectifier.toml sweep --corner tt,ss_cold,ff_hot --samples 8`` on commit e324a1b, both sides, 8 samples and the nominal run) lie at codes 2 to 9, 3 to 11 and 2 to 7 at tt, ss_cold and ff_hot. On the ``dac_step`` thresholds of the same netlists these are -19.4 to 14.4 mV, -14.4 to 23.1 mV and -28.7 to 0.2 mV, spreads of 34, 38 and 29 mV whose centres move by 19 mV between the corners. A 3 mV step gives 45 mV from code 0 to code 15 and 39 mV between codes 1 and 14, which ``knee_margin`` needs. A window fixed over the corners would have to hold 52 mV, so the step can be met with ``knee_margin`` only if the window follows the corner with an LSB of exactly 3 mV at each, or if the offset sigma falls to about the 4 mV of 4.13. Three cuts were run on the schematic in scratch copies of the tree of commit e324a1b, each with ``dac_step`` and ``sweep`` at the three corners with 8 fixed-seed samples:
+
+- Log trim with 18 offset units of 0.44 um and a reference of 16 fingers, so that the code ratio is 1.83 and code 8 stays near its threshold. The mean step is 2.24, 1.86 and 2.89 mV (single steps 1.26 to 4.54 mV), so the row is met, but the knees lie at codes 0 to 8, 0 to 12 and 0 to 4 and ``knee_margin`` is 0 at every corner.
+- Linear trim. The code cells draw through a res_high_po of 46 um (``tsrc``) from ``vdc`` to the source of ``xp1``, whose own current is a fixed 6 units, so each unit moves the threshold by the resistor's drop. The mean step is 2.06, 1.97 and 2.91 mV (1.62 to 3.36 mV). The unit current is set by a resistor from ``vdc``, so the step at ff_hot, 1.8 V, is 1.45 times that at tt, and holding ff_hot to 3 mV leaves 31 mV of range at tt. ``knee_margin`` is 0, -1 and 0, and reverse charge at the best code reaches 0.73% at ss_cold.
+- The same linear trim with a 67 um resistor, so that the step is 2.98 mV at tt and 2.85 mV at ss_cold (4.25 mV at ff_hot, where the row fails), centred on the tt knees. ``knee_margin`` holds at tt (2) and ff_hot (3), but at ss_cold the knees lie at codes 7 to past 15, the margin is -1 and reverse charge at the best code reaches 3.69%.
+
+The next table gives the sweeps' best PCE of side A over the samples and the core's bias at tt without samples.
+
+=========  ===============  ===============  ===============  ========
+Cut        tt               ss_cold          ff_hot           Bias tt
+=========  ===============  ===============  ===============  ========
+landed     83.25-83.71 %    83.98-84.40 %    78.12-79.73 %    10.61 uW
+log        83.74-84.19 %    84.43-84.84 %    79.25-80.09 %    10.22 uW
+linear     83.11-83.46 %    83.84-84.19 %    78.74-79.64 %    11.49 uW
+centred    83.03-83.46 %    83.83-84.19 %    78.56-79.46 %    11.62 uW
+=========  ===============  ===============  ===============  ========
+
+None of the cuts was kept, their netlists are not in the repository, and the landed cells stay. ``dac_step`` stays in ``signoff/pending`` as unmet. The third cut shows that a linear trim with a range that follows the corner (higher at ss_cold) and a unit current fixed by a reference rather than by ``vdc`` could hold both, which needs a reference current that the core does not have.
+
 5 Sampling latch and controller
 ===============================
 

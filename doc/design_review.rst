@@ -420,3 +420,9 @@ The landed datasheet and DAC were read against the specification once more. The 
      - State both as seen, and the skewed corners' failed start.
      - datasheet 2.3, 2.6 and 4
      - Fixed in the documents.
+   * - F2
+     - The trim's step at the comparator input is 5.5 to 7.8 mV on average, against the specified 3 mV.
+     - dac_step, knee_margin
+     - None kept. Three cuts near 3 mV lost knee margin.
+     - ``dac_step``, ``sweep``
+     - Unmet, listed (design notes 4.14).
