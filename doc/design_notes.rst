@@ -1331,3 +1331,10 @@ The run of commit 601bce8, which adds the redraw of 11.10, took 18.2 minutes and
 The run of commit 3280cb4, which adds the load tier of 11.12, took 14.6 minutes and passed with the same verdicts. The drawn core's PCE on the merged extraction was 80.35, 80.22 and 78.41% at tt, ss_cold and ff_hot and its area 74,795 um2, and the whole circuit's figures in the README's and the datasheet's tables and its three plots were again unchanged. The README's tables, the datasheet's tables and captions and the review's statuses named this run until the next. In it ``top`` ended at 7.0 to 8.3 minutes and ``search`` ran from 4.0 to 10.4 minutes of the ``spec`` check, which took 10.4 minutes, and the ``faults`` check took 3.9 minutes after it, so ``search`` and the planted faults remain the critical path. The machine ran nothing else during any of the four runs, and what moved the time from 20.4 to 14.6 minutes between runs of unchanged benches was not looked into.
 
 A run of commit 352df99 in a clone under ``/tmp/tmp.ezpquCMDKP``, without ``CI=true``, was stopped after 30 minutes with ``top`` at tt still in its follow run (6.14). The run of commit 85eec6c, which holds the fix, ran in a clone under ``/tmp/tmp.CXtroRQmGQ`` with ``HOME=$(mktemp -d) bash .ci/run`` and no ``CI`` variable. It took 21.3 minutes and passed with the same verdicts and the same figures in the README's and the datasheet's tables, and ``doc/plots.py`` wrote the same three plots. The ``spec`` check took 15.8 minutes and the ``faults`` check 5.2 minutes. The README's tables, the datasheet's tables and captions and the review's statuses now name this run.
+
+14.2 Fresh-clone CI run of commit 9bc8350
+-----------------------------------------
+
+The run cloned the repository under ``/tmp/tmp.FWxOgcLJoU`` and ran ``HOME=$(mktemp -d) CI=true bash .ci/run`` on 8 cores, with nothing else running on the machine. It took 62.4 minutes and passed. The drawn core ended SIGNOFF OPEN: DRC, LVS, the extraction and the layout fault passed, ``pce`` was met with 80.35, 80.22 and 78.41% at tt, ss_cold and ff_hot, and ``dac_step`` was unmet with mean steps of 6.26, 5.45 and 7.76 mV (4.14), as listed. The whole circuit ended SIGNOFF OPEN with 24 of its 25 rows met, ``closing_peak`` unmet at 2.039 V at ff_hot, and 3 of 4 planted faults caught, with ``dac_offset_width`` not caught, both as listed. Every whole-circuit figure in the README's and the datasheet's tables equals that of the run of 85eec6c, because no whole-circuit netlist changed, and those tables now name this run (``make results`` on a copy of its ``build/signoff/rectifier`` and ``build/signoff/core``). The plots were not redrawn and still name the run of 85eec6c.
+
+The whole circuit's ``spec`` check took 2860 s and its ``faults`` check 849 s, about three times the 950 and 312 s of the run of 85eec6c on the same netlists. The follow run of ``top`` at ss_cold alone took 19 minutes. The cause was not looked into.

@@ -60,7 +60,7 @@ The tables below are written by `make results` (the generator is `measure/readme
 | model_knee_margin | >= 2 codes | 6 codes | ss_cold | schematic | met |
 | logic_reset_state | <= 0 | 0  | tt | configured | met |
 
-Figures from the CI run of .ci/run (signoff run signoff/rectifier.toml) in a fresh clone of commit 85eec6c on 2026-12-24, 21.3 minutes on 8 cores for the whole of .ci/run.
+Figures from the CI run of .ci/run (signoff run signoff/rectifier.toml) in a fresh clone of commit 9bc8350 on 2026-12-24, 62.4 minutes on 8 cores for the whole of .ci/run.
 <!-- end of results -->
 
 The drawn core (`signoff/core.toml`, kind analog) is judged on its own, with DRC, LVS, its PCE at code 8 and the trim DAC's mean step at the comparator input, both on the extracted netlist, as the next table shows. The step is a row of the project's own, held to the 3 mV LSB of the specification.
@@ -69,8 +69,9 @@ The drawn core (`signoff/core.toml`, kind analog) is judged on its own, with DRC
 | row | limit | worst | where | netlist | status |
 |---|---|---|---|---|---|
 | pce | >= 60 % | 78.41 % | ff_hot | layout | met |
+| dac_step | <= 3 mV | 7.756 mV | ff_hot | layout | unmet |
 
-Figures from the same CI run of commit 85eec6c (signoff run signoff/core.toml, SIGNOFF PASS).
+Figures from the same CI run of commit 9bc8350 (signoff run signoff/core.toml, SIGNOFF OPEN).
 <!-- end of core results -->
 
 The drawn core measures 628.7 by 119.0 um (74,795 um2, the figure ``rect_core.area_um2`` of the same run), with side A on the left, side B mirrored on the right and the nMOS pair between them. `layout/rect_core.py` draws it and writes `layout/rect_core.png`.
