@@ -51,7 +51,7 @@ vd0   code_b0 0 0
 
 .control
 set num_threads=1
-save v(la) v(vdc) v(xcore.xa.xcmp.cmp) v(gate_a) v(code_a3) v(code_a0)
+save v(la) v(vdc) v(xcore.xa.xcmp.cmp)
 tran 0.5n 24u 0 1n
 let half = supply/2
 let acd = v(la) - v(vdc)
@@ -90,7 +90,8 @@ while k < 15
   let step[k] = thr[k+1] - thr[k]
   let k = k + 1
 end
-let mean_step = (thr[15] - thr[0])/15
+let span = thr[15] - thr[0]
+let mean_step = span/15
 let max_step = vecmax(step)
 let min_step = vecmin(step)
 let step_first = step[0]
@@ -102,7 +103,6 @@ echo "min_step_mv = $&min_step"
 echo "step_0_1_mv = $&step_first"
 echo "step_7_8_mv = $&step_mid"
 echo "step_14_15_mv = $&step_last"
-let span = thr[15] - thr[0]
 echo "span_mv = $&span"
 .endc
 .end
